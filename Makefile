@@ -61,3 +61,20 @@ test: pytest signoff
 
 clean:
 	rm -rf build
+
+# First string drawn by Magic, with its placement check; `layout-png` redraws the datasheet picture
+# (it needs KLayout).
+STRING1_GDS := build/layout/ladder_string1.gds
+STRING1_PLACEMENT := build/layout/string1_placement.txt
+
+.PHONY: layout layout-png
+
+layout:
+	mkdir -p build/layout
+	rm -f $(STRING1_GDS) $(STRING1_PLACEMENT)
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/string1.tcl </dev/null
+	test -s $(STRING1_GDS) && test -s $(STRING1_PLACEMENT)
+	$(PYTHON) -m ladder.placement $(STRING1_PLACEMENT)
+
+layout-png: layout
+	klayout -zz -r layout/string1_png.py
