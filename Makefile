@@ -9,9 +9,9 @@ RUN_CONFIGS := $(filter-out $(LIMITS),$(CONFIGS))
 RTL := rtl/ladder_decoder.sv rtl/ladder_cosim.sv
 COSIM := build/rtl/ladder_cosim.vvp
 
-.PHONY: all rtl stimuli decoder-bench blocks tolerance-record pytest signoff test clean
+.PHONY: all rtl stimuli decoder-bench blocks linearity-transient pytest signoff test clean
 
-all: rtl
+all: rtl layout
 	$(SIGNOFF) sim signoff/ladder.toml function --corner tt
 
 rtl: $(COSIM)
@@ -40,18 +40,19 @@ blocks:
 			|| { echo "$$bench at $$corner failed"; status=1; }; \
 	done; done; cat build/blocks/*.txt; exit $$status
 
-# Linearity at typical without mismatch, at the bench's tolerances and ten times tighter.
+# Linearity at typical without mismatch, by the whole channel's transient and by the linearity bench,
+# with the largest difference of any code. The transient takes about 11 minutes.
 RECORD := build/signoff/record
 
-tolerance-record: rtl
+linearity-transient: rtl layout
+	$(SIGNOFF) sim signoff/ladder.toml linearity_transient --corner tt --samples 0 --out $(RECORD).transient
 	$(SIGNOFF) sim signoff/ladder.toml linearity --corner tt --samples 0 --out $(RECORD).linearity
-	$(SIGNOFF) sim signoff/ladder.toml linearity_tight --corner tt --samples 0 --out $(RECORD).tight
-	$(PYTHON) -m ladder.compare $(RECORD).linearity/spec/linearity/tt $(RECORD).tight/spec/linearity_tight/tt
+	$(PYTHON) -m ladder.compare $(RECORD).transient/spec/linearity_transient/tt $(RECORD).linearity/spec/linearity/tt
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
+signoff: rtl layout
 	@status=0; for config in $(RUN_CONFIGS); do \
 		$(SIGNOFF) run $$config || status=1; \
 	done; \

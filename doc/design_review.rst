@@ -2,9 +2,11 @@ Design review
 =============
 
 Findings R1 to R7 come from the review of the plan that was held before design work, by working
-concrete cases through it. S1 comes from a second reading of the plan, with nothing simulated. Each
-case held for the plan, which was changed to fix it. The last column names the bench or run that now
-covers the case.
+concrete cases through it. S1 comes from a second reading of the plan, with nothing simulated. Q1 to Q5
+come from the review of the revised plan after the first cut (linearity by operating point, the drawn
+first string, the model), also worked by arithmetic. Each case held for the plan, which was changed to
+fix it. L1 was found while building the revised linearity bench. The last column names the bench or run
+that now covers the case.
 
 .. list-table::
    :header-rows: 1
@@ -51,12 +53,13 @@ covers the case.
      - serious
      - The drawn string gets ``signoff/string1.toml`` of kind ``analog``, whose LVS the layout
        fault must fail.
-     - not built yet, listed in ``signoff/pending`` with the layout
+     - ``signoff/string1.toml`` (DRC, LVS, ``string1_unit_short``)
    * - R6
      - One transient through 1024 codes with XSPICE devices, 24 times over, may not fit in CI.
      - serious
-     - One transient a run, two digital events a code, tolerances set from the 0.01 LSB need,
-       faults only on short rows at typical, and a measured run time before CI is budgeted.
+     - The first cut ran one transient a run and cost 13 minutes a run, about three hours of CI on
+       two cores. The linearity bench now runs the logic and the analog core apart (see Q1 and L1),
+       faults stay on short rows at typical, and the CI time is measured and budgeted.
      - the run times in the README
    * - R7
      - A mid tap sits behind up to 45 kohm of string and the input pair's 3 to 7 pF of gate, so it
@@ -74,3 +77,54 @@ covers the case.
        70 degrees there at every corner, so the predicted miss does not occur, but the row now
        covers it.
      - ``stability`` (``pm_b_deg``)
+   * - Q1
+     - With linearity taken on the core alone, a slip between the decoder and the trees goes unseen.
+       If the kit buffers of SF3 and SF4 were swapped, fine taps 8 to 15 would trade places with 16 to
+       23 and every even segment would step down by 15 LSB at one code. The function sequence then
+       visited fine codes 0, 10, 21 and 31 only, where the swap errs by 8 LSB, so it would have read
+       about 12 LSB against its 14 LSB bound and passed.
+     - fatal
+     - The channel top is split into ``ladder_logic`` and ``ladder_core``. The linearity bench
+       co-simulates ``ladder_logic`` through all 1024 codes and then drives the core's select pins
+       through kit buffers at the levels it read. The function sequence holds an adjacent pair at
+       every fine carry in both parities and directions, and its smallest step is held at the DNL
+       limit by project rows. The swap is a planted fault.
+     - ``function`` (``step_min_lsb``, rows ``function_step_typical`` and ``function_step``), fault
+       ``select_sf_swap``
+   * - Q2
+     - The locked agreement row is judged at typical without mismatch, where most of the INL budget
+       is zero, so a model that dropped the offset of A against B would still agree.
+     - serious
+     - The linearity bench is to run the model on parameters probed in its own sweep, with a project
+       row at 0.5 LSB at every typical sample.
+     - not built yet, listed in ``signoff/pending`` with the model
+   * - Q3
+     - The yield sweeps at the slow and fast corners need parameters and spreads that no CI run
+       makes, and spreads taken from six samples are weak.
+     - serious
+     - A short model bench runs at all four corners in CI and measures spreads from many separately
+       instanced copies in one deck.
+     - not built yet, listed in ``signoff/pending`` with the model
+   * - Q4
+     - LVS of the drawn string would fail on a clean layout, because the schematic held 32 wire
+       resistors and 32 wire capacitors that extraction does not write.
+     - minor
+     - The wire loads left the schematic when the string was drawn, and the drawn ports equal the
+       schematic's.
+     - ``signoff/string1.toml`` (LVS)
+   * - Q5
+     - A diagonal shuffle of 40 units cannot cancel a linear gradient at every tap, because an array
+       with an even side puts no unit on the centre.
+     - minor
+     - The placement check reports the worst residual of the drawn order and of a plain row order,
+       and their ratio, and refuses a zero.
+     - ``make layout`` (``ladder/placement.py``), ``tests/test_placement.py``
+   * - L1
+     - ngspice's ``dc`` sweep starts every point cold here, so 1024 operating points of the core
+       would take about an hour a run (3.8 s a point on gmin stepping).
+     - serious
+     - The core's step of the linearity bench is a transient with the selects stepping code by
+       code, read at the settled end of each window. Its first point is a true operating point at
+       code 0 and is compared with the code-0 sample, and ``make linearity-transient`` compares the
+       whole sweep with the first cut's channel transient.
+     - ``linearity`` (``drift_max_lsb``, ``zero_op_diff_lsb``), ``make linearity-transient``

@@ -16,7 +16,7 @@ import numpy as np  # noqa: E402
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from ladder import stimulus  # noqa: E402
-from ladder.linearity import analyse, run_levels, transfer_errors  # noqa: E402
+from ladder.linearity import analyse, load_levels, transfer_errors  # noqa: E402
 from ladder.waveform import read_columns  # noqa: E402
 
 LSB = 1.2 / 1024
@@ -26,7 +26,7 @@ OUT = Path(__file__).resolve().parent / "img"
 def linearity(run):
     curves = []
     for folder in sorted((run / "spec" / "linearity").glob("tt*")):
-        levels, _ = run_levels(folder)
+        levels = load_levels(folder)
         curves.append((folder.name, levels, analyse(levels, 1.2)["inl_abs_max_lsb"]))
     name, levels, _ = max(curves, key=lambda curve: curve[2])
     dnl, inl = transfer_errors(levels)

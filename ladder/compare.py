@@ -4,7 +4,7 @@ import sys
 
 import numpy as np
 
-from ladder.linearity import run_levels
+from ladder.linearity import load_levels
 from ladder.waveform import MeasurementError, main_guard, print_figures
 
 
@@ -21,7 +21,7 @@ def largest_move(first, second, vref=1.2):
 def main():
     if len(sys.argv) != 3:
         raise MeasurementError("usage: python3 -m ladder.compare RUN_FOLDER RUN_FOLDER")
-    move, code = largest_move(run_levels(sys.argv[1])[0], run_levels(sys.argv[2])[0])
+    move, code = largest_move(load_levels(sys.argv[1]), load_levels(sys.argv[2]))
     print_figures({"code_move_max_lsb": move, "code_move_worst_code": code})
 
 

@@ -23,6 +23,26 @@ def worst_error(levels, sequence, vref, bits=10):
     return float(abs(error[worst])), int(sequence[worst]), error
 
 
+def smallest_step(levels, sequence, vref, bits=10):
+    """Smallest step between neighbouring entries of the sequence whose codes differ by one, in ideal LSB.
+
+    Each step is taken from the lower code to the upper one, whichever comes first, and the lower code
+    of the smallest step is returned with it.
+    """
+    levels = np.asarray(levels, dtype=float)
+    sequence = np.asarray(sequence, dtype=int)
+    if levels.shape != sequence.shape:
+        raise MeasurementError(f"{levels.size} levels for {sequence.size} codes")
+    moves = np.diff(sequence)
+    pairs = np.flatnonzero(np.abs(moves) == 1)
+    if pairs.size == 0:
+        raise MeasurementError("the sequence holds no pair of adjacent codes")
+    steps = np.diff(levels)[pairs] * moves[pairs] / (vref / 2 ** bits)
+    smallest = int(np.argmin(steps))
+    first = pairs[smallest]
+    return float(steps[smallest]), int(min(sequence[first], sequence[first + 1]))
+
+
 def main():
     folder = run_dir()
     params = read_params(os.path.join(folder, "function.params"))
@@ -31,9 +51,12 @@ def main():
     table = read_columns(os.path.join(folder, "function.data"), 2)
     levels, drift = window_samples(table[:, 0], table[:, 1], edges)
     error, code, _ = worst_error(levels, sequence, vref)
+    step, step_code = smallest_step(levels, sequence, vref)
     print_figures({
         "error_lsb": error,
         "error_code": code,
+        "step_min_lsb": step,
+        "step_min_code": step_code,
         "drift_max_lsb": float(np.max(drift) / (vref / 1024)),
     })
 

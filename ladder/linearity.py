@@ -10,6 +10,7 @@ from ladder.waveform import (MeasurementError, main_guard, print_figures, read_c
 
 
 STIMULUS = "benches/stimuli/linearity.stim"
+LEVELS = "levels.txt"
 
 
 def transfer_errors(levels):
@@ -27,6 +28,22 @@ def run_levels(folder):
         raise MeasurementError(f"{STIMULUS} does not step through codes 0 to 1023 in order")
     table = read_columns(os.path.join(folder, "linearity.data"), 2)
     return window_samples(table[:, 0], table[:, 1], edges)
+
+
+def save_levels(folder, levels):
+    np.savetxt(os.path.join(folder, LEVELS), levels, fmt="%.9e", header="settled output at codes 0 to 1023, V")
+
+
+def load_levels(folder):
+    """The settled levels that a linearity run saved, one a code."""
+    path = os.path.join(folder, LEVELS)
+    try:
+        levels = np.loadtxt(path, ndmin=1)
+    except (OSError, ValueError) as error:
+        raise MeasurementError(f"cannot read {path}: {error}") from error
+    if levels.shape != (1024,) or not np.all(np.isfinite(levels)):
+        raise MeasurementError(f"{path} does not hold 1024 finite levels")
+    return levels
 
 
 def analyse(levels, vref, bits=10):
@@ -66,6 +83,7 @@ def main():
     params = read_params(os.path.join(folder, "linearity.params"))
     vref, zero_op = require(params, "vref", "zero_op")
     levels, drift = run_levels(folder)
+    save_levels(folder, levels)
     figures = analyse(levels, vref)
     figures["drift_max_lsb"] = float(np.max(drift) / (vref / 1024))
     figures["zero_op_diff_lsb"] = float((levels[0] - zero_op) / (vref / 1024))

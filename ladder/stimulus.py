@@ -12,6 +12,11 @@ from ladder.waveform import MeasurementError
 PINS = ["rst_n", "clk"] + [f"code{bit}" for bit in range(9, -1, -1)]
 LEAD_IN = 1e-6
 
+# The carries 0-1, 1-2, 3-4, 7-8 and 15-16 lie inside a segment. The carry 31-32 is the segment
+# boundary, which the function sequence crosses in every segment.
+FINE_CARRY_SEGMENTS = (6, 25)
+FINE_CARRY_CODES = (0, 1, 2, 3, 4, 7, 8, 15, 16)
+
 
 def rows(windows):
     """Rows of (time, rst_n, clk, code) for a list of (code, window length) pairs."""
@@ -76,8 +81,9 @@ def read(path):
 
 def sequences():
     """The committed stimuli: name, windows and title."""
-    # The lowest codes hold the buffers in deep triode, where they settle slowly.
-    ramp = [(code, 20e-6 if code < 16 else 3e-6) for code in range(1024)]
+    # The lowest codes hold the buffers in deep triode, where they settle slowly. At the first code of a
+    # segment a coarse buffer moves by two taps.
+    ramp = [(code, 20e-6 if code < 16 else 12e-6 if code % 32 == 0 else 3e-6) for code in range(1024)]
 
     function = [0, 1023, 0, 341, 682, 341, 511, 512, 511]
     for coarse in range(31):
@@ -85,14 +91,22 @@ def sequences():
     for coarse in range(31, 0, -1):
         function += [32 * coarse, 32 * coarse - 1]
 
+    # every carry of the fine code, up and down, in one even and one odd segment
+    for coarse in FINE_CARRY_SEGMENTS:
+        upward = [32 * coarse + fine for fine in FINE_CARRY_CODES]
+        function += upward + upward[::-1]
+
     settle = [(0, 5e-6), (1023, 20e-6), (0, 20e-6)]
     mid = [(0, 2e-6), (512, 248e-6)]
+    supply = [(0, 20e-6), (512, 20e-6), (1023, 20e-6)]
     return [
-        ("linearity", ramp, "every code once, upward, 3 us a code and 20 us for codes 0 to 15"),
+        ("linearity", ramp, "every code once, upward, 3 us a code, 12 us for a segment's first code and 20 us for codes 0 to 15"),
+        ("logic", [(code, 200e-9) for code in range(1024)], "every code once, upward, 200 ns a code"),
         ("function", [(code, 12e-6 if index < 3 else 5e-6) for index, code in enumerate(function)],
-         "full scale, all bits, every segment boundary both ways, 5 us a code after the full-scale steps"),
+         "full scale, all bits, every segment boundary and fine carry both ways, 5 us a code after the full-scale steps"),
         ("settling", settle, "full-scale rise and fall, 20 us each"),
         ("midscale", mid, "code 512 held"),
+        ("supply", supply, "codes 0, 512 and 1023, 20 us each"),
     ]
 
 

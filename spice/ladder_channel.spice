@@ -1,47 +1,8 @@
-* kastel-ladder channel: analog core with the segment decoder co-simulated in Icarus
+* kastel-ladder channel: the decoder's logic and the analog core, joined by the select nets
 .subckt ladder_channel VDDA VSSA VDDL VREF CODE9 CODE8 CODE7 CODE6 CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 CLK RST_N OUT
 
-* logic inputs, kit buffers on the logic rail
-xenter_clk CLK VSSA VSSA VDDL VDDL clk_buf sky130_fd_sc_hd__buf_2
-xenter_rst_n RST_N VSSA VSSA VDDL VDDL rst_n_buf sky130_fd_sc_hd__buf_2
-xenter_code9 CODE9 VSSA VSSA VDDL VDDL code9_buf sky130_fd_sc_hd__buf_2
-xenter_code8 CODE8 VSSA VSSA VDDL VDDL code8_buf sky130_fd_sc_hd__buf_2
-xenter_code7 CODE7 VSSA VSSA VDDL VDDL code7_buf sky130_fd_sc_hd__buf_2
-xenter_code6 CODE6 VSSA VSSA VDDL VDDL code6_buf sky130_fd_sc_hd__buf_2
-xenter_code5 CODE5 VSSA VSSA VDDL VDDL code5_buf sky130_fd_sc_hd__buf_2
-xenter_code4 CODE4 VSSA VSSA VDDL VDDL code4_buf sky130_fd_sc_hd__buf_2
-xenter_code3 CODE3 VSSA VSSA VDDL VDDL code3_buf sky130_fd_sc_hd__buf_2
-xenter_code2 CODE2 VSSA VSSA VDDL VDDL code2_buf sky130_fd_sc_hd__buf_2
-xenter_code1 CODE1 VSSA VSSA VDDL VDDL code1_buf sky130_fd_sc_hd__buf_2
-xenter_code0 CODE0 VSSA VSSA VDDL VDDL code0_buf sky130_fd_sc_hd__buf_2
-
-* decoder
-aenter [clk_buf rst_n_buf code9_buf code8_buf code7_buf code6_buf code5_buf code4_buf code3_buf code2_buf code1_buf code0_buf]
-+ [clk_d rst_n_d code9_d code8_d code7_d code6_d code5_d code4_d code3_d code2_d code1_d code0_d] ladder_enter
-adecoder [clk_d rst_n_d code9_d code8_d code7_d code6_d code5_d code4_d code3_d code2_d code1_d code0_d]
-+ [sa4_d sa3_d sa2_d sa1_d sa0_d sb3_d sb2_d sb1_d sb0_d sf5_d sf4_d sf3_d sf2_d sf1_d sf0_d] ladder_decoder_cosim
-aleave [sa4_d sa3_d sa2_d sa1_d sa0_d sb3_d sb2_d sb1_d sb0_d sf5_d sf4_d sf3_d sf2_d sf1_d sf0_d]
-+ [sa4_raw sa3_raw sa2_raw sa1_raw sa0_raw sb3_raw sb2_raw sb1_raw sb0_raw sf5_raw sf4_raw sf3_raw sf2_raw sf1_raw sf0_raw] ladder_leave
-.model ladder_enter adc_bridge in_low={0.5*vddl} in_high={0.5*vddl}
-.model ladder_decoder_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/ladder_cosim.vvp"]
-.model ladder_leave dac_bridge out_low=0 out_high={vddl} t_rise=0.2n t_fall=0.2n
-
-* select drivers, kit buffers on the logic rail
-xleave_sa4 sa4_raw VSSA VSSA VDDL VDDL sa4 sky130_fd_sc_hd__buf_2
-xleave_sa3 sa3_raw VSSA VSSA VDDL VDDL sa3 sky130_fd_sc_hd__buf_2
-xleave_sa2 sa2_raw VSSA VSSA VDDL VDDL sa2 sky130_fd_sc_hd__buf_2
-xleave_sa1 sa1_raw VSSA VSSA VDDL VDDL sa1 sky130_fd_sc_hd__buf_2
-xleave_sa0 sa0_raw VSSA VSSA VDDL VDDL sa0 sky130_fd_sc_hd__buf_2
-xleave_sb3 sb3_raw VSSA VSSA VDDL VDDL sb3 sky130_fd_sc_hd__buf_2
-xleave_sb2 sb2_raw VSSA VSSA VDDL VDDL sb2 sky130_fd_sc_hd__buf_2
-xleave_sb1 sb1_raw VSSA VSSA VDDL VDDL sb1 sky130_fd_sc_hd__buf_2
-xleave_sb0 sb0_raw VSSA VSSA VDDL VDDL sb0 sky130_fd_sc_hd__buf_2
-xleave_sf5 sf5_raw VSSA VSSA VDDL VDDL sf5 sky130_fd_sc_hd__buf_2
-xleave_sf4 sf4_raw VSSA VSSA VDDL VDDL sf4 sky130_fd_sc_hd__buf_2
-xleave_sf3 sf3_raw VSSA VSSA VDDL VDDL sf3 sky130_fd_sc_hd__buf_2
-xleave_sf2 sf2_raw VSSA VSSA VDDL VDDL sf2 sky130_fd_sc_hd__buf_2
-xleave_sf1 sf1_raw VSSA VSSA VDDL VDDL sf1 sky130_fd_sc_hd__buf_2
-xleave_sf0 sf0_raw VSSA VSSA VDDL VDDL sf0 sky130_fd_sc_hd__buf_2
+xlogic VDDL VSSA CODE9 CODE8 CODE7 CODE6 CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 CLK RST_N
++ sa4 sa3 sa2 sa1 sa0 sb3 sb2 sb1 sb0 sf5 sf4 sf3 sf2 sf1 sf0 ladder_logic
 
 xcore VDDA VSSA VDDL VREF sa4 sa3 sa2 sa1 sa0 sb3 sb2 sb1 sb0
 + sf5 sf4 sf3 sf2 sf1 sf0 OUT ladder_core

@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from ladder import stimulus
+from ladder import linearity, stimulus
 from ladder.linearity import analyse
 from ladder.waveform import MeasurementError, read_columns, read_params, window_samples
 
@@ -150,3 +150,21 @@ def test_params_reader_rejects_a_word(tmp_path):
     path.write_text("dwell two\n")
     with pytest.raises(MeasurementError):
         read_params(path)
+
+
+def test_saved_levels_read_back(tmp_path):
+    levels = np.arange(1024) * 1.2 / 1024 + 4.6e-3
+    linearity.save_levels(tmp_path, levels)
+    assert np.array_equal(linearity.load_levels(tmp_path), np.loadtxt(tmp_path / linearity.LEVELS))
+    assert linearity.load_levels(tmp_path)[1023] == pytest.approx(levels[1023], rel=1e-9)
+
+
+def test_missing_or_short_levels_fail(tmp_path):
+    with pytest.raises(MeasurementError):
+        linearity.load_levels(tmp_path)
+    linearity.save_levels(tmp_path, np.zeros(1023))
+    with pytest.raises(MeasurementError):
+        linearity.load_levels(tmp_path)
+    (tmp_path / linearity.LEVELS).write_text("0.1\nabc\n")
+    with pytest.raises(MeasurementError):
+        linearity.load_levels(tmp_path)

@@ -1,0 +1,32 @@
+kastel-ladder linearity, second step: the analog core settled at every code
+.include $SIGNOFF_HEADER
+.include $SIGNOFF_NETLIST
+.include $ROOT/spice/ladder_core.spice
+
+vdda vdda 0 {vdd}
+vddl vddl 0 {vddl}
+vreference reference 0 {vref}
+rreference reference vref 100
+.csparam vref_ideal = {vref}
+
+* select pins at the first step's levels, through kit buffers as in the channel
+.include $SIGNOFF_DIR/selects.inc
+
+xcore vdda 0 vddl vref sa4 sa3 sa2 sa1 sa0 sb3 sb2 sb1 sb0 sf5 sf4 sf3 sf2 sf1 sf0 out ladder_core
+cload out 0 5p
+
+* Backward Euler settles without ringing, and its settled end of a window is the operating point
+* whatever the local error on the way, so the error bound may be loose.
+.options reltol=1e-4 vntol=1e-6 abstol=1e-12 chgtol=1e-12 method=gear maxord=1 trtol=30 klu
+.control
+save v(out) v.xcore.vsense_a#branch v.xcore.vsense_b#branch v.xcore.vsense_o#branch
+tran 100n 3626u 0 3u
+set wr_singlescale
+wrdata core.data v(out) v.xcore.vsense_a#branch v.xcore.vsense_b#branch v.xcore.vsense_o#branch
+
+* The first point is the operating point at code 0.
+let zero_op = v(out)[0]
+echo "vref $&vref_ideal" > core.params
+echo "zero_op $&zero_op" >> core.params
+.endc
+.end

@@ -1,25 +1,0 @@
-kastel-ladder linearity bench at ten times tighter tolerances
-.include $ROOT/benches/channel_fixture.inc
-vdda vdda 0 {vdd}
-
-astimulus [rst_n_d clk_d code9_d code8_d code7_d code6_d code5_d code4_d code3_d code2_d code1_d code0_d] stimulus
-.model stimulus d_source input_file="$ROOT/benches/stimuli/linearity.stim"
-
-.options reltol=1e-5 vntol=1e-7 abstol=1e-13 chgtol=1e-13 klu
-.control
-save v(out) v.xchannel.xcore.vsense_a#branch v.xchannel.xcore.vsense_b#branch v.xchannel.xcore.vsense_o#branch
-tran 100n 3346u 0 500n
-set wr_singlescale
-wrdata linearity.data v(out)
-
-* The first point is the operating point, where the decoder still shows code 0.
-let zero_op = v(out)[0]
-echo "vref $&vref_ideal" > linearity.params
-echo "zero_op $&zero_op" >> linearity.params
-let last = length(time) - 1
-let iba_ua = 1e6 * v.xchannel.xcore.vsense_a#branch[last]
-let ibb_ua = 1e6 * v.xchannel.xcore.vsense_b#branch[last]
-let ibo_ua = 1e6 * v.xchannel.xcore.vsense_o#branch[last]
-print iba_ua ibb_ua ibo_ua
-.endc
-.end
