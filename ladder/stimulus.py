@@ -81,9 +81,9 @@ def read(path):
 
 def sequences():
     """The committed stimuli: name, windows and title."""
-    # The lowest codes hold the buffers in deep triode, where they settle slowly. At the first code of a
-    # segment a coarse buffer moves by two taps.
-    ramp = [(code, 20e-6 if code < 16 else 12e-6 if code % 32 == 0 else 3e-6) for code in range(1024)]
+    # The first segment holds the buffers near triode, where they settle slowly. At the first code of
+    # every other segment a coarse buffer moves by two taps.
+    ramp = [(code, 20e-6 if code < 32 else 12e-6 if code % 32 == 0 else 3e-6) for code in range(1024)]
 
     function = [0, 1023, 0, 341, 682, 341, 511, 512, 511]
     for coarse in range(31):
@@ -100,7 +100,7 @@ def sequences():
     mid = [(0, 2e-6), (512, 248e-6)]
     supply = [(0, 20e-6), (512, 20e-6), (1023, 20e-6)]
     return [
-        ("linearity", ramp, "every code once, upward, 3 us a code, 12 us for a segment's first code and 20 us for codes 0 to 15"),
+        ("linearity", ramp, "every code once, upward, 3 us a code, 12 us for a segment's first code and 20 us for codes 0 to 31"),
         ("logic", [(code, 200e-9) for code in range(1024)], "every code once, upward, 200 ns a code"),
         ("function", [(code, 12e-6 if index < 3 else 5e-6) for index, code in enumerate(function)],
          "full scale, all bits, every segment boundary and fine carry both ways, 5 us a code after the full-scale steps"),

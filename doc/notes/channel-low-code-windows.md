@@ -12,3 +12,6 @@ The linearity stimulus now gives codes 0 to 15 windows of 20 us and keeps 3 us f
 stretches cost few time points, so the run grows by about 0.27 ms of channel time and little CPU time.
 The function bench likewise gives its first three windows (0, 1023, 0) 12 us, because the falling
 full-scale step takes up to 9.3 us to reach 0.5 LSB at ss_hot.
+
+The linearity bench that reads the analog core alone by backward Euler settles these codes more
+slowly still, and gives the whole first segment (codes 0 to 31) 20 us windows.

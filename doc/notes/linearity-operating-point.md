@@ -49,6 +49,11 @@ backward Euler with long steps decays a tail more slowly than the circuit does (
 step where the circuit decays by `exp(-h/tau)`), although it ends on the exact operating point. The
 first code of every segment now gets a 12 us window, which costs a few long steps each.
 
+The first whole sign-off run with these windows (a clean clone of commit 612fe3f, 24 runs) printed a
+drift of up to 0.034 LSB, at ss_hot, and every code above 0.01 LSB lay between 16 and 30. The output
+buffer there still holds 20 to 35 mV and settles nearly as slowly as below code 16, which had 20 us
+windows already. The whole first segment now gets 20 us.
+
 ## Logic step
 
 The first step costs about 16 time points a code whatever its tolerances, because every one of them
