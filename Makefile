@@ -79,3 +79,17 @@ layout:
 
 layout-png: layout
 	klayout -zz -r layout/string1_png.py
+
+# Crossing corners, outside CI: each block's shortest bench once at every corner of
+# crossings/ladder.toml, one corner a call. Results land in build/crossings/.
+CROSSING_BENCHES := bias_psrr buffer_psrr tree string
+CROSSING_CORNERS := ff_cold ff_cold_low ff_hot_low ss_cold_rclow ss_hot_rclow ff_cold_rchigh ff_hot_rchigh
+
+.PHONY: crossings
+
+crossings:
+	rm -rf build/crossings && mkdir -p build/crossings
+	@status=0; for bench in $(CROSSING_BENCHES); do for corner in $(CROSSING_CORNERS); do \
+		$(SIGNOFF) sim crossings/ladder.toml $$bench --corner $$corner --out build/crossings/$$bench.$$corner \
+			>> build/crossings/$$bench.txt 2>&1 || { echo "$$bench at $$corner failed"; status=1; }; \
+	done; done; cat build/crossings/*.txt; exit $$status

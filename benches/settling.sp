@@ -11,7 +11,11 @@ save v(out) v.xchannel.xcore.vsense_a#branch v.xchannel.xcore.vsense_b#branch v.
 tran 10n 47u 0 20n
 set wr_singlescale
 wrdata settling.data v(out)
+
+* The first point is the operating point, where the decoder still shows code 0.
+let zero_op = v(out)[0]
 echo "vref $&vref_ideal" > settling.params
+echo "zero_op $&zero_op" >> settling.params
 let last = length(time) - 1
 let iba_ua = 1e6 * v.xchannel.xcore.vsense_a#branch[last]
 let ibb_ua = 1e6 * v.xchannel.xcore.vsense_b#branch[last]

@@ -8,18 +8,25 @@ from ladder import stimulus
 from ladder.waveform import (MeasurementError, main_guard, print_figures, read_columns, read_params,
                              require, run_dir)
 
+# A rise whose output still moves by more than this over the second half of its window has a tail
+# that the window cut off, so its end value is no final value.
+RISE_DRIFT_LSB = 0.01
 
-def settle_time(time, value, edge, end, band):
-    """Time from `edge` after which the output stays within `band` of its value at `end`.
 
-    The final value is the one at `end`. The output must be inside the band over the last fifth of
-    the window, or the step has not settled and no figure is given.
+def settle_time(time, value, edge, end, band, final=None):
+    """Time from `edge` after which the output stays within `band` of its final value.
+
+    The final value is `final` where it is known, else the output at `end`. The output must be inside
+    the band over the last fifth of the window, or the step has not settled and no figure is given.
     """
     if not (time[0] <= edge < end <= time[-1] + 1e-15):
         raise MeasurementError(f"window {edge:.6g} to {end:.6g} s is not inside the run")
     if band <= 0:
         raise MeasurementError("band must be positive")
-    final = float(np.interp(end, time, value))
+    if final is None:
+        final = float(np.interp(end, time, value))
+    elif not np.isfinite(final):
+        raise MeasurementError("the final value is not finite")
     inside = (time >= edge) & (time <= end)
     window_time = time[inside]
     outside = np.abs(value[inside] - final) > band
@@ -28,6 +35,7 @@ def settle_time(time, value, edge, end, band):
     last = int(np.flatnonzero(outside)[-1])
     if window_time[last] >= end - 0.2 * (end - edge):
         raise MeasurementError(f"the step at {edge:.6g} s has not settled by {end:.6g} s")
+
     # interpolate the band crossing after the last sample outside
     t0, t1 = window_time[last], window_time[last + 1]
     v0, v1 = value[inside][last] - final, value[inside][last + 1] - final
@@ -36,22 +44,51 @@ def settle_time(time, value, edge, end, band):
     return float(crossing - edge)
 
 
-def main():
-    folder = run_dir()
+def end_drift(time, value, edge, end):
+    """Largest distance from the value at `end` over the second half of the window."""
+    middle = 0.5 * (edge + end)
+    inside = (time >= middle) & (time <= end)
+    if np.count_nonzero(inside) < 2:
+        raise MeasurementError(f"too few points between {middle:.6g} and {end:.6g} s")
+    final = float(np.interp(end, time, value))
+    return float(np.max(np.abs(value[inside] - final)))
+
+
+def figures(folder, stimulus_path="benches/stimuli/settling.stim"):
     params = read_params(os.path.join(folder, "settling.params"))
-    (vref,) = require(params, "vref")
-    edges, codes = stimulus.read("benches/stimuli/settling.stim")
+    vref, zero_op = require(params, "vref", "zero_op")
+    edges, codes = stimulus.read(stimulus_path)
     if list(codes) != [0, 1023, 0]:
         raise MeasurementError("the settling stimulus must step 0, 1023, 0")
     table = read_columns(os.path.join(folder, "settling.data"), 2)
-    band = 0.5 * vref / 1024
-    rise = settle_time(table[:, 0], table[:, 1], edges[1], edges[2], band)
-    fall = settle_time(table[:, 0], table[:, 1], edges[2], edges[3], band)
-    print_figures({
+    time, value = table[:, 0], table[:, 1]
+    lsb = vref / 1024
+    band = 0.5 * lsb
+
+    # windows end 10 ns before the next clock edge, ahead of any response to it
+    ends = edges[1:] - 10e-9
+
+    # rise: the output at the window's end, once its tail has died
+    drift = end_drift(time, value, edges[1], ends[1])
+    if drift > RISE_DRIFT_LSB * lsb:
+        raise MeasurementError(f"the rise still moves by {drift / lsb:.4f} LSB over the second half of its window")
+    rise = settle_time(time, value, edges[1], ends[1], band)
+
+    # The fall ends at code 0, where the loop is slowest and a tail can outlast the window. Its final
+    # value is the operating point at the start of the run, where reset holds the decoder at code 0.
+    fall = settle_time(time, value, edges[2], ends[2], band, final=zero_op)
+    residual = float(np.interp(ends[2], time, value)) - zero_op
+    return {
         "settle_us": max(rise, fall) * 1e6,
         "settle_rise_us": rise * 1e6,
         "settle_fall_us": fall * 1e6,
-    })
+        "rise_drift_lsb": drift / lsb,
+        "fall_residual_lsb": residual / lsb,
+    }
+
+
+def main():
+    print_figures(figures(run_dir()))
 
 
 if __name__ == "__main__":

@@ -31,9 +31,14 @@ xmpc3 mirror bias_pcasc load_left VDDA sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 as=
 xmpc4 stage1 bias_pcasc load_right VDDA sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 as=5.8 ad=5.8 ps=40.6 pd=40.6 $ low Vdsat for gate drive at code 0
 
 * output stage
-xmo OUT stage1 VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=600 l=0.5 as=174 ad=174 ps=1200.6 pd=1200.6 $ W/L 1200, I2/beta below 3e-4 V2 at ss_hot with 7.5 uA bias
+xmo OUT stage1 VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=600 l=0.5 as=174 ad=174 ps=1200.6 pd=1200.6 $ W/L 1200, weak inversion at code 0, where a wider device only adds gate capacitance
 
 * compensation
-xrz stage1 miller VSSA sky130_fd_pr__res_high_po_0p69 l=28 $ about 13.7 kohm, LHP zero near 2.4 MHz holds the 15 pF case
-xcc miller OUT sky130_fd_pr__cap_mim_m3_1 w=56.86 l=56.86 $ 6.5 pF, 1.2 MHz crossing and 1.4 V/us slew at 5 uA
+* The Miller capacitor returns to the cascode source, not to the output stage's gate. Near code 0 the
+* output NMOS is in triode and holds OUT near AC ground, and a capacitor on the gate would then load
+* the slow code-0 loop with its full value. On the cascode source it leaves only the gate there.
+* Keep the series resistor small. At 4 kohm the small-signal margin rose further, but a rising step at
+* ss_cold overshot by 42 mV and rang for several microseconds.
+xrc fold_right miller VSSA sky130_fd_pr__res_high_po_0p69 l=3 $ about 1.5 kohm, 65 deg at ff_hot with the channel's load
+xcc miller OUT sky130_fd_pr__cap_mim_m3_1 w=63.1 l=63.1 $ 8 pF, 1.1 MHz crossing at tt and 1 V/us rising slew at ss_cold
 .ends

@@ -1,12 +1,18 @@
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
 
-from ladder.settling import settle_time
+from ladder import stimulus
+from ladder.settling import end_drift, settle_time
+from ladder.settling import figures as settling_figures
 from ladder.waveform import MeasurementError
 
 BAND = 0.5 * 1.2 / 1024
+ROOT = Path(__file__).resolve().parent.parent
+STIMULUS = ROOT / "benches" / "stimuli" / "settling.stim"
+CASES = ROOT / "tests" / "cases"
 
 
 def step(direction, tau=1e-6, edge=2e-6, end=30e-6, start=0.0, final=1.2):
@@ -51,3 +57,81 @@ def test_window_outside_the_run_fails():
     time, value, edge, end = step(1)
     with pytest.raises(MeasurementError):
         settle_time(time, value, edge, end + 1e-6, BAND)
+
+
+def code_zero_fall(tail_tau=3.2e-6, tail=10e-3, edge=26e-6, end=46e-6, final=4.67e-3):
+    # slewed full-scale fall, then a small slow tail that is still 0.02 mV high when the window ends
+    time = np.linspace(0, 47e-6, 470001)
+    after = np.clip(time - edge, 0, None)
+    fast = (1.2 - final - tail) * np.exp(-after / 0.3e-6)
+    value = np.where(time < edge, 1.2, final + fast + tail * np.exp(-after / tail_tau))
+    return time, value, edge, end, final
+
+
+def test_fall_with_a_long_tail_uses_the_known_final_value():
+    time, value, edge, end, final = code_zero_fall()
+    expected = 3.2e-6 * math.log(10e-3 / BAND)
+    assert settle_time(time, value, edge, end, BAND, final=final) == pytest.approx(expected, rel=2e-3)
+    # the value at the window's end is 0.017 LSB high and reads about 0.1 us short
+    short = settle_time(time, value, edge, end, BAND)
+    assert expected - short > 0.08e-6
+
+
+def test_fall_towards_a_wrong_final_value_fails():
+    time, value, edge, end, final = code_zero_fall()
+    with pytest.raises(MeasurementError):
+        settle_time(time, value, edge, end, BAND, final=final + 2 * BAND)
+    with pytest.raises(MeasurementError):
+        settle_time(time, value, edge, end, BAND, final=float("nan"))
+
+
+@pytest.mark.parametrize("tau, moving", [(0.3e-6, False), (6e-6, True)])
+def test_end_drift_shows_a_tail_cut_off_by_the_window(tau, moving):
+    time, value, edge, end = step(1, tau=tau, end=20e-6)
+    drift = end_drift(time, value, edge, end)
+    assert (drift > 0.01 * 1.2 / 1024) == moving
+    if moving:
+        # the tail moves by its residual at mid-window less its residual at the end
+        expected = 1.2 * (math.exp(-9e-6 / tau) - math.exp(-18e-6 / tau))
+        assert drift == pytest.approx(expected, rel=1e-3)
+
+
+def write_run(folder, params, rise_tau=0.5e-6, fall_tau=3.2e-6):
+    edges, _ = stimulus.read(STIMULUS)
+    time = np.linspace(0, edges[-1], 47001)
+    value = np.interp(time, *code_zero_fall(tail_tau=fall_tau, edge=edges[2], end=edges[3])[:2])
+    rise = (time >= edges[1]) & (time < edges[2])
+    value[rise] = 1.2 - (1.2 - 4.67e-3) * np.exp(-(time[rise] - edges[1]) / rise_tau)
+    value[time < edges[1]] = 4.67e-3
+    np.savetxt(folder / "settling.data", np.column_stack([time, value]))
+    (folder / "settling.params").write_text(params)
+
+
+def test_figures_from_a_run_folder(tmp_path):
+    write_run(tmp_path, "vref 1.2\nzero_op 4.67e-3\n")
+    figures = settling_figures(str(tmp_path), STIMULUS)
+    assert figures["settle_fall_us"] == pytest.approx(3.2 * math.log(10e-3 / BAND), rel=2e-3)
+    assert figures["settle_rise_us"] == pytest.approx(0.5 * math.log((1.2 - 4.67e-3) / BAND), rel=2e-3)
+    assert figures["settle_us"] == figures["settle_fall_us"]
+    assert 0.01 < figures["fall_residual_lsb"] < 0.03
+
+
+def test_slow_rise_sets_the_figure(tmp_path):
+    write_run(tmp_path, "vref 1.2\nzero_op 4.67e-3\n", rise_tau=0.8e-6, fall_tau=0.5e-6)
+    figures = settling_figures(str(tmp_path), STIMULUS)
+    assert figures["settle_us"] == figures["settle_rise_us"]
+    assert figures["settle_rise_us"] == pytest.approx(0.8 * math.log((1.2 - 4.67e-3) / BAND), rel=2e-3)
+    assert figures["settle_fall_us"] < 0.5 * figures["settle_rise_us"]
+
+
+def test_run_without_its_operating_point_fails(tmp_path):
+    write_run(tmp_path, "vref 1.2\n")
+    with pytest.raises(MeasurementError):
+        settling_figures(str(tmp_path), STIMULUS)
+
+
+def test_garbled_run_fails(tmp_path):
+    write_run(tmp_path, "vref 1.2\nzero_op 4.67e-3\n")
+    (tmp_path / "settling.data").write_text((CASES / "garbled.data").read_text())
+    with pytest.raises(MeasurementError):
+        settling_figures(str(tmp_path), STIMULUS)

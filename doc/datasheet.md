@@ -108,3 +108,54 @@ largest first-string tap error of 0.39 LSB after an endpoint fit.
 The extracted first string, the Verilog-A model with its many-seed INL and monotonicity-yield sweeps,
 the decoder's routed timing, and the block benches at the crossing corners are not done yet. They are
 listed in `signoff/pending`.
+
+## Crossing corners
+
+The four operating corners leave out some crossings of process, supply, temperature and passives.
+Each block's shortest bench was run once at seven of them with `make crossings` on 2026-12-21, from
+commit 612fe3f with the compensation change to `ladder_buffer` in the work tree and the first
+string extracted. These corners are defined in `crossings/ladder.toml` and are never run by CI.
+
+| Corner | Process | VDDA | VDDL | Temperature | Passives |
+|---|---|---|---|---|---|
+| `ff_cold` | ff | 3.6 V | 1.98 V | -20 C | low |
+| `ff_cold_low` | ff | 3.0 V | 1.62 V | -20 C | low |
+| `ff_hot_low` | ff | 3.0 V | 1.62 V | 85 C | low |
+| `ss_cold_rclow` | ss | 3.0 V | 1.62 V | -20 C | low |
+| `ss_hot_rclow` | ss | 3.0 V | 1.62 V | 85 C | low |
+| `ff_cold_rchigh` | ff | 3.6 V | 1.98 V | -20 C | high |
+| `ff_hot_rchigh` | ff | 3.6 V | 1.98 V | 85 C | high |
+
+| Figure | `ff_cold` | `ff_cold_low` | `ff_hot_low` | `ss_cold_rclow` | `ss_hot_rclow` | `ff_cold_rchigh` | `ff_hot_rchigh` |
+|---|---|---|---|---|---|---|---|
+| `ladder_bias` sink current (uA) | 5.52 | 5.52 | 7.74 | 5.60 | 7.87 | 3.85 | 5.33 |
+| `ladder_bias` sink rejection of VDDA at 10 kHz (dB) | 78.2 | 76.8 | 76.5 | 77.1 | 76.6 | 76.7 | 77.8 |
+| `ladder_buffer` VDDA rejection at 10 kHz (dB) | 80.7 | 78.4 | 79.0 | 75.2 | 74.4 | 80.5 | 80.9 |
+| `ladder_buffer` VDDA rejection at 1 MHz (dB) | 49.6 | 49.1 | 46.0 | 43.3 | 40.3 | 48.8 | 45.9 |
+| `ladder_tree_f` worst path resistance over 0 to 1.2 V (kohm) | 3.02 | 6.29 | 5.95 | 16.00 | 9.95 | 3.02 | 3.18 |
+| `ladder_tree_a` worst path resistance (kohm) | 2.52 | 5.24 | 4.96 | 13.36 | 8.30 | 2.52 | 2.65 |
+| `ladder_tree_b` worst path resistance (kohm) | 2.02 | 4.19 | 3.97 | 10.70 | 6.64 | 2.02 | 2.12 |
+| `ladder_tree_f` off leakage with the taps at 1.2 V (nA) | 0.0543 | 0.0478 | 6.88 | 0.0295 | 0.467 | 0.0543 | 6.82 |
+| tree selection map errors | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| `ladder_string1` unit resistance (kohm) | 3.94 | 3.94 | 4.15 | 3.91 | 4.12 | 5.26 | 5.54 |
+| `ladder_string1` T0 with 1.2 V on the string (mV) | 4.669 | 4.669 | 4.669 | 4.669 | 4.669 | 4.669 | 4.669 |
+| `ladder_string2` unit resistance (kohm) | 2.58 | 2.58 | 2.70 | 2.50 | 2.62 | 3.43 | 3.59 |
+
+The bias and buffer benches above are small-signal ones, so the bias start-up bench, the buffer step
+bench and the channel's settling bench were also run once at each crossing, by hand with
+`signoff sim crossings/ladder.toml BENCH --corner X` on the same day and tree.
+
+| Figure | `ff_cold` | `ff_cold_low` | `ff_hot_low` | `ss_cold_rclow` | `ss_hot_rclow` | `ff_cold_rchigh` | `ff_hot_rchigh` |
+|---|---|---|---|---|---|---|---|
+| `ladder_bias` start-up after a 10 us ramp (us) | 6.24 | 7.24 | 6.73 | 7.79 | 7.31 | 6.34 | 5.90 |
+| `ladder_buffer` rising step to 0.59 mV, 5 pF (us) | 1.34 | 1.37 | 1.43 | 1.31 | 1.47 | 1.82 | 1.91 |
+| `ladder_buffer` falling step to 4.67 mV, 5 pF (us) | 1.42 | 1.45 | 1.75 | 1.43 | 1.71 | 1.88 | 2.26 |
+| `ladder_buffer` rising slew at 5 uA (V/us) | 1.42 | 1.39 | 1.44 | 1.41 | 1.40 | 1.17 | 1.17 |
+| channel, full-scale step to 0.5 LSB (us) | 1.72 | 1.75 | 1.63 | 1.78 | 1.56 | 2.88 | 2.79 |
+
+No block stopped working at a crossing. The worst cases are the bias current at 3.85 uA
+(`ff_cold_rchigh`) and 7.87 uA (`ss_hot_rclow`), just outside the 3.91 to 7.74 uA of the four
+corners, the buffer's rejection at 10 kHz of 74.4 dB (`ss_hot_rclow`), the bias start-up of 7.79 us
+(`ss_cold_rclow`) and the channel's settling of 2.88 us (`ff_cold_rchigh`). The trees depend on the
+process, the logic rail and the temperature alone, so their worst path stays at the 16.0 kohm of
+`ss_cold`, and their worst leakage of 6.88 nA (`ff_hot_low`) is within 1 % of that of `ff_hot`.
