@@ -6,8 +6,9 @@ astimulus [rst_n_d clk_d code9_d code8_d code7_d code6_d code5_d code4_d code3_d
 .model stimulus d_source input_file="$ROOT/benches/stimuli/linearity.stim"
 
 * Only the settled end of each window is read, so the local error may be loose on charge.
-* Newton's tolerances hold each sample to about 1 uV, well inside 0.01 LSB.
-.options reltol=1e-4 vntol=1e-6 abstol=1e-12 chgtol=1e-12 klu
+* Newton's tolerances hold each sample to about 1 uV, well inside 0.01 LSB. The trapezoidal rule
+* rings from point to point at the buffers' cascode compensation, by up to 0.18 LSB, so Gear it is.
+.options reltol=1e-4 vntol=1e-6 abstol=1e-12 chgtol=1e-12 method=gear klu
 .control
 save v(out) v.xchannel.xcore.vsense_a#branch v.xchannel.xcore.vsense_b#branch v.xchannel.xcore.vsense_o#branch
 tran 100n 3898u 0 500n

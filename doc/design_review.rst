@@ -5,8 +5,8 @@ Findings R1 to R7 come from the review of the plan that was held before design w
 concrete cases through it. S1 comes from a second reading of the plan, with nothing simulated. Q1 to Q5
 come from the review of the revised plan after the first cut (linearity by operating point, the drawn
 first string, the model), also worked by arithmetic. Each case held for the plan, which was changed to
-fix it. L1 was found while building the revised linearity bench. The last column names the bench or run
-that now covers the case.
+fix it. P1 to P4 come from a reading of the first cut's results, and L1 and B1 were found while they
+were repaired. The last column names the bench or run that now covers the case.
 
 .. list-table::
    :header-rows: 1
@@ -128,3 +128,37 @@ that now covers the case.
        code 0 and is compared with the code-0 sample, and ``make linearity-transient`` compares the
        whole sweep with the first cut's channel transient.
      - ``linearity`` (``drift_max_lsb``, ``zero_op_diff_lsb``), ``make linearity-transient``
+   * - P1
+     - The falling step to code 0 has a tail of about 3.2 us at ss_hot, and the settling bench took
+       its final value 20 us after the edge, where the output still lay about 0.02 LSB above it. The
+       first cut's 9.30 us read about 0.1 us short.
+     - minor
+     - The fall's final value is the run's own operating point at code 0, and a rise that still
+       moves over the second half of its window fails the run.
+     - ``settling`` (``fall_residual_lsb``, ``rise_drift_lsb``), ``tests/test_settling.py``
+   * - P2
+     - Settling had the thinnest margin of the channel and no mismatch sample.
+     - serious
+     - Run at ss_hot under six samples, where it failed (see B1), and held there by a project row.
+     - ``settling_mismatch``
+   * - P3
+     - Phase margin was measured near mid-scale only. At code 0 the output stages are in deep
+       triode, and at code 1023 the input pairs are nearest their headroom.
+     - serious
+     - The stability bench adds codes 0 and 1023 for A and the output buffer and codes 32 and 992
+       for B, and prints the least margin of each buffer.
+     - ``stability``
+   * - P4
+     - Supply current was measured at code 512 alone.
+     - minor
+     - The supply bench measures codes 0, 512 and 1023 and prints the largest.
+     - ``supply``
+   * - B1
+     - Under mismatch at ss_hot the fall to code 0 took up to 11.5 us. With a negative offset the
+       output buffer holds 2.8 mV, its output NMOS is in weak inversion, and the second stage's gain
+       then depends on the drain voltage alone, so the plan's ``I2 / beta`` rule stops helping. The
+       whole Miller capacitor loads the slow code-0 loop.
+     - serious
+     - The Miller capacitor returns through 1.5 kohm to the folding cascode's source, so at code 0
+       the first stage's node carries only the output gate. The worst of six samples is 2.8 us.
+     - ``settling``, ``settling_mismatch``, ``stability``

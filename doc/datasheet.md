@@ -76,9 +76,10 @@ The plots are drawn by `doc/plots.py` from the run folders of the same CI run (c
 
 ## Block figures
 
-The block benches run outside CI. The figures below are from the `make blocks` run of 2026-12-20, one
-corner a call, with the block cells and benches as committed. The buffer benches feed the buffer from
-an ideal 5 uA sink, so its corners differ from the channel's only in process, supply and temperature.
+The block benches run outside CI. The figures below are from the `make blocks` run of 2026-12-21 on
+commit bf8a15c, one corner a call, with the first string drawn and extracted. The buffer benches feed
+the buffer from an ideal 5 uA sink, so its corners differ from the channel's only in process, supply
+and temperature.
 
 | Block | Figure | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
@@ -87,27 +88,47 @@ an ideal 5 uA sink, so its corners differ from the channel's only in process, su
 | `ladder_bias` | start-up after a 10 us ramp (us) | 6.79 | 7.90 | 7.37 | 5.83 |
 | `ladder_bias` | sink rejection of VDDA at 10 kHz (dB) | 78.0 | 76.0 | 76.8 | 78.6 |
 | `ladder_buffer` | supply current (uA) | 53.3 | 54.3 | 54.7 | 54.1 |
-| `ladder_buffer` | phase margin into 5 pF and 100 kohm (deg) | 79.2 | 88.5 | 83.4 | 71.2 |
+| `ladder_buffer` | phase margin into 5 pF and 100 kohm (deg) | 81.6 | 84.8 | 84.4 | 77.8 |
+| `ladder_buffer` | unity-gain frequency (MHz) | 1.15 | 1.11 | 0.94 | 1.17 |
 | `ladder_buffer` | DC loop gain (dB) | 91.1 | 94.9 | 85.7 | 76.9 |
-| `ladder_buffer` | rising step to 0.59 mV, 5 pF (us) | 1.48 | 1.69 | 1.64 | 1.39 |
-| `ladder_buffer` | falling step to 4.67 mV, 5 pF (us) | 4.50 | 4.29 | 6.37 | 4.83 |
+| `ladder_buffer` | rising step to 0.59 mV, 5 pF (us) | 1.65 | 1.87 | 1.95 | 1.40 |
+| `ladder_buffer` | falling step to 4.67 mV, 5 pF (us) | 1.80 | 1.90 | 2.24 | 1.73 |
+| `ladder_buffer` | rising slew at 5 uA (V/us) | 1.26 | 1.04 | 1.14 | 1.46 |
 | `ladder_buffer` | output with the input at 0 V (mV) | 0.084 | 0.099 | 0.134 | 0.089 |
-| `ladder_buffer` | VDDA rejection at 10 kHz (dB) | 80.0 | 75.7 | 75.2 | 82.0 |
+| `ladder_buffer` | VDDA rejection at 10 kHz (dB) | 79.5 | 74.8 | 73.7 | 81.3 |
 | `ladder_tree_f` | worst path resistance over 0 to 1.2 V (kohm) | 5.77 | 16.0 | 9.95 | 3.18 |
 | `ladder_tree_a` | worst path resistance over 0 to 1.2 V (kohm) | 4.81 | 13.4 | 8.30 | 2.65 |
 | `ladder_tree_f` | off leakage with the taps at 1.2 V (nA) | 0.11 | 0.03 | 0.47 | 6.82 |
 | `ladder_string1` | unit resistance (kohm) | 4.70 | 5.22 | 5.50 | 4.15 |
 | `ladder_string1` | T0 with 1.2 V on the string (mV) | 4.669 | 4.669 | 4.669 | 4.669 |
 
-Six fixed-seed mismatch samples of `benches/buffer_step.sp` at typical, run while the buffer was
-designed, gave an input offset of 0.53 mV rms. Six samples of `benches/string.sp` at typical gave a
-largest first-string tap error of 0.39 LSB after an endpoint fit.
+The buffer's falling step to code 0 took 4.3 to 6.4 us with the first cut's compensation. The Miller
+capacitor now returns to the folding cascode's source, so at code 0 the first stage's node carries
+only the output gate (see `doc/notes/buffer-code-zero-tail.md`).
 
-## Not yet characterised
+Six fixed-seed mismatch samples of `benches/buffer_step.sp` at typical, run while the buffer was first
+designed, gave an input offset of 0.53 mV rms. The compensation change leaves the input pair as it
+was, and that run was not repeated.
 
-The extracted first string, the Verilog-A model with its many-seed INL and monotonicity-yield sweeps,
-the decoder's routed timing, and the block benches at the crossing corners are not done yet. They are
-listed in `signoff/pending`.
+## First string layout
+
+The first string is drawn by `layout/string1.tcl` with the kit's `res_high_po_2p85` generator. The 40
+units stand in a 5 x 8 array inside a ring of 30 dummies and a substrate tap ring, with the foot's
+eight units on the middle row and the 32 string units in a diagonal-shuffle order. Even taps leave on
+the left and odd taps on the right, as the trees take them. The cell measures 64.1 x 349.4 um.
+
+![First string layout](img/string1_layout.png)
+
+The order keeps the centroid of the units below every tap near the array's centre. Under a linear
+gradient of 0.1 % of a unit per pitch, the placement check of `make layout` gives:
+
+| Gradient | Drawn order | Plain row order | Ratio |
+|---|---|---|---|
+| along x (3.33 um pitch) | 0.064 LSB | 0.255 LSB | 4 |
+| along y (50.16 um pitch) | 0.032 LSB | 0.765 LSB | 24 |
+
+An array of 40 units has an even side, so no unit sits on the centre and no order cancels a gradient
+at every tap. The extraction adds 24 to 60 fF of wiring to each tap.
 
 ## Crossing corners
 

@@ -60,3 +60,14 @@ The first step costs about 16 time points a code whatever its tolerances, becaus
 follows an event of the decoder or its kit buffers. With 200 ns windows and loose tolerances it took
 49 s at typical. Windows of 100 ns, `reltol` 5e-2, no select loads or the Sparse solver each changed
 that by less than 3 s.
+
+## Against the whole channel's transient
+
+`make linearity-transient` runs the first cut's linearity deck, a transient of the whole channel with
+the decoder co-simulated, and the linearity bench, both at typical without mismatch, and prints the
+largest difference of any code. Its run of 2026-12-21 on commit bf8a15c first gave 0.090 LSB, at
+code 672, and the channel transient printed an end-of-window drift of 0.18 LSB. Its samples alternated
+from point to point, which is the trapezoidal rule ringing at the buffers' cascode compensation and
+not the circuit, so that deck now integrates with Gear. The rerun on the same commit with that change
+gave 0.0010 LSB at most (code 1023), with a drift of 0.00016 LSB in the transient and 0.0042 LSB in
+the linearity bench. The transient took 9.2 minutes and the linearity bench 2.5.
