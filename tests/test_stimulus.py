@@ -37,20 +37,8 @@ def test_garbled_stimulus_fails(tmp_path):
 
 
 def test_committed_stimuli_match_their_generator(tmp_path):
-    for name, windows, title, *fall in stimulus.sequences():
+    for name, windows, title in stimulus.sequences():
         path = tmp_path / f"{name}.stim"
-        stimulus.write(path, windows, title, *fall)
+        stimulus.write(path, windows, title)
         committed = Path(__file__).resolve().parent.parent / "benches" / "stimuli" / f"{name}.stim"
         assert path.read_text() == committed.read_text(), name
-
-
-def test_fixed_clock_fall_brings_the_next_code_early(tmp_path):
-    table = stimulus.rows([(5, 200e-9), (9, 200e-9)], fall=5e-9)
-    change = next(row for row in table if row[3] == 9)
-    assert change[2] == 0
-    assert change[0] == pytest.approx(stimulus.LEAD_IN + 5e-9)
-    path = tmp_path / "early.stim"
-    stimulus.write(path, [(5, 200e-9), (9, 200e-9)], "early", 5e-9)
-    edges, codes = stimulus.read(path)
-    assert list(codes) == [5, 9]
-    assert np.diff(edges) == pytest.approx([200e-9, 200e-9])
