@@ -17,7 +17,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from ladder import stimulus  # noqa: E402
 from ladder.linearity import analyse, load_levels, transfer_errors  # noqa: E402
-from ladder.waveform import read_columns  # noqa: E402
+from ladder.waveform import read_columns, read_params, require  # noqa: E402
 
 LSB = 1.2 / 1024
 OUT = Path(__file__).resolve().parent / "img"
@@ -46,12 +46,15 @@ def linearity(run):
 
 def settling(run):
     edges, _ = stimulus.read("benches/stimuli/settling.stim")
-    table = read_columns(run / "spec" / "settling" / "tt" / "settling.data", 2)
+    folder = run / "spec" / "settling" / "tt"
+    table = read_columns(folder / "settling.data", 2)
+    (zero_op,) = require(read_params(folder / "settling.params"), "zero_op")
     time, value = table[:, 0], table[:, 1]
+    rise_final = np.interp(edges[2] - 10e-9, time, value)
     figure, axes = plt.subplots(1, 2, figsize=(6, 2.6))
-    for axis, start, end, label in ((axes[0], edges[1], edges[2], "rise"), (axes[1], edges[2], edges[3], "fall")):
+    for axis, start, end, final, label in ((axes[0], edges[1], edges[2], rise_final, "rise"),
+                                          (axes[1], edges[2], edges[3], zero_op, "fall")):
         inside = (time >= start) & (time <= end)
-        final = np.interp(end, time, value)
         axis.plot((time[inside] - start) * 1e6, (value[inside] - final) / LSB, linewidth=0.8)
         axis.axhline(0.5, color="red", linewidth=0.6, linestyle="--")
         axis.axhline(-0.5, color="red", linewidth=0.6, linestyle="--")

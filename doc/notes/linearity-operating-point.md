@@ -58,8 +58,10 @@ windows already. The whole first segment now gets 20 us.
 
 The first step costs about 16 time points a code whatever its tolerances, because every one of them
 follows an event of the decoder or its kit buffers. With 200 ns windows and loose tolerances it took
-49 s at typical. Windows of 100 ns, `reltol` 5e-2, no select loads or the Sparse solver each changed
-that by less than 3 s.
+30.6 s at typical on an otherwise idle machine, and 49 s while other simulations ran. Windows of
+100 ns, `reltol` 5e-2, no select loads or the Sparse solver each changed that by less than 3 s. A code
+change 5 ns after each edge saved a fifth but let the decoder register a mix of two codes (see the
+note on the logic race).
 
 ## Against the whole channel's transient
 
