@@ -12,7 +12,7 @@ buffer and an offset difference between A and B can only tilt a segment. On odd 
 end, so the decoder reverses the fine code there.
 
 ```
- VREF --+-- ladder_string1 (32 x res_high_po, foot R/8) --+-- VSSA
+ VREF --+-- ladder_string1 (32 x res_high_po, foot R/8, drawn) --+-- VSSA
         |  T0 T2 .. T32             T1 T3 .. T31
         |   |                         |
         |  ladder_tree_a 17:1       ladder_tree_b 16:1
@@ -23,56 +23,69 @@ end, so the decoder reverses the fine code there.
         |          F0 .. F32
         |          ladder_tree_f 33:1 --> output buffer --> OUT (5 pF)
         |
- CODE[9:0], CLK, RST_N --> kit buffers --> ladder_decoder (SystemVerilog, d_cosim) --> kit buffers --> trees
+ CODE[9:0], CLK, RST_N --> ladder_logic: kit buffers, ladder_decoder (SystemVerilog, d_cosim), kit buffers --> trees
  ladder_bias: beta multiplier, start-up, three cascoded 5 uA sinks, one for each buffer
 ```
 
 ## Results
 
-All figures are from the schematic (kit models, estimated wire loads, no extracted layout yet), from the
-CI run of commit 17779ad on 2026-12-20 (a clean clone with an empty HOME, on this 8-core machine).
-The CI run of commit ac18669, which changed only how the measurement code is shared, gave the same
-figures. Rows that are not met, or not yet built, are listed in `signoff/pending`.
+All figures come from the CI run of commit fc9acc1 on 2026-12-21 (a clean clone with an empty HOME,
+on this 8-core machine). Every channel bench simulates the drawn first string as Magic extracted it
+(capacitance only), and the other cells from their schematics with the kit's models. Rows that are not
+met, or not built yet, are listed in `signoff/pending`.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
-| Function, worst settled error over the code sequence, typical | at most 14 LSB | 3.82 LSB | tt | schematic |
-| Function, worst settled error over the code sequence | at most 14 LSB | 4.04 LSB | ss_hot | schematic |
-| DNL, least over all 1024 codes | at least -0.9 LSB | -0.072 LSB | ff_hot, sample 6 | schematic, string not drawn yet |
-| INL, endpoint fit | at most 6 LSB | 1.37 LSB | ss_cold, sample 3 | schematic |
-| Zero-code error | within 8 LSB | 4.26 LSB | ss_cold, sample 3 | schematic |
-| Full-scale error | within 8 LSB | -2.93 LSB | ff_hot, sample 2 | schematic |
-| INL, stretch | at most 3 LSB | 1.37 LSB | ss_cold, sample 3 | schematic |
-| Full-scale step into 5 pF, settled to 0.5 LSB | at most 10 us | 9.30 us | ss_hot | schematic, string not drawn yet |
-| VDDA rejection at 10 kHz, code 512 | at least 50 dB | 68.2 dB | ss_hot | schematic |
-| VDDA rejection at 1 MHz, code 512, stretch | at least 25 dB | 38.2 dB | ss_cold | schematic |
-| Phase margin, buffer A (code 512) | at least 55 deg | 70.0 deg | ff_hot | schematic |
-| Phase margin, buffer B (code 544) | at least 55 deg | 70.4 deg | ff_hot | schematic |
-| Phase margin, output buffer into 5 pF | at least 55 deg | 76.8 deg | ff_hot | schematic |
-| Bias start-up after a 10 us rail ramp | at most 20 us | 7.96 us | ss_cold | schematic |
-| VDDA current, reference excluded | at most 300 uA | 193 uA | tt | schematic |
+| Function, worst settled error over the code sequence, typical | at most 14 LSB | 3.78 LSB | tt | schematic, extracted string |
+| Function, worst settled error over the code sequence | at most 14 LSB | 3.84 LSB | ss_cold | schematic, extracted string |
+| Function, smallest step between adjacent codes (project row) | at least 0.1 LSB | 0.889 LSB | ss_hot | schematic, extracted string |
+| DNL, least over all 1024 codes | at least -0.9 LSB | -0.065 LSB | ff_hot, sample 5 | schematic, extracted string |
+| INL, endpoint fit | at most 6 LSB | 1.13 LSB | tt, sample 2 | schematic, extracted string |
+| Zero-code error | within 8 LSB | 4.59 LSB | ss_cold, sample 4 | schematic, extracted string |
+| Full-scale error | within 8 LSB | -2.61 LSB | ff_hot, sample 2 | schematic, extracted string |
+| INL, stretch | at most 3 LSB | 1.13 LSB | tt, sample 2 | schematic, extracted string |
+| Full-scale step into 5 pF, settled to 0.5 LSB | at most 10 us | 2.88 us | ss_cold | schematic, extracted string |
+| The same under six mismatch samples (project row) | at most 10 us | 2.83 us | ss_hot, sample 2 | schematic, extracted string |
+| VDDA rejection at 10 kHz, code 512 | at least 50 dB | 66.7 dB | ss_hot | schematic, extracted string |
+| VDDA rejection at 1 MHz, code 512, stretch | at least 25 dB | 30.0 dB | ss_hot | schematic, extracted string |
+| Phase margin, buffer A, least of codes 0, 512 and 1023 | at least 55 deg | 65.4 deg | ff_hot, code 512 | schematic, extracted string |
+| Phase margin, buffer B, least of codes 32, 544 and 992 | at least 55 deg | 65.5 deg | ff_hot, code 544 | schematic, extracted string |
+| Phase margin, output buffer into 5 pF, least of codes 0, 512 and 1023 | at least 55 deg | 73.4 deg | ff_hot, code 1023 | schematic, extracted string |
+| Bias start-up after a 10 us rail ramp | at most 20 us | 7.96 us | ss_cold | schematic, extracted string |
+| VDDA current, reference excluded, largest of codes 0, 512 and 1023 | at most 300 uA | 195 uA | tt, code 0 | schematic, extracted string |
+| First string alone, largest tap error against its endpoint fit | at most 6 LSB | 0.276 LSB | tt, sample 5 | extracted layout |
+| The same at every corner (project row) | at most 6 LSB | 0.276 LSB | ss_hot, sample 5 | extracted layout |
 | Decoder bench mismatches | 0 | 0 | Icarus | RTL |
 | Decoder outputs unknown after reset | 0 | 0 | Icarus | RTL |
 | Model INL against transistors | at most 0.5 LSB | not measured | | model not built yet |
 | Routed decoder setup and hold slack, route violations | at least 0 ns, 0 | not measured | | flow not run yet |
 
-Every linearity row holds over six fixed-seed mismatch samples at each of the four corners. Both
-planted faults (a tap swap in `ladder_tree_b` and a decoder without the fine reversal) fail their rows.
-The run ended SIGNOFF OPEN, which is not a sign-off. The datasheet, `doc/datasheet.md`, has the ranges
-over corners and the main curves.
+Every linearity row holds over six fixed-seed mismatch samples at each of the four corners. All four
+planted faults fail their rows: a tap swap in `ladder_tree_b` (`function_typical`, 66.7 LSB), swapped
+SF3 and SF4 select buffers (`function_step_typical`, -14.9 LSB), a decoder without the fine reversal
+(`decoder_failures`) and a metal short across one unit of the drawn string (LVS). The drawn string has
+no DRC error and matches its schematic in LVS. `signoff run signoff/string1.toml` ended SIGNOFF PASS.
+`signoff run signoff/ladder.toml` ended SIGNOFF OPEN, which is not a sign-off, because the model and
+the decoder's flow are not built yet. The datasheet, `doc/datasheet.md`, has the ranges over corners,
+the block figures, the crossing corners and the main curves.
 
 ## Blocks
 
 | Cell | File | Contents |
 |---|---|---|
 | `ladder_bias` | `spice/ladder_bias.spice` | beta multiplier on res_high_po, start-up, three cascoded NMOS sinks |
-| `ladder_string1` | `spice/ladder_string1.spice` | 32 res_high_po_2p85 units and a foot of eight parallel units |
+| `ladder_string1` | `spice/ladder_string1.spice`, `layout/string1.tcl` | 32 res_high_po_2p85 units and a foot of eight parallel units, drawn as a diagonal-shuffle array with dummies |
 | `ladder_tree_a`, `ladder_tree_b`, `ladder_tree_f` | `spice/ladder_tree_*.spice` | binary trees of low-threshold 1.8 V transmission gates |
-| `ladder_buffer` | `spice/ladder_buffer.spice` | folded-cascode PMOS input, common-source NMOS output, MIM Miller capacitor |
+| `ladder_buffer` | `spice/ladder_buffer.spice` | folded-cascode PMOS input, common-source NMOS output, MIM Miller capacitor to the cascode source |
 | `ladder_string2` | `spice/ladder_string2.spice` | 32 res_high_po_0p69 units between the coarse buffers |
 | `ladder_core` | `spice/ladder_core.spice` | the analog cells above, with loop-gain probes and bias ammeters |
-| `ladder_channel` | `spice/ladder_channel.spice` | the core, the decoder in d_cosim and kit `sky130_fd_sc_hd__buf_2` cells on both sides of it |
+| `ladder_logic` | `spice/ladder_logic.spice` | kit `sky130_fd_sc_hd__buf_2` input buffers, bridges, the decoder in d_cosim, kit select buffers |
+| `ladder_channel` | `spice/ladder_channel.spice` | `ladder_logic` and `ladder_core`, joined by the select nets |
 | `ladder_decoder` | `rtl/ladder_decoder.sv` | code register, tap selection and fine-code reversal |
+
+The first string is drawn by a Magic script with the kit's resistor generator, and `make layout`
+writes its GDS and placement to `build/layout/`. `signoff/string1.toml` judges it alone (DRC, LVS and
+its tap error), and `signoff/ladder.toml` simulates its extraction in every channel bench.
 
 ## Building and testing
 
@@ -80,35 +93,60 @@ Two commands do everything on a fresh machine with the tools below:
 
 | Command | What it does |
 |---|---|
-| `make` | builds the decoder for co-simulation and runs the channel's function bench at typical |
+| `make` | builds the decoder for co-simulation and the drawn first string, and runs the channel's function bench at typical |
 | `make test` | runs the measurement tests (pytest), then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
 
-`make blocks` runs the block benches (bias, buffer, trees, strings) at the four corners, one corner a
-call, outside CI, and `make tolerance-record` checks the linearity deck's tolerances. `make stimuli`
-rewrites the code sequences in `benches/stimuli/` from `ladder/stimulus.py`, and
-`python3 doc/plots.py build/signoff/ladder` redraws the datasheet's plots from a sign-off run (it needs
-matplotlib, which CI does not install).
+The other targets run outside CI.
 
-Required tools: ngspice 45 with XSPICE and the Icarus co-simulation library, Icarus Verilog, Python 3
-with NumPy and pytest, the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off command.
-`signoff` judges every row of the specification over the corners and mismatch samples. Only a run whose
-last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the
-pending list.
+| Command | What it does |
+|---|---|
+| `make layout` | draws the first string and prints its placement's gradient figures |
+| `make blocks` | the block benches (bias, buffer, trees, strings) at the four corners, one corner a call |
+| `make crossings` | each block's shortest bench at the seven crossing corners of `crossings/ladder.toml` |
+| `make linearity-transient` | the whole channel's linearity transient and the linearity bench at typical, and the largest difference of any code |
+| `make stimuli` | rewrites the code sequences in `benches/stimuli/` from `ladder/stimulus.py` |
+| `make layout-png` | redraws `doc/img/string1_layout.png` with KLayout |
+
+`python3 doc/plots.py build/signoff/ladder` redraws the datasheet's plots from a sign-off run. It needs
+matplotlib, which CI does not install.
+
+The linearity bench is a command, `python3 -m ladder.sweep`. It runs `ladder_logic` through all 1024
+codes with the decoder co-simulated, reads every select line at the end of its window (a level more
+than 10 % from a rail stops the run), and then runs `ladder_core` alone with its select pins driven
+through kit buffers at those levels, code after code. Each code is read at the settled end of its
+window, which is its operating point up to the drift that the bench prints. ngspice's dc sweep solves
+every point from a cold start here, so it is not used (`doc/notes/linearity-operating-point.md`).
+
+Required tools: ngspice 45 with XSPICE and the Icarus co-simulation library, Icarus Verilog, Magic,
+Netgen and KLayout, Python 3 with NumPy and pytest, the SKY130 PDK under `$PDK_ROOT`, and `signoff`,
+the project's sign-off command. `signoff` judges every row of the specification over the corners and
+mismatch samples, and DRC and LVS of the drawn string. Only a run whose last line reads SIGNOFF PASS is
+signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 ## Run time
 
-The CI run of commit 17779ad took 2687 s (45 minutes) on this 8-core machine. Its simulations added up
-to about 339 minutes of single-thread run time, of which 309 minutes were the 24 linearity runs (12.9
-minutes each on average, 14.3 at most, eight running side by side). One linearity run simulates 3.35 ms of channel
-time over the 1024 codes, at about 39 time points a code, and its first 11 s are netlist parsing.
+The CI run of commit fc9acc1 took 16 minutes 59 seconds on this 8-core machine. All its processes
+together used 110.6 minutes of CPU time (user and system), which includes the package installs,
+pytest, Magic and the sign-off command's own work besides the simulations, so the simulations summed
+to less than that. The CI run of commit 89104b6 before it, with the same benches but for the logic
+stimulus of the linearity bench, used 89.5 minutes in 14 minutes 1 second, and every bench took about
+a quarter longer in the later run, so this machine's speed varies by that much between runs. On a
+2-core machine the simulations would take about an hour, within CI's two hours.
 
-On a 2-core machine the same simulations would need close to three hours, which is more than the two
-hours that CI may take. A later session on such a machine cannot run the whole check in CI until the
-linearity transient is made cheaper. `doc/notes/channel-transient-cost.md` lists what was tried.
+| Bench | Runs | Seconds a run, eight side by side |
+|---|---|---|
+| `linearity` | 24 | 134 to 259, 179 on average |
+| `stability` | 4 | 195 on average |
+| `function` | 4, and 2 faults | 128 on average |
+| `psrr` | 4 | 85 on average |
+| `settling` | 10 | 25 on average |
+| `startup` | 4 | 25 on average |
 
-The linearity deck's tolerances were chosen from the 0.01 LSB that a sample needs. `make
-tolerance-record` runs it at typical without mismatch at those tolerances and at ten times tighter
-ones and prints the largest move of any code. Its run of 2026-12-20 on commit 17779ad moved no code by
-more than 0.0012 LSB (code 480). The standard run took 10.7 minutes and the tight one 50.3. The tight
-run's end-of-window drift was 0.0005 LSB where the standard run printed 0.0093 LSB, so most of the
-drift that the standard deck prints is integration error and not the circuit still settling.
+One linearity run at typical on an otherwise idle machine took 154 s of CPU time, where the first
+cut's channel transient took 12.9 minutes a run. About 30 s of it is the logic run and most of the
+rest the core's transient. The stability bench solves the operating point of six copies of the core
+five times, each by gmin stepping, and that is most of its time.
+
+`make linearity-transient` ran on 2026-12-21 on commit 89104b6 (with the channel transient's Gear
+integration). The whole channel's transient and the linearity bench agreed within 0.0010 LSB at every
+code (code 1023), and the transient took 9.2 minutes against 2.5.

@@ -42,37 +42,49 @@ One LSB is 1.2 V / 1024 = 1.172 mV.
 
 ## Characteristics
 
-All figures are from the schematic with the kit's models and estimated wire loads. The first string
-is not drawn yet, so no figure comes from an extracted layout. Linearity rows hold over six fixed-seed
-mismatch samples at each corner. The figures come from the CI run of commit 17779ad on 2026-12-20.
+The figures come from the CI run of commit fc9acc1 on 2026-12-21. Every channel bench simulates the
+drawn first string as Magic extracted it (capacitance only) and the other cells from their schematics
+with the kit's models, so each figure below is from the schematic with the extracted first string.
+Linearity rows hold over six fixed-seed mismatch samples at each corner.
 
 | Parameter | Limit | Worst | Where | Range over corners and samples |
 |---|---|---|---|---|
-| DNL, least over 1024 codes | at least -0.9 LSB | -0.072 LSB | ff_hot, sample 6 | -0.072 to -0.026 LSB |
-| INL, endpoint fit | within 6 LSB | 1.37 LSB | ss_cold, sample 3 | 0.18 to 1.37 LSB |
-| Zero-code error | within 8 LSB | 4.26 LSB | ss_cold, sample 3 | 2.30 to 4.26 LSB |
-| Full-scale error | within 8 LSB | -2.93 LSB | ff_hot, sample 2 | -2.93 to -0.37 LSB |
-| Settling of a full-scale step into 5 pF to 0.5 LSB | at most 10 us | 9.30 us | ss_hot | 6.07 to 9.30 us |
-| Rejection of VDDA at 10 kHz, code 512 | at least 50 dB | 68.2 dB | ss_hot | 68.2 to 76.1 dB |
-| Rejection of VDDA at 1 MHz, code 512 (stretch) | at least 25 dB | 38.2 dB | ss_cold | 38.2 to 47.6 dB |
-| Phase margin of buffer A, code 512 | at least 55 deg | 70.0 deg | ff_hot | 70.0 to 77.3 deg |
-| Phase margin of buffer B, code 544 | at least 55 deg | 70.4 deg | ff_hot | 70.4 to 77.6 deg |
-| Phase margin of the output buffer, 5 pF | at least 55 deg | 76.8 deg | ff_hot | 76.8 to 83.4 deg |
+| DNL, least over 1024 codes | at least -0.9 LSB | -0.065 LSB | ff_hot, sample 5 | -0.065 to -0.027 LSB |
+| INL, endpoint fit | within 6 LSB | 1.13 LSB | tt, sample 2 | 0.30 to 1.13 LSB |
+| Zero-code error | within 8 LSB | 4.59 LSB | ss_cold, sample 4 | 2.57 to 4.59 LSB |
+| Full-scale error | within 8 LSB | -2.61 LSB | ff_hot, sample 2 | -2.61 to -0.04 LSB |
+| Settling of a full-scale step into 5 pF to 0.5 LSB | at most 10 us | 2.88 us | ss_cold | 1.62 to 2.88 us |
+| The same under six mismatch samples at ss_hot | at most 10 us | 2.83 us | sample 2 | 2.49 to 2.83 us |
+| Rejection of VDDA at 10 kHz, code 512 | at least 50 dB | 66.7 dB | ss_hot | 66.7 to 75.0 dB |
+| Rejection of VDDA at 1 MHz, code 512 (stretch) | at least 25 dB | 30.0 dB | ss_hot | 30.0 to 35.2 dB |
+| Phase margin of buffer A, codes 0, 512 and 1023 | at least 55 deg | 65.4 deg | ff_hot, code 512 | 65.4 to 85.3 deg |
+| Phase margin of buffer B, codes 32, 544 and 992 | at least 55 deg | 65.5 deg | ff_hot, code 544 | 65.5 to 82.9 deg |
+| Phase margin of the output buffer, 5 pF, codes 0, 512 and 1023 | at least 55 deg | 73.4 deg | ff_hot, code 1023 | 73.4 to 84.2 deg |
 | Bias start-up after a 10 us rail ramp | at most 20 us | 7.96 us | ss_cold | 5.80 to 7.96 us |
-| VDDA current, reference excluded | at most 300 uA | 193 uA | tt | |
-| Worst settled error over the function sequence | at most 14 LSB | 4.04 LSB | ss_hot | 3.76 to 4.04 LSB |
+| VDDA current, reference excluded, codes 0, 512 and 1023 | at most 300 uA | 195 uA | tt, code 0 | 192 to 195 uA |
+| Worst settled error over the function sequence | at most 14 LSB | 3.84 LSB | ss_cold | 3.73 to 3.84 LSB |
+| Smallest step between adjacent codes of the function sequence | at least 0.1 LSB | 0.889 LSB | ss_hot | 0.889 to 0.975 LSB |
+| First string alone, largest tap error against its endpoint fit | at most 6 LSB | 0.276 LSB | ss_hot, sample 5 | 0.142 to 0.276 LSB |
 
-Each buffer is measured with its real load. Buffer A is measured at code 512 (fine tap F0) and buffer B
-at code 544 (fine tap F32), so that in each case the output buffer's input gate hangs directly on the
-buffer under test. The settling row is the slower of the rising and the falling step. The fall ends at
-code 0, where the output NMOS of buffer A and of the output buffer is in deep triode, and it is the
-slower one at every corner.
+The last row is the drawn string on its own, from `signoff/string1.toml`, at every corner under six
+samples. Each buffer's phase margin is the least over three codes, with its real load: A with the
+output buffer's gate on F0, and B with it on F32. The function sequence holds an adjacent pair at every
+carry of the fine code, in an even and an odd segment and in both directions, so a swapped select line
+shows as a negative step. The settling row is the slower of the rising and the falling step, and the
+fall to code 0 is the slower one at every corner and sample. Its final value is the run's operating
+point at code 0.
+
+The linearity figures are read at the settled end of each code's window in a transient of the analog
+core, with the select levels that a co-simulation of the decoder's logic gave at that code. The first
+point of that transient is an operating point at code 0, and it agreed with the code-0 sample within
+0.00001 LSB in every run. The largest end-of-window drift over the 24 runs was 0.012 LSB (ss_hot,
+sample 3).
 
 ![INL and DNL at typical, worst of six mismatch samples](img/linearity.png)
 
 ![Full-scale rise and fall at typical](img/settling.png)
 
-The plots are drawn by `doc/plots.py` from the run folders of the same CI run (commit 17779ad).
+The plots are drawn by `doc/plots.py` from the run folders of the same CI run (commit fc9acc1).
 
 ## Block figures
 
@@ -180,3 +192,8 @@ corners, the buffer's rejection at 10 kHz of 74.4 dB (`ss_hot_rclow`), the bias 
 (`ss_cold_rclow`) and the channel's settling of 2.88 us (`ff_cold_rchigh`). The trees depend on the
 process, the logic rail and the temperature alone, so their worst path stays at the 16.0 kohm of
 `ss_cold`, and their worst leakage of 6.88 nA (`ff_hot_low`) is within 1 % of that of `ff_hot`.
+
+## Not yet characterised
+
+The Verilog-A model with its many-seed INL and monotonicity-yield sweeps, and the decoder's routed
+timing, are not built yet. They are listed in `signoff/pending`.
