@@ -41,7 +41,7 @@ blocks:
 	done; done; cat build/blocks/*.txt; exit $$status
 
 # Linearity at typical without mismatch, by the whole channel's transient and by the linearity bench,
-# with the largest difference of any code. The transient takes about 11 minutes.
+# with the largest difference of any code. The transient takes about 9 minutes.
 RECORD := build/signoff/record
 
 linearity-transient: rtl layout

@@ -21,11 +21,17 @@ def transfer_errors(levels):
     return np.diff(levels) / lsb - 1.0, (levels - (levels[0] + codes * lsb)) / lsb
 
 
+def ramp_edges(path=STIMULUS):
+    """Window edges of a stimulus that must step through codes 0 to 1023 in order."""
+    edges, codes = stimulus.read(path)
+    if not np.array_equal(codes, np.arange(1024)):
+        raise MeasurementError(f"{path} does not step through codes 0 to 1023 in order")
+    return edges
+
+
 def run_levels(folder):
     """Settled level and end-of-window drift at every code, from a linearity run's folder."""
-    edges, codes = stimulus.read(STIMULUS)
-    if not np.array_equal(codes, np.arange(1024)):
-        raise MeasurementError(f"{STIMULUS} does not step through codes 0 to 1023 in order")
+    edges = ramp_edges()
     table = read_columns(os.path.join(folder, "linearity.data"), 2)
     return window_samples(table[:, 0], table[:, 1], edges)
 

@@ -14,8 +14,7 @@ import subprocess
 
 import numpy as np
 
-from ladder import stimulus
-from ladder.linearity import STIMULUS, analyse, save_levels
+from ladder.linearity import STIMULUS, analyse, ramp_edges, save_levels
 from ladder.waveform import (MeasurementError, main_guard, print_figures, read_columns, read_params,
                              require, run_dir, window_samples)
 
@@ -123,11 +122,8 @@ def main():
     for token in ("$SIGNOFF_HEADER", "$SIGNOFF_NETLIST"):
         if not tokens[token]:
             raise MeasurementError(f"{token[1:]} is not set")
-    logic_edges, logic_codes = stimulus.read(LOGIC_STIMULUS)
-    edges, codes = stimulus.read(STIMULUS)
-    for name, sequence in ((LOGIC_STIMULUS, logic_codes), (STIMULUS, codes)):
-        if not np.array_equal(sequence, np.arange(1024)):
-            raise MeasurementError(f"{name} does not step through codes 0 to 1023 in order")
+    logic_edges = ramp_edges(LOGIC_STIMULUS)
+    edges = ramp_edges(STIMULUS)
 
     # logic through every code, with its own copy of the decoder as in the plain channel benches
     cosim = os.path.join(folder, "ladder_cosim.vvp")

@@ -26,3 +26,6 @@ effect on the samples has not been checked.
 1e-5, vntol 0.1 uV and chgtol 1e-13. No code moved by more than 0.0012 LSB. The tight run took 50
 minutes against 11, and its largest end-of-window drift was 0.0005 LSB against 0.0093 LSB, so the
 loose charge bound shows up in the drift figure and not in the samples.
+
+That target is gone. `make linearity-transient` now compares this deck, integrated with Gear, with
+the linearity bench (see the note on linearity without a dc sweep).
