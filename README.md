@@ -31,8 +31,9 @@ end, so the decoder reverses the fine code there.
 
 All figures come from the CI run of commit fc9acc1 on 2026-12-21 (a clean clone with an empty HOME,
 on this 8-core machine). Every channel bench simulates the drawn first string as Magic extracted it
-(capacitance only), and the other cells from their schematics with the kit's models. Rows that are not
-met, or not built yet, are listed in `signoff/pending`.
+(capacitance only), and the other cells from their schematics with the kit's models. The CI run of
+commit 0b5d39a, which changed only how the linearity readers check their stimulus, gave the same
+figures. Rows that are not met, or not built yet, are listed in `signoff/pending`.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
@@ -130,8 +131,9 @@ together used 110.6 minutes of CPU time (user and system), which includes the pa
 pytest, Magic and the sign-off command's own work besides the simulations, so the simulations summed
 to less than that. The CI run of commit 89104b6 before it, with the same benches but for the logic
 stimulus of the linearity bench, used 89.5 minutes in 14 minutes 1 second, and every bench took about
-a quarter longer in the later run, so this machine's speed varies by that much between runs. On a
-2-core machine the simulations would take about an hour, within CI's two hours.
+a quarter longer in the later run, so this machine's speed varies by that much between runs. The
+CI run of commit 0b5d39a used 106.1 minutes in 15 minutes 42 seconds. On a 2-core machine the
+simulations would take about an hour, within CI's two hours.
 
 | Bench | Runs | Seconds a run, eight side by side |
 |---|---|---|
