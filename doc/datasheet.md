@@ -132,7 +132,8 @@ the left and odd taps on the right, as the trees take them. The cell measures 64
 ![First string layout](img/string1_layout.png)
 
 The order keeps the centroid of the units below every tap near the array's centre. Under a linear
-gradient of 0.1 % of a unit per pitch, the placement check of `make layout` gives:
+gradient of 0.1 % of a unit per pitch, the placement check of `make layout` gave these figures in the
+CI run of commit fc9acc1:
 
 | Gradient | Drawn order | Plain row order | Ratio |
 |---|---|---|---|
@@ -140,7 +141,8 @@ gradient of 0.1 % of a unit per pitch, the placement check of `make layout` give
 | along y (50.16 um pitch) | 0.032 LSB | 0.765 LSB | 24 |
 
 An array of 40 units has an even side, so no unit sits on the centre and no order cancels a gradient
-at every tap. The extraction adds 24 to 60 fF of wiring to each tap.
+at every tap. In the same run the extraction held 719 fF of wiring in all, 24 to 60 fF on a tap, and
+the cell had no DRC error and matched its schematic in LVS.
 
 ## Crossing corners
 
