@@ -9,12 +9,21 @@ RUN_CONFIGS := $(filter-out $(LIMITS),$(CONFIGS))
 RTL := rtl/ladder_decoder.sv rtl/ladder_cosim.sv
 COSIM := build/rtl/ladder_cosim.vvp
 
-.PHONY: all rtl stimuli decoder-bench blocks linearity-transient pytest signoff test clean
+.PHONY: all rtl model stimuli decoder-bench blocks linearity-transient pytest signoff test clean
 
-all: rtl layout
+all: rtl layout model
 	$(SIGNOFF) sim signoff/ladder.toml function --corner tt
 
 rtl: $(COSIM)
+
+# channel model, compiled for ngspice
+MODEL := build/model/ladder.osdi
+
+model: $(MODEL)
+
+$(MODEL): model/ladder.va
+	mkdir -p $(dir $@)
+	openvaf $< -o $@
 
 $(COSIM): $(RTL)
 	mkdir -p $(dir $@)
@@ -44,15 +53,15 @@ blocks:
 # with the largest difference of any code. The transient takes about 9 minutes.
 RECORD := build/signoff/record
 
-linearity-transient: rtl layout
+linearity-transient: rtl layout model
 	$(SIGNOFF) sim signoff/ladder.toml linearity_transient --corner tt --samples 0 --out $(RECORD).transient
 	$(SIGNOFF) sim signoff/ladder.toml linearity --corner tt --samples 0 --out $(RECORD).linearity
 	$(PYTHON) -m ladder.compare $(RECORD).transient/spec/linearity_transient/tt $(RECORD).linearity/spec/linearity/tt
 
-pytest:
+pytest: model
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl layout
+signoff: rtl layout model
 	@status=0; for config in $(RUN_CONFIGS); do \
 		$(SIGNOFF) run $$config || status=1; \
 	done; \
@@ -93,3 +102,28 @@ crossings:
 		$(SIGNOFF) sim crossings/ladder.toml $$bench --corner $$corner --out build/crossings/$$bench.$$corner \
 			>> build/crossings/$$bench.txt 2>&1 || { echo "$$bench at $$corner failed"; status=1; }; \
 	done; done; cat build/crossings/*.txt; exit $$status
+
+# Model INL and monotonicity yield over mismatch seeds, outside CI. The short model bench characterises
+# each corner under its two samples, whose spreads are pooled, and the model then runs 10,000 seeds a
+# corner. Results land in build/yield/results.
+YIELD_SEEDS ?= 10000
+YIELD_VALUES ?=
+
+.PHONY: yield psrr-curve
+
+yield: rtl layout model
+	rm -rf build/yield && mkdir -p build/yield
+	@for corner in $(CORNERS); do \
+		$(SIGNOFF) sim signoff/ladder.toml model_short --corner $$corner --out build/yield/$$corner \
+			> build/yield/$$corner.txt 2>&1 || { cat build/yield/$$corner.txt; exit 1; }; \
+	done
+	$(PYTHON) -m ladder.yield_sweep --seeds $(YIELD_SEEDS) --out build/yield/results \
+		$(if $(YIELD_VALUES),--transistors $(YIELD_VALUES)) build/yield/*/spec/model_short/*_sample_*
+	cat build/yield/results/results.md
+
+# Supply rejection against frequency at code 512, the core alone with its selects held, outside CI.
+psrr-curve: layout
+	rm -rf build/psrr_ac && mkdir -p build/psrr_ac
+	@for corner in $(CORNERS); do \
+		$(SIGNOFF) sim signoff/ladder.toml psrr_ac --corner $$corner --out build/psrr_ac/$$corner || exit 1; \
+	done

@@ -19,10 +19,13 @@ cload out 0 5p
 * whatever the local error on the way, so the error bound may be loose.
 .options reltol=1e-4 vntol=1e-6 abstol=1e-12 chgtol=1e-12 method=gear maxord=1 trtol=30 klu
 .control
-save v(out) v.xcore.vsense_a#branch v.xcore.vsense_b#branch v.xcore.vsense_o#branch
+save v(out) v.xcore.vsense_a#branch v.xcore.vsense_b#branch v.xcore.vsense_o#branch $PROBES
 tran 100n 3898u 0 3u
 set wr_singlescale
 wrdata core.data v(out) v.xcore.vsense_a#branch v.xcore.vsense_b#branch v.xcore.vsense_o#branch
+
+* string taps and buffer inputs and outputs, for the model on this run's own parameters
+wrdata probes.data $PROBES
 
 * The first point is the operating point at code 0.
 let zero_op = v(out)[0]

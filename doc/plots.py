@@ -1,8 +1,11 @@
 """Datasheet plots from the run folders of a `signoff run`.
 
-Usage: python3 doc/plots.py RUN_FOLDER, where RUN_FOLDER is build/signoff/ladder of that run.
-Writes doc/img/linearity.png and doc/img/settling.png.
+Usage: python3 doc/plots.py RUN_FOLDER [PSRR_FOLDER], where RUN_FOLDER is build/signoff/ladder of that
+run and PSRR_FOLDER is build/psrr_ac from `make psrr-curve`. Writes doc/img/linearity.png,
+doc/img/settling.png and, with PSRR_FOLDER, doc/img/psrr.png.
 """
+
+import csv
 
 import sys
 from pathlib import Path
@@ -25,45 +28,81 @@ OUT = Path(__file__).resolve().parent / "img"
 
 def linearity(run):
     curves = []
-    for folder in sorted((run / "spec" / "linearity").glob("tt*")):
+    for folder in sorted((run / "spec" / "linearity").iterdir()):
         levels = load_levels(folder)
-        curves.append((folder.name, levels, analyse(levels, 1.2)["inl_abs_max_lsb"]))
-    name, levels, _ = max(curves, key=lambda curve: curve[2])
+        curves.append((folder.name, folder, levels, analyse(levels, 1.2)["inl_abs_max_lsb"]))
+    name, folder, levels, _ = max(curves, key=lambda curve: curve[3])
     dnl, inl = transfer_errors(levels)
+    model_inl = transfer_errors(np.loadtxt(folder / "model_levels.txt"))[1]
     codes = np.arange(1024)
 
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 4.2), sharex=True)
-    top.plot(codes, inl, linewidth=0.8)
+    top.plot(codes, inl, linewidth=0.8, label="transistors, extracted first string")
+    top.plot(codes, model_inl, linewidth=0.6, linestyle="--", label="model on the sweep's own taps and buffers")
     top.set_ylabel("INL (LSB)")
+    top.legend(fontsize=7)
     bottom.plot(codes[1:], dnl, linewidth=0.6)
     bottom.axhline(-0.9, color="red", linewidth=0.8, linestyle="--")
     bottom.set_ylabel("DNL (LSB)")
     bottom.set_xlabel("code")
-    top.set_title(f"Linearity at tt, mismatch {name.replace('tt_', '')}, worst INL of {len(curves)}")
+    top.set_title(f"Linearity at {name.replace('_', ' ')}, worst INL of {len(curves)} runs", fontsize=9)
     figure.tight_layout()
     figure.savefig(OUT / "linearity.png", dpi=90)
 
 
 def settling(run):
     edges, _ = stimulus.read("benches/stimuli/settling.stim")
-    folder = run / "spec" / "settling" / "tt"
-    table = read_columns(folder / "settling.data", 2)
-    (zero_op,) = require(read_params(folder / "settling.params"), "zero_op")
-    time, value = table[:, 0], table[:, 1]
-    rise_final = np.interp(edges[2] - 10e-9, time, value)
     figure, axes = plt.subplots(1, 2, figsize=(6, 2.6))
-    for axis, start, end, final, label in ((axes[0], edges[1], edges[2], rise_final, "rise"),
-                                          (axes[1], edges[2], edges[3], zero_op, "fall")):
-        inside = (time >= start) & (time <= end)
-        axis.plot((time[inside] - start) * 1e6, (value[inside] - final) / LSB, linewidth=0.8)
+    for corner in ("tt", "ss_cold", "ss_hot", "ff_hot"):
+        folder = run / "spec" / "settling" / corner
+        table = read_columns(folder / "settling.data", 2)
+        (zero_op,) = require(read_params(folder / "settling.params"), "zero_op")
+        time, value = table[:, 0], table[:, 1]
+        rise_final = np.interp(edges[2] - 10e-9, time, value)
+        for axis, start, end, final in ((axes[0], edges[1], edges[2], rise_final),
+                                        (axes[1], edges[2], edges[3], zero_op)):
+            inside = (time >= start) & (time <= end)
+            axis.plot((time[inside] - start) * 1e6, (value[inside] - final) / LSB, linewidth=0.8, label=corner)
+    for axis, label in zip(axes, ("rise, code 0 to 1023", "fall, code 1023 to 0")):
         axis.axhline(0.5, color="red", linewidth=0.6, linestyle="--")
         axis.axhline(-0.5, color="red", linewidth=0.6, linestyle="--")
         axis.set_ylim(-3, 3)
+        axis.set_xlim(0, 12)
         axis.set_xlabel("time after clock edge (us)")
-        axis.set_title(f"full-scale {label}, tt")
+        axis.set_title(label, fontsize=9)
     axes[0].set_ylabel("error to final (LSB)")
+    axes[1].legend(fontsize=7)
     figure.tight_layout()
     figure.savefig(OUT / "settling.png", dpi=90)
+
+
+def transient_rejection(run):
+    """The transient bench's rejection at 10 kHz and 1 MHz, by corner, from the run's values."""
+    points = {}
+    with open(run / "spec" / "values.csv", newline="") as handle:
+        for row in csv.DictReader(handle):
+            if row["row"] in ("psrr_10k", "psrr_1m"):
+                frequency = 1e4 if row["row"] == "psrr_10k" else 1e6
+                points.setdefault(row["where"], []).append((frequency, float(row["value"])))
+    return points
+
+
+def psrr(run, curves):
+    figure, axis = plt.subplots(figsize=(6, 3))
+    points = transient_rejection(run)
+    for corner in ("tt", "ss_cold", "ss_hot", "ff_hot"):
+        table = read_columns(curves / corner / "spec" / "psrr_ac" / corner / "psrr_ac.data", 2)
+        line, = axis.semilogx(table[:, 0], table[:, 1], linewidth=0.8, label=corner)
+        for frequency, value in points.get(corner, []):
+            axis.plot(frequency, value, "o", color=line.get_color(), markersize=4)
+    axis.axhline(50, color="red", linewidth=0.6, linestyle="--")
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel("VDDA rejection (dB)")
+    axis.set_title("Code 512: small-signal curves of the core, dots from the channel's transient bench",
+                   fontsize=8)
+    axis.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(OUT / "psrr.png", dpi=90)
 
 
 def main():
@@ -71,6 +110,8 @@ def main():
     OUT.mkdir(exist_ok=True)
     linearity(run)
     settling(run)
+    if len(sys.argv) > 2:
+        psrr(run, Path(sys.argv[2]))
 
 
 if __name__ == "__main__":

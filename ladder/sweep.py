@@ -113,15 +113,22 @@ def select_sources(levels, edges):
     return "\n".join(lines) + "\n"
 
 
-def main():
-    folder = run_dir()
-    root = os.getcwd()
+PROBES = ["v(vref)", "v(xcore.in_a)", "v(xcore.in_b)", "v(xcore.fa)", "v(xcore.fb)", "v(xcore.in_o)", "v(out)"]
+
+
+def bench_tokens(folder, root):
     tokens = {"$SIGNOFF_HEADER": os.environ.get("SIGNOFF_HEADER", ""),
               "$SIGNOFF_NETLIST": os.environ.get("SIGNOFF_NETLIST", ""),
-              "$SIGNOFF_DIR": folder, "$ROOT": root}
+              "$SIGNOFF_DIR": folder, "$ROOT": root, "$PROBES": " ".join(PROBES)}
     for token in ("$SIGNOFF_HEADER", "$SIGNOFF_NETLIST"):
         if not tokens[token]:
             raise MeasurementError(f"{token[1:]} is not set")
+    return tokens
+
+
+def transistor_sweep(folder, root):
+    """Both steps in the run folder. Returns the settled output, its figures and the probes at every code."""
+    tokens = bench_tokens(folder, root)
     logic_edges = ramp_edges(LOGIC_STIMULUS)
     edges = ramp_edges(STIMULUS)
 
@@ -141,6 +148,9 @@ def main():
     table = read_columns(os.path.join(folder, "core.data"), 5)
     output, drift = window_samples(table[:, 0], table[:, 1], edges)
     save_levels(folder, output)
+    probe_table = read_columns(os.path.join(folder, "probes.data"), 1 + len(PROBES))
+    probes = {name: window_samples(probe_table[:, 0], probe_table[:, 1 + column], edges)[0]
+              for column, name in enumerate(PROBES)}
 
     lsb = vref / 1024
     figures = analyse(output, vref)
@@ -148,6 +158,16 @@ def main():
     figures["zero_op_diff_lsb"] = float((output[0] - zero_op) / lsb)
     figures["select_rail_share_max"] = rail_share
     figures.update(zip(["iba_ua", "ibb_ua", "ibo_ua"], (1e6 * np.min(table[:, 2:], axis=0)).tolist()))
+    return output, vref, figures, probes
+
+
+def main():
+    # The model's comparison imports this module, so it is imported here.
+    from ladder.agreement import probed_agreement
+
+    folder = run_dir()
+    output, vref, figures, probes = transistor_sweep(folder, os.getcwd())
+    figures["model_inl_difference_lsb"] = probed_agreement(folder, output, probes)
     print_figures(figures)
 
 

@@ -57,6 +57,39 @@ def read_params(path):
     return params
 
 
+def read_named(path):
+    """Read wrdata rows written with wr_vecnames, by vector name, one array element a row.
+
+    Appended runs repeat the header line, and every header must name the same vectors. The first
+    column is the plot's scale and is dropped.
+    """
+    try:
+        with open(path) as handle:
+            lines = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise MeasurementError(f"cannot read {path}: {error}") from error
+    names = None
+    rows = []
+    for number, fields in enumerate(lines, 1):
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError:
+            if names is not None and fields != names:
+                raise MeasurementError(f"{path}:{number}: a header that differs from the first") from None
+            names = fields
+            continue
+        if names is None:
+            raise MeasurementError(f"{path}:{number}: data before any header")
+        if len(fields) != len(names):
+            raise MeasurementError(f"{path}:{number}: {len(fields)} columns where {len(names)} were named")
+    if names is None or not rows:
+        raise MeasurementError(f"{path} holds no data")
+    table = np.array(rows)
+    if not np.all(np.isfinite(table)):
+        raise MeasurementError(f"{path} holds a value that is not finite")
+    return {name.lower(): table[:, column] for column, name in enumerate(names) if column > 0}
+
+
 def require(params, *keys):
     missing = [key for key in keys if key not in params]
     if missing:

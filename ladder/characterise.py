@@ -1,0 +1,254 @@
+"""Block runs that give the channel model its parameters, and the spreads for the yield sweeps.
+
+The first deck holds the channel's own blocks once: the drawn first string on the reference source,
+the second string between two fixed levels, and the bias block feeding the three buffers with their
+loads, solved at one input pair per segment. The second deck holds many separately instanced copies
+(buffers at mid-scale and whole strings), each with its own mismatch draw, for the spreads.
+"""
+
+import json
+import os
+
+import numpy as np
+
+from ladder.linearity import analyse
+from ladder.model import run_model
+from ladder.sweep import run_ngspice
+from ladder.waveform import MeasurementError, main_guard, print_figures, read_named, run_dir
+
+REFERENCE_SOURCE = 100.0
+FOOT = 1 / 8
+SEGMENTS = 32
+STRING2_ENDS = (0.6, 0.6375)
+BUFFER_COPIES = 64
+STRING1_COPIES = 4
+STRING2_COPIES = 8
+CHARACTERISATION = "characterisation.json"
+
+OPTIONS = ".options reltol=1e-6 vntol=1e-9 abstol=1e-13 klu"
+TAPS1 = [f"t{k}" for k in range(SEGMENTS)]
+TAPS2 = [f"f{k}" for k in range(1, SEGMENTS)]
+
+
+def ideal_fraction(tap):
+    return (FOOT + tap) / (SEGMENTS + FOOT)
+
+
+def segment_taps(segment):
+    """First-string taps of buffers A and B in one segment: A on the even tap, B on the odd one."""
+    if segment % 2 == 0:
+        return segment, segment + 1
+    return segment + 1, segment
+
+
+def buffer_points(vref):
+    """Input levels of A, B and the output buffer: one pair a segment, the output buffer midway."""
+    points = []
+    for segment in range(SEGMENTS):
+        tap_a, tap_b = segment_taps(segment)
+        level_a, level_b = vref * ideal_fraction(tap_a), vref * ideal_fraction(tap_b)
+        points.append((level_a, level_b, 0.5 * (level_a + level_b)))
+    return points
+
+
+def header_lines(tokens):
+    return [f".include {tokens['$SIGNOFF_HEADER']}", f".include {tokens['$SIGNOFF_NETLIST']}"]
+
+
+def blocks_deck(tokens, vref):
+    taps1 = " ".join(TAPS1)
+    taps2 = " ".join(TAPS2)
+    loads = " ".join(f"load{k}" for k in range(1, SEGMENTS))
+    lines = ["kastel-ladder model parameters: the channel's blocks, one copy each"] + header_lines(tokens) + [
+        "vdda vdda 0 {vdd}",
+        "",
+        "* first string on the reference source",
+        "vreference reference 0 {vref}",
+        f"rreference reference vref {REFERENCE_SOURCE:g}",
+        f"xstring1 vref {taps1} 0 ladder_string1",
+        "",
+        "* second string between two levels one coarse step apart",
+        f"vfa f0 0 {STRING2_ENDS[0]}",
+        f"vfb f32 0 {STRING2_ENDS[1]}",
+        f"xstring2 f0 {taps2} f32 0 ladder_string2",
+        "",
+        "* bias and the three buffers in unity gain, A and B joined by a second string as in the core",
+        "xbias vdda 0 sink_a sink_b sink_o ladder_bias",
+        "vsense_a ib_a sink_a dc 0",
+        "vsense_b ib_b sink_b dc 0",
+        "vsense_o ib_o sink_o dc 0",
+        "vina ina 0 dc 0",
+        "vinb inb 0 dc 0",
+        "vino ino 0 dc 0",
+        "xbuffer_a ina outa outa ib_a vdda 0 ladder_buffer",
+        "xbuffer_b inb outb outb ib_b vdda 0 ladder_buffer",
+        f"xload outa {loads} outb 0 ladder_string2",
+        "xbuffer_o ino outo outo ib_o vdda 0 ladder_buffer",
+        "cload outo 0 5p",
+        OPTIONS,
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "set appendwrite",
+        "op",
+        "wrdata strings.data v(vref) i(vreference) " + " ".join(f"v({tap})" for tap in TAPS1)
+        + " v(f0) " + " ".join(f"v({tap})" for tap in TAPS2) + " v(f32)",
+    ]
+    # The zero-input point comes last and gives each buffer's floor.
+    points = buffer_points(vref) + [(0.0, 0.0, 0.0)]
+    for level_a, level_b, level_o in points:
+        lines += [f"alter vina {level_a:.9g}", f"alter vinb {level_b:.9g}", f"alter vino {level_o:.9g}", "op",
+                  "wrdata buffers.data v(ina) v(outa) v(inb) v(outb) v(ino) v(outo)"
+                  " i(vsense_a) i(vsense_b) i(vsense_o)"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def spreads_deck(tokens, vref, sink):
+    lines = ["kastel-ladder model spreads: separately instanced copies, each its own draw"] + header_lines(tokens) + [
+        "vdda vdda 0 {vdd}",
+        f"vmid mid 0 {vref / 2:.9g}",
+        f"vtop top 0 {vref:.9g}",
+        f"vlow low 0 {STRING2_ENDS[0]}",
+        f"vhigh high 0 {STRING2_ENDS[1]}",
+        "",
+        "* buffers at mid-scale, each on a sink equal to the bias block's",
+    ]
+    for copy in range(BUFFER_COPIES):
+        lines += [f"xbuffer{copy} mid out{copy} out{copy} bias{copy} vdda 0 ladder_buffer",
+                  f"ibias{copy} bias{copy} 0 {sink:.6g}"]
+    lines += ["", "* whole first strings on an ideal reference"]
+    for copy in range(STRING1_COPIES):
+        taps = " ".join(f"s{copy}_{tap}" for tap in TAPS1)
+        lines.append(f"xstring1_{copy} top {taps} 0 ladder_string1")
+    lines += ["", "* whole second strings"]
+    for copy in range(STRING2_COPIES):
+        taps = " ".join(f"u{copy}_{tap}" for tap in TAPS2)
+        lines.append(f"xstring2_{copy} low {taps} high 0 ladder_string2")
+    saved = [f"v(out{copy})" for copy in range(BUFFER_COPIES)]
+    saved += [f"v(s{copy}_{tap})" for copy in range(STRING1_COPIES) for tap in TAPS1]
+    saved += [f"v(u{copy}_{tap})" for copy in range(STRING2_COPIES) for tap in TAPS2]
+    lines += [OPTIONS, ".control", "set wr_singlescale", "set wr_vecnames", "op",
+              "wrdata spreads.data v(mid) v(top) v(low) v(high) " + " ".join(saved), ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def fit_buffer(inputs, outputs, zero_output):
+    """Offset, gain error and floor of a follower from its settled points and its zero-input output.
+
+    The floor f makes the model's 0.5 * (lin + sqrt(lin**2 + 4 f**2)) equal the zero-input output.
+    """
+    inputs = np.asarray(inputs, dtype=float)
+    outputs = np.asarray(outputs, dtype=float)
+    if inputs.size < 2 or inputs.size != outputs.size or np.ptp(inputs) <= 0:
+        raise MeasurementError("a buffer needs two or more distinct input levels")
+    slope, offset = np.polyfit(inputs, outputs, 1)
+    if zero_output <= 0:
+        raise MeasurementError(f"a buffer's zero-input output of {zero_output:.3g} V is not above ground")
+    floor = float(np.sqrt(max(zero_output * (zero_output - offset), 0.0)))
+    return {"offset": float(offset), "gain": float(slope - 1), "floor": floor}
+
+
+def channel_parameters(strings, buffers, vref):
+    """Model parameters from the first deck's strings and buffer points (zero-input point last)."""
+    node = float(strings["v(vref)"][0])
+    current = -float(strings["i(vreference)"][0])
+    if node <= 0 or current <= 0:
+        raise MeasurementError("the first string draws no current from the reference")
+    taps1 = [float(strings[f"v({tap})"][0]) / node for tap in TAPS1] + [1.0]
+    low, high = float(strings["v(f0)"][0]), float(strings["v(f32)"][0])
+    taps2 = [0.0] + [(float(strings[f"v({tap})"][0]) - low) / (high - low) for tap in TAPS2] + [1.0]
+    count = len(buffers["v(ina)"])
+    if count != SEGMENTS + 1:
+        raise MeasurementError(f"{count} buffer points where {SEGMENTS + 1} were expected")
+    fits = {}
+    for name in "abo":
+        inputs, outputs = buffers[f"v(in{name})"], buffers[f"v(out{name})"]
+        fits[name] = fit_buffer(inputs[:-1], outputs[:-1], float(outputs[-1]))
+    return {"vref": float(vref), "rsource": REFERENCE_SOURCE, "rstring": node / current,
+            "taps1": taps1, "taps2": taps2, "buffers": fits}
+
+
+def unit_spread(drops):
+    """Relative sigma of units from their drops, copies by rows, each copy against its own mean."""
+    drops = np.asarray(drops, dtype=float)
+    if drops.ndim != 2 or drops.shape[1] < 2 or np.any(drops <= 0):
+        raise MeasurementError("unit drops must be positive, copies by units")
+    errors = drops / drops.mean(axis=1, keepdims=True) - 1
+    return float(np.sqrt(np.sum(errors ** 2) / (drops.size - drops.shape[0])))
+
+
+def spreads(table, vref):
+    mid = float(table["v(mid)"][0])
+    offsets = np.array([table[f"v(out{copy})"][0] for copy in range(BUFFER_COPIES)]) - mid
+    top, low, high = (float(table[name][0]) for name in ("v(top)", "v(low)", "v(high)"))
+    string1 = np.array([[table[f"v(s{copy}_{tap})"][0] for tap in TAPS1] + [top]
+                        for copy in range(STRING1_COPIES)])
+    string2 = np.array([[low] + [table[f"v(u{copy}_{tap})"][0] for tap in TAPS2] + [high]
+                        for copy in range(STRING2_COPIES)])
+    return {"string1_unit_sigma": unit_spread(np.diff(string1, axis=1)),
+            "string1_units": int(STRING1_COPIES * SEGMENTS),
+            "string2_unit_sigma": unit_spread(np.diff(string2, axis=1)),
+            "string2_units": int(STRING2_COPIES * SEGMENTS),
+            "offset_mean_v": float(np.mean(offsets)),
+            "offset_sigma_v": float(np.std(offsets, ddof=1)),
+            "buffers": int(BUFFER_COPIES)}
+
+
+def characterise(folder, tokens, vref, with_spreads=True):
+    """Run the block decks in the run folder. Returns the characterisation and the sink currents."""
+    for name in ("strings.data", "buffers.data", "spreads.data"):
+        if os.path.exists(os.path.join(folder, name)):
+            os.remove(os.path.join(folder, name))
+    run_ngspice(folder, "blocks", blocks_deck(tokens, vref))
+    strings = read_named(os.path.join(folder, "strings.data"))
+    buffers = read_named(os.path.join(folder, "buffers.data"))
+    result = {"corner": os.environ.get("SIGNOFF_CORNER", ""),
+              "channel": channel_parameters(strings, buffers, vref)}
+    sinks = [float(buffers[f"i(vsense_{name})"][-1]) for name in "abo"]
+    if min(sinks) <= 0:
+        raise MeasurementError("a bias sink carries no current")
+    if with_spreads:
+        run_ngspice(folder, "spreads", spreads_deck(tokens, vref, float(np.mean(sinks))))
+        result["spreads"] = spreads(read_named(os.path.join(folder, "spreads.data")), vref)
+    with open(os.path.join(folder, CHARACTERISATION), "w") as handle:
+        json.dump(result, handle, indent=1)
+    return result, sinks
+
+
+def bench_tokens():
+    tokens = {name: os.environ.get(name[1:], "") for name in ("$SIGNOFF_HEADER", "$SIGNOFF_NETLIST")}
+    for token, value in tokens.items():
+        if not value:
+            raise MeasurementError(f"{token[1:]} is not set")
+    return tokens
+
+
+def bench_vref():
+    try:
+        vref = float(os.environ["SIGNOFF_VREF"])
+    except (KeyError, ValueError) as error:
+        raise MeasurementError(f"SIGNOFF_VREF does not hold the reference: {error}") from error
+    if vref <= 0:
+        raise MeasurementError("SIGNOFF_VREF must be positive")
+    return vref
+
+
+def main():
+    folder = run_dir()
+    vref = bench_vref()
+    result, sinks = characterise(folder, bench_tokens(), vref)
+    levels = run_model([result["channel"]], folder)[0]
+    figures = {name: value for name, value in analyse(levels, vref).items()
+               if name in ("dnl_min_lsb", "inl_abs_max_lsb", "zero_error_lsb", "fullscale_error_lsb")}
+    spread = result["spreads"]
+    figures["string1_unit_sigma_pct"] = 100 * spread["string1_unit_sigma"]
+    figures["string2_unit_sigma_pct"] = 100 * spread["string2_unit_sigma"]
+    figures["offset_mean_mv"] = 1e3 * spread["offset_mean_v"]
+    figures["offset_sigma_mv"] = 1e3 * spread["offset_sigma_v"]
+    figures.update(zip(["iba_ua", "ibb_ua", "ibo_ua"], (1e6 * np.array(sinks)).tolist()))
+    print_figures(figures)
+
+
+if __name__ == "__main__":
+    main_guard(main)
