@@ -6,7 +6,7 @@ concrete cases through it. S1 comes from a second reading of the plan, with noth
 come from the review of the revised plan after the first cut (linearity by operating point, the drawn
 first string, the model), also worked by arithmetic. Each case held for the plan, which was changed to
 fix it. P1 to P4 come from a reading of the first cut's results, and L1 and B1 were found while they
-were repaired. The last column names the bench or run that now covers the case.
+were repaired. M1 to M5 were found while the model, its benches and the yield sweeps were built. The last column names the bench or run that now covers the case.
 
 .. list-table::
    :header-rows: 1
@@ -95,16 +95,19 @@ were repaired. The last column names the bench or run that now covers the case.
      - The locked agreement row is judged at typical without mismatch, where most of the INL budget
        is zero, so a model that dropped the offset of A against B would still agree.
      - serious
-     - The linearity bench is to run the model on parameters probed in its own sweep, with a project
-       row at 0.5 LSB at every typical sample.
-     - not built yet, listed in ``signoff/pending`` with the model
+     - The linearity bench runs the model on the taps and buffer levels probed in its own sweep. A
+       project row holds the INL difference to 0.5 LSB at every typical sample, and it is printed at
+       every other corner and sample. In the CI run of commit 334123d it was at most 0.058 LSB at
+       typical and 0.158 LSB anywhere (ff_hot).
+     - ``linearity`` (``model_inl_difference_lsb``), ``model_probed_agreement``, ``tests/test_agreement.py``
    * - Q3
      - The yield sweeps at the slow and fast corners need parameters and spreads that no CI run
        makes, and spreads taken from six samples are weak.
      - serious
-     - A short model bench runs at all four corners in CI and measures spreads from many separately
-       instanced copies in one deck.
-     - not built yet, listed in ``signoff/pending`` with the model
+     - The short model bench runs at all four corners in CI, under two mismatch samples, and measures
+       the spreads from 64 buffers, 4 first strings and 8 second strings in one deck, each its own
+       draw. ``make yield`` repeats that characterisation and pools both samples' spreads.
+     - ``model_short``, ``model_dnl``, ``model_inl``, ``make yield``
    * - Q4
      - LVS of the drawn string would fail on a clean layout, because the schematic held 32 wire
        resistors and 32 wire capacitors that extraction does not write.
@@ -162,3 +165,43 @@ were repaired. The last column names the bench or run that now covers the case.
      - The Miller capacitor returns through 1.5 kohm to the folding cascode's source, so at code 0
        the first stage's node carries only the output gate. The worst of six samples is 2.8 us.
      - ``settling``, ``settling_mismatch``, ``stability``
+   * - M1
+     - The model's ``dc`` sweep over the codes put codes 996 to 1023 one code late. The model's
+       output is a step function of the code voltage that the Jacobian cannot see, so a Newton pass
+       at a new code first returns the old level, and near full scale a one-LSB move passes the
+       default ``reltol``.
+     - serious
+     - The model deck sets ``reltol`` to 1e-10 and ``vntol`` to 1e-15 V.
+     - ``tests/test_model.py`` (ideal staircase within 1e-12 V at every code)
+   * - M2
+     - The buffer's offset spread, measured on 64 copies at each corner, is 0.64 to 0.75 mV rms,
+       where the error budget assumed 0.5 mV and six samples of the first buffer gave 0.53 mV. At
+       4 sigma the zero-code error then reaches about 7 LSB of its 8 LSB limit.
+     - minor
+     - None needed. Over 10,000 model seeds a corner the zero-code error stayed between 0.45 and
+       7.03 LSB and the INL's 99.9th percentile at 3.0 LSB or below.
+     - ``model_short`` (``offset_sigma_mv``), ``make yield``
+   * - M3
+     - The short model bench needs mismatch for its spreads, but a nominal run has mismatch off
+       and a row takes no fewer than two samples.
+     - minor
+     - Its rows run under two fixed-seed samples at each corner, and the model's own DNL and INL
+       are judged on each.
+     - ``model_dnl_typical``, ``model_dnl``, ``model_inl``
+   * - M4
+     - The yield sweep first drew each unit around the characterised tables, which already hold
+       that run's own mismatch draw, so the mismatch of one sample was counted twice.
+     - minor
+     - Units are drawn around equal units. The extraction holds no resistance, so the drawn string's
+       nominal tap ratios are those of equal units.
+     - ``tests/test_yield.py``
+   * - M5
+     - The CI run of commit 334123d used 153 CPU minutes in all, over the budget of 120 for its
+       simulations. The stability deck's six core copies took 48 s for each of its five operating
+       points, and the linearity bench spent much of its time evaluating devices that did not move.
+     - serious
+     - The stability bench runs one deck a code with one copy of the core, and the linearity bench's
+       logic step bypasses the evaluation of idle devices. Bypass on the core step left its
+       operating point at code 0 wrong by 16.6 LSB, so the core runs without it.
+     - run time in the README, ``make linearity-transient``
+

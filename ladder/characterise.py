@@ -170,10 +170,13 @@ def channel_parameters(strings, buffers, vref):
 
 
 def unit_spread(drops):
-    """Relative sigma of units from their drops, copies by rows, each copy against its own mean."""
+    """Relative sigma of units from their drops, copies by rows, each copy against its own mean.
+
+    A single drop of zero is a finding (two taps wired together) and counts as a unit 100 % low.
+    """
     drops = np.asarray(drops, dtype=float)
-    if drops.ndim != 2 or drops.shape[1] < 2 or np.any(drops <= 0):
-        raise MeasurementError("unit drops must be positive, copies by units")
+    if drops.ndim != 2 or drops.shape[1] < 2 or np.any(drops.mean(axis=1) <= 0):
+        raise MeasurementError("unit drops must be given copies by units, each copy's mean positive")
     errors = drops / drops.mean(axis=1, keepdims=True) - 1
     return float(np.sqrt(np.sum(errors ** 2) / (drops.size - drops.shape[0])))
 

@@ -1,13 +1,12 @@
 """Segment decoder through the stock flow: slacks and route violations from its final reports."""
 
-import math
 import os
 import re
 import subprocess
 import sys
 from pathlib import Path
 
-from ladder.waveform import MeasurementError, main_guard, print_figures
+from ladder.waveform import MeasurementError, main_guard, parse_number, print_figures
 
 CORNERS = ("slow", "fast")
 DESIGN = "sky130hd/ladder_decoder/base"
@@ -18,16 +17,6 @@ def read_text(path):
         return Path(path).read_text()
     except OSError as error:
         raise MeasurementError(f"cannot read {path}: {error}") from error
-
-
-def number(text, path, kind=float):
-    try:
-        value = kind(text)
-    except ValueError as error:
-        raise MeasurementError(f"{path}: {text!r} is not a number") from error
-    if not math.isfinite(value):
-        raise MeasurementError(f"{path}: {text!r} is not finite")
-    return value
 
 
 def section(text, title, path):
@@ -56,7 +45,7 @@ def worst_slack(text, title, delay, path):
         if len(slacks) != 1:
             raise MeasurementError(f"{path}: a path under '{title}' has {len(slacks)} slack lines")
         value, verdict = slacks[0]
-        slack = number(value, path)
+        slack = parse_number(value, path)
         if (verdict == "MET" and slack < 0) or (verdict == "VIOLATED" and slack > 0):
             raise MeasurementError(f"{path}: slack {value} is marked {verdict}")
         worst = slack if worst is None else min(worst, slack)
@@ -78,7 +67,7 @@ def route_violations(drc_text, drc_path, log_text, log_path):
     stated = re.findall(r"\[INFO DRT-0199\]\s+Number of violations = (\S+?)\.?$", log_text, re.M)
     if not stated:
         raise MeasurementError(f"{log_path}: no count of violations")
-    last = number(stated[-1], log_path, int)
+    last = parse_number(stated[-1], log_path, int)
     if last != counted:
         raise MeasurementError(f"{log_path} counts {last} violations, {drc_path} lists {counted}")
     return counted

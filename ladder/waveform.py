@@ -90,6 +90,17 @@ def read_named(path):
     return {name.lower(): table[:, column] for column, name in enumerate(names) if column > 0}
 
 
+def parse_number(text, where, kind=float):
+    """A finite number from a report's text, or a MeasurementError that names where it was."""
+    try:
+        value = kind(text)
+    except ValueError as error:
+        raise MeasurementError(f"{where}: {text!r} is not a number") from error
+    if not math.isfinite(value):
+        raise MeasurementError(f"{where}: {text!r} is not finite")
+    return value
+
+
 def require(params, *keys):
     missing = [key for key in keys if key not in params]
     if missing:

@@ -17,7 +17,7 @@ import numpy as np
 
 from ladder.linearity import analyse
 from ladder.model import BUFFERS, ROOT, check_parameters, run_model
-from ladder.waveform import MeasurementError, main_guard
+from ladder.waveform import MeasurementError, main_guard, parse_number
 
 CHARACTERISATION = "characterisation.json"
 SPREADS = {"string1_unit_sigma": float, "string1_units": int, "string2_unit_sigma": float,
@@ -218,12 +218,7 @@ def read_transistors(path):
         match = re.fullmatch(r"(\w+)(?: sample (\d+))?", where)
         if not match or unit != "LSB":
             raise MeasurementError(f"{path}:{number}: cannot read '{where}' in {unit}")
-        try:
-            number_value = float(value)
-        except ValueError as error:
-            raise MeasurementError(f"{path}:{number}: {error}") from error
-        if not math.isfinite(number_value):
-            raise MeasurementError(f"{path}:{number}: value is not finite")
+        number_value = parse_number(value, f"{path}:{number}")
         corner, sample = match.group(1), int(match.group(2) or 0)
         entry = samples.setdefault(corner, {}).setdefault(sample, {})
         if TRANSISTOR_ROWS[name] in entry:

@@ -47,6 +47,14 @@ def test_unit_spread_of_known_draws():
     assert unit_spread(2 * drops) == pytest.approx(unit_spread(drops), rel=1e-12)
     with pytest.raises(MeasurementError):
         unit_spread(-drops)
+    with pytest.raises(MeasurementError):
+        unit_spread(drops[0])
+
+
+def test_unit_spread_counts_two_taps_wired_together():
+    drops = np.ones((2, 32))
+    drops[0, 5], drops[0, 6] = 0.0, 2.0
+    assert unit_spread(drops) == pytest.approx(np.sqrt(2 / 62), rel=1e-12)
 
 
 def test_channel_parameters_from_block_tables():

@@ -192,7 +192,7 @@ def test_transistor_samples_sit_in_the_model_distribution():
 @pytest.mark.parametrize("text, message", [
     ("row,where,value,unit,netlist\ninl,tt sample 1,0.5,LSB,schematic\n", "lacks a row"),
     ("row,where,value,unit,netlist\ninl,tt sample one,0.5,LSB,schematic\n", "cannot read"),
-    ("row,where,value,unit,netlist\ninl,tt sample 1,half,LSB,schematic\n", "could not convert"),
+    ("row,where,value,unit,netlist\ninl,tt sample 1,half,LSB,schematic\n", "is not a number"),
     ("row,where,value\ninl,tt sample 1,0.5\n", "header"),
 ])
 def test_garbled_transistor_values_fail(tmp_path, text, message):

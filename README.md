@@ -82,7 +82,8 @@ the block figures, the crossing corners and the main curves.
 | `ladder_core` | `spice/ladder_core.spice` | the analog cells above, with loop-gain probes and bias ammeters |
 | `ladder_logic` | `spice/ladder_logic.spice` | kit `sky130_fd_sc_hd__buf_2` input buffers, bridges, the decoder in d_cosim, kit select buffers |
 | `ladder_channel` | `spice/ladder_channel.spice` | `ladder_logic` and `ladder_core`, joined by the select nets |
-| `ladder_decoder` | `rtl/ladder_decoder.sv` | code register, tap selection and fine-code reversal |
+| `ladder_decoder` | `rtl/ladder_decoder.sv`, `flow/` | code register, tap selection and fine-code reversal, placed and routed by the kit's stock OpenROAD flow |
+| `ladder_model` | `model/ladder.va` | Verilog-A model of the channel's transfer for OpenVAF, on parameters from block runs |
 
 The first string is drawn by a Magic script with the kit's resistor generator, and `make layout`
 writes its GDS and placement to `build/layout/`. `signoff/string1.toml` judges it alone (DRC, LVS and
@@ -94,7 +95,7 @@ Two commands do everything on a fresh machine with the tools below:
 
 | Command | What it does |
 |---|---|
-| `make` | builds the decoder for co-simulation and the drawn first string, and runs the channel's function bench at typical |
+| `make` | builds the decoder for co-simulation, the drawn first string and the model, and runs the channel's function bench at typical |
 | `make test` | runs the measurement tests (pytest), then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
 
 The other targets run outside CI.
@@ -107,9 +108,13 @@ The other targets run outside CI.
 | `make linearity-transient` | the whole channel's linearity transient and the linearity bench at typical, and the largest difference of any code |
 | `make stimuli` | rewrites the code sequences in `benches/stimuli/` from `ladder/stimulus.py` |
 | `make layout-png` | redraws `doc/img/string1_layout.png` with KLayout |
+| `make model` | compiles `model/ladder.va` with OpenVAF into `build/model/ladder.osdi` |
+| `make yield` | the short model bench at each corner, then the model over 10,000 mismatch seeds a corner; `YIELD_VALUES=` a sign-off run's `spec/values.csv` sets the transistor samples beside it |
+| `make psrr-curve` | supply rejection against frequency at code 512, the core alone, at the four corners |
 
-`python3 doc/plots.py build/signoff/ladder` redraws the datasheet's plots from a sign-off run. It needs
-matplotlib, which CI does not install.
+`python3 doc/plots.py build/signoff/ladder build/psrr_ac` redraws the datasheet's plots from a sign-off
+run and a `make psrr-curve` run, and `python3 doc/plot_yield.py build/yield/results` the yield
+histogram. Both need matplotlib, which CI does not install.
 
 The linearity bench is a command, `python3 -m ladder.sweep`. It runs `ladder_logic` through all 1024
 codes with the decoder co-simulated, reads every select line at the end of its window (a level more
@@ -117,10 +122,22 @@ than 10 % from a rail stops the run), and then runs `ladder_core` alone with its
 through kit buffers at those levels, code after code. Each code is read at the settled end of its
 window, which is its operating point up to the drift that the bench prints. ngspice's dc sweep solves
 every point from a cold start here, so it is not used (`doc/notes/linearity-operating-point.md`).
+After the sweep the bench runs the channel model on the taps and buffer levels that it probed and
+prints the largest INL difference, which a project row holds to 0.5 LSB at every typical sample.
+
+The channel model (`model/ladder.va`, compiled by `make model`) takes its parameters from block runs
+at the bench's own corner (`ladder/characterise.py`). The `model` bench compares it with its own sweep
+of the transistors, as the linearity bench runs it. The `model_short` bench runs the block runs and
+the model alone at every corner, under two mismatch samples, and measures the spreads of the buffer
+offset and of both strings' units from 64 buffers, 4 first strings and 8 second strings, each its
+own draw. `make yield` repeats that characterisation and runs the model over 10,000 seeds a corner.
+The `flow` bench runs the decoder through the kit's stock OpenROAD flow (`flow/run.sh`) and reads its
+slacks and route violations.
 
 Required tools: ngspice 45 with XSPICE and the Icarus co-simulation library, Icarus Verilog, Magic,
-Netgen and KLayout, Python 3 with NumPy and pytest, the SKY130 PDK under `$PDK_ROOT`, and `signoff`,
-the project's sign-off command. `signoff` judges every row of the specification over the corners and
+Netgen and KLayout, OpenVAF, Yosys with `read_slang` and OpenROAD, OpenROAD-flow-scripts under
+`$FLOW_HOME`, Python 3 with NumPy and pytest, the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the
+project's sign-off command. `signoff` judges every row of the specification over the corners and
 mismatch samples, and DRC and LVS of the drawn string. Only a run whose last line reads SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 

@@ -195,7 +195,80 @@ corners, the buffer's rejection at 10 kHz of 74.4 dB (`ss_hot_rclow`), the bias 
 process, the logic rail and the temperature alone, so their worst path stays at the 16.0 kohm of
 `ss_cold`, and their worst leakage of 6.88 nA (`ff_hot_low`) is within 1 % of that of `ff_hot`.
 
-## Not yet characterised
+## Model
 
-The Verilog-A model with its many-seed INL and monotonicity-yield sweeps, and the decoder's routed
-timing, are not built yet. They are listed in `signoff/pending`.
+`model/ladder.va` states the transfer function for OpenVAF: a table of the 33 first-string taps and
+the 33 second-string taps, each buffer's output as a function of its input (offset, gain error and a
+floor near ground), the decoder's tap mapping with the fine reversal, and the reference's source
+resistance. Nothing in it depends on time. Its parameters come from block runs at the corner of the
+bench that uses it (`ladder/characterise.py`):
+
+| Block run | What it gives |
+|---|---|
+| drawn first string on the 1.2 V reference through 100 ohm | tap fractions, string resistance |
+| second string between 0.6 V and 0.6375 V | fine-tap fractions |
+| bias block feeding the three buffers, A and B joined by a second string, at one input pair a segment and at 0 V | offset and gain error by a straight-line fit, floor from the 0 V point |
+| 64 buffers at mid-scale, 4 first strings and 8 second strings, each its own mismatch draw | spreads for the yield sweeps |
+
+The locked agreement row compares the model on these parameters with the bench's own operating-point
+sweep of the transistors, at typical without mismatch. The linearity bench also runs the model on the
+taps and buffer levels probed in its own sweep, at every corner and sample, which checks the mismatch
+terms that the locked row cannot see.
+
+| Figure | Limit | Worst | Where | Range |
+|---|---|---|---|---|
+| Model INL against transistors, block-run parameters | at most 0.5 LSB | 0.037 LSB | tt | |
+| Model INL against transistors, probed parameters, typical (project row) | at most 0.5 LSB | 0.058 LSB | tt, sample 2 | 0.043 to 0.058 LSB |
+| The same at the other corners, printed | | 0.158 LSB | ff_hot, sample 2 | 0.033 to 0.158 LSB |
+| Model DNL, block-run parameters (project rows) | at least -0.9 LSB | -0.061 LSB | tt, sample 2 | -0.061 to -0.046 LSB |
+| Model INL, block-run parameters (project row) | at most 6 LSB | 1.02 LSB | tt, sample 2 | 0.20 to 1.02 LSB |
+
+The probed difference is largest in the first segment, where buffer A's offset at 4.7 mV input
+departs from the straight line fitted over the whole range by about 0.05 LSB. The short model bench
+measured these spreads under two fixed-seed samples at each corner:
+
+| Spread | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| first-string unit, sigma (%) | 0.203, 0.223 | 0.204, 0.223 | 0.202, 0.221 | 0.203, 0.222 |
+| second-string unit, sigma (%) | 1.34, 1.41 | 1.34, 1.41 | 1.31, 1.39 | 1.33, 1.40 |
+| buffer offset, sigma (mV) | 0.654, 0.708 | 0.687, 0.750 | 0.652, 0.702 | 0.636, 0.685 |
+| buffer offset, mean (mV) | -0.25, -0.16 | -0.22, -0.12 | -0.26, -0.17 | -0.41, -0.33 |
+
+The buffer offset's sigma is 0.64 to 0.75 mV over 64 copies, above the 0.5 mV that the error budget
+assumed and the 0.53 mV that six samples gave when the buffer was designed.
+
+## Yield
+
+`make yield` runs the short model bench at each corner under its two samples, pools their spreads,
+and runs the model over 10,000 seeds a corner. Each seed draws all 32 first-string units, the foot's
+eight, all 32 second-string units and the three buffer offsets. Gains, floors and the reference come
+from the corner's block runs. The table is from `make yield` on commit 334123d, with the transistor
+samples of the CI run of the same commit.
+
+| Corner | Seeds | Monotonic, DNL above -0.9 LSB | Above -1 LSB | INL mean | INL sigma | INL 99.9 % | Worst DNL | Zero-code error | Full-scale error | CPU |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 10000 | 100 % | 100 % | 0.856 LSB | 0.479 LSB | 2.87 LSB | -0.142 LSB | 0.78 to 7.03 LSB | -4.01 to 2.22 LSB | 14.9 s |
+| ss_cold | 10000 | 100 % | 100 % | 0.891 LSB | 0.512 LSB | 3.00 LSB | -0.150 LSB | 0.90 to 6.51 LSB | -3.75 to 1.85 LSB | 13.4 s |
+| ss_hot | 10000 | 100 % | 100 % | 0.852 LSB | 0.483 LSB | 2.77 LSB | -0.128 LSB | 0.53 to 6.75 LSB | -4.30 to 2.02 LSB | 14.9 s |
+| ff_hot | 10000 | 100 % | 100 % | 0.841 LSB | 0.473 LSB | 2.83 LSB | -0.137 LSB | 0.45 to 6.60 LSB | -4.89 to 1.40 LSB | 13.8 s |
+
+No seed at any corner had a step below 0.1 LSB, and every seed held its zero-code and full-scale
+errors within 8 LSB. The zero-code error reaches 7.03 LSB because the offsets of A and the output
+buffer add at code 0. The six transistor samples of each corner sit between the 6th and the 75th
+percentile of the model's INL distribution there, and between the 19th and the 98th of its worst
+DNL, so the 24 samples look like draws from the model's distribution. Six samples a corner cannot
+test its tail.
+
+![Model INL over 10,000 seeds a corner](img/yield.png)
+
+## Decoder timing
+
+The decoder is placed and routed by the kit's stock OpenROAD flow on sky130hd (`flow/`), at a 20 ns
+clock with 6 ns input and output budgets and a 5 % derate, timed at the slow (`ss_100C_1v60`) and
+fast (`ff_n40C_1v95`) corners. In the CI run of commit 334123d it had 84 instances over 728 um2.
+
+| Figure | Limit | Value | Worst path |
+|---|---|---|---|
+| Setup slack | at least 0 ns | 10.83 ns | `code_q[5]` to `sel_a[3]`, slow |
+| Hold slack | at least 0 ns | 5.77 ns | removal from `rst_n`, slow |
+| Detailed-route violations | 0 | 0 | |
