@@ -29,11 +29,12 @@ end, so the decoder reverses the fine code there.
 
 ## Results
 
-All figures come from the CI run of commit fc9acc1 on 2026-12-21 (a clean clone with an empty HOME,
-on this 8-core machine). Every channel bench simulates the drawn first string as Magic extracted it
-(capacitance only), and the other cells from their schematics with the kit's models. The CI run of
-commit 0b5d39a, which changed only how the linearity readers check their stimulus, gave the same
-figures. Rows that are not met, or not built yet, are listed in `signoff/pending`.
+All figures come from the CI run of commit 6a0d070 on 2026-12-21 (a clean clone with an empty HOME,
+on this 8-core machine), in which `signoff run` ended SIGNOFF PASS on both configurations. Every
+channel bench simulates the drawn first string as Magic extracted it (capacitance only), and the other
+cells from their schematics with the kit's models. The model rows come from the Verilog-A model, on
+parameters from block runs in the same run or probed in the linearity bench's sweep. `signoff/pending`
+is empty.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
@@ -54,21 +55,27 @@ figures. Rows that are not met, or not built yet, are listed in `signoff/pending
 | Phase margin, output buffer into 5 pF, least of codes 0, 512 and 1023 | at least 55 deg | 73.4 deg | ff_hot, code 1023 | schematic, extracted string |
 | Bias start-up after a 10 us rail ramp | at most 20 us | 7.96 us | ss_cold | schematic, extracted string |
 | VDDA current, reference excluded, largest of codes 0, 512 and 1023 | at most 300 uA | 195 uA | tt, code 0 | schematic, extracted string |
+| Model INL against transistors, block-run parameters, no mismatch | at most 0.5 LSB | 0.037 LSB | tt | model against schematic, extracted string |
+| The same on parameters probed in the linearity sweep (project row) | at most 0.5 LSB | 0.058 LSB | tt, sample 2 | model against schematic, extracted string |
+| Model DNL on block-run parameters (project rows) | at least -0.9 LSB | -0.061 LSB | tt, sample 2 | model |
+| Model INL on block-run parameters (project row) | at most 6 LSB | 1.02 LSB | tt, sample 2 | model |
 | First string alone, largest tap error against its endpoint fit | at most 6 LSB | 0.276 LSB | tt, sample 5 | extracted layout |
 | The same at every corner (project row) | at most 6 LSB | 0.276 LSB | ss_hot, sample 5 | extracted layout |
 | Decoder bench mismatches | 0 | 0 | Icarus | RTL |
 | Decoder outputs unknown after reset | 0 | 0 | Icarus | RTL |
-| Model INL against transistors | at most 0.5 LSB | not measured | | model not built yet |
-| Routed decoder setup and hold slack, route violations | at least 0 ns, 0 | not measured | | flow not run yet |
+| Routed decoder, worst setup slack, slow and fast corners, 5 % derate | at least 0 ns | 10.83 ns | slow | routed layout, the flow's own extraction |
+| Routed decoder, worst hold slack | at least 0 ns | 5.77 ns | slow, removal from `rst_n` | routed layout, the flow's own extraction |
+| Routed decoder, detailed-route violations | 0 | 0 | | routed layout |
 
-Every linearity row holds over six fixed-seed mismatch samples at each of the four corners. All four
-planted faults fail their rows: a tap swap in `ladder_tree_b` (`function_typical`, 66.7 LSB), swapped
-SF3 and SF4 select buffers (`function_step_typical`, -14.9 LSB), a decoder without the fine reversal
-(`decoder_failures`) and a metal short across one unit of the drawn string (LVS). The drawn string has
-no DRC error and matches its schematic in LVS. `signoff run signoff/string1.toml` ended SIGNOFF PASS.
-`signoff run signoff/ladder.toml` ended SIGNOFF OPEN, which is not a sign-off, because the model and
-the decoder's flow are not built yet. The datasheet, `doc/datasheet.md`, has the ranges over corners,
-the block figures, the crossing corners and the main curves.
+Every linearity row holds over six fixed-seed mismatch samples at each of the four corners, and the
+model rows over two at each corner. All five planted faults fail their rows: a tap swap in
+`ladder_tree_b` (`function_typical`, 66.7 LSB), swapped SF3 and SF4 select buffers
+(`function_step_typical`, -14.9 LSB), two adjacent units of `ladder_string2` on one tap
+(`model_dnl_typical`, -1 LSB), a decoder without the fine reversal (`decoder_failures`) and a metal
+short across one unit of the drawn string (LVS). Over 10,000 model seeds at each corner no seed lost
+monotonicity, and the INL's 99.9th percentile was 3.0 LSB or below (`make yield`, see the datasheet).
+The datasheet, `doc/datasheet.md`, has the ranges over corners, the model and yield figures, the block
+figures, the crossing corners and the main curves.
 
 ## Blocks
 
@@ -143,29 +150,32 @@ signed off. SIGNOFF OPEN means that everything that failed is on the pending lis
 
 ## Run time
 
-The CI run of commit fc9acc1 took 16 minutes 59 seconds on this 8-core machine. All its processes
-together used 110.6 minutes of CPU time (user and system), which includes the package installs,
-pytest, Magic and the sign-off command's own work besides the simulations, so the simulations summed
-to less than that. The CI run of commit 89104b6 before it, with the same benches but for the logic
-stimulus of the linearity bench, used 89.5 minutes in 14 minutes 1 second, and every bench took about
-a quarter longer in the later run, so this machine's speed varies by that much between runs. The
-CI run of commit 0b5d39a used 106.1 minutes in 15 minutes 42 seconds. On a 2-core machine the
-simulations would take about an hour, within CI's two hours.
+The CI run of commit 6a0d070 took 17 minutes 57 seconds on this 8-core machine. All its processes
+together used 113.4 minutes of CPU time (user and system), which includes the package installs,
+pytest, Magic, the decoder's flow and the sign-off command's own work besides the simulations. The
+table gives each bench's runs from the first to the last file written in each run folder, with eight
+runs side by side. The simulations sum to 111 minutes, within the budget of 120 CPU minutes, so a
+2-core machine would need about an hour for them. This machine's speed varies by a third between
+days: the same benches took 153 minutes in the CI run of commit 334123d, before the stability bench
+and the linearity bench's logic step were made cheaper (`doc/notes/ci-time-model.md`).
 
-| Bench | Runs | Seconds a run, eight side by side |
-|---|---|---|
-| `linearity` | 24 | 134 to 259, 179 on average |
-| `stability` | 4 | 195 on average |
-| `function` | 4, and 2 faults | 128 on average |
-| `psrr` | 4 | 85 on average |
-| `settling` | 10 | 25 on average |
-| `startup` | 4 | 25 on average |
+| Bench | Runs | Seconds a run | Minutes in all |
+|---|---|---|---|
+| `linearity` | 24 | 146 to 223, 181 on average | 72.5 |
+| `function` | 4, and 2 faults | 121 on average, 144 for a fault | 12.9 |
+| `settling` | 10 | 36 on average | 5.9 |
+| `stability` | 4 | 74 on average | 4.9 |
+| `psrr` | 4 | 67 on average | 4.5 |
+| `model_short` | 8, and 2 for a fault | 27 on average | 4.7 |
+| `model` | 1 | 205 | 3.4 |
+| `startup` | 4 | 32 on average | 2.1 |
+| `flow` | 1 | 84 (94 s of CPU on two threads) | 1.4 |
+| `supply` | 1 | 19 | 0.3 |
 
-One linearity run at typical on an otherwise idle machine took 154 s of CPU time, where the first
-cut's channel transient took 12.9 minutes a run. About 30 s of it is the logic run and most of the
-rest the core's transient. The stability bench solves the operating point of six copies of the core
-five times, each by gmin stepping, and that is most of its time.
+A linearity run is about 25 s of logic step and most of the rest the core's transient, which takes
+21,000 time points for its 1024 codes. The `model` bench repeats that sweep at typical and adds its
+block runs.
 
-`make linearity-transient` ran on 2026-12-21 on commit 89104b6 (with the channel transient's Gear
-integration). The whole channel's transient and the linearity bench agreed within 0.0010 LSB at every
-code (code 1023), and the transient took 9.2 minutes against 2.5.
+`make linearity-transient` ran on 2026-12-21 with the decks and scripts of commit 6a0d070, before it
+was committed: the linearity bench's logic step with bypass and its core step without. The whole
+channel's transient and the linearity bench agreed within 0.0010 LSB at every code (code 1023).

@@ -42,10 +42,10 @@ One LSB is 1.2 V / 1024 = 1.172 mV.
 
 ## Characteristics
 
-The figures come from the CI run of commit fc9acc1 on 2026-12-21. Every channel bench simulates the
-drawn first string as Magic extracted it (capacitance only) and the other cells from their schematics
-with the kit's models, so each figure below is from the schematic with the extracted first string.
-Linearity rows hold over six fixed-seed mismatch samples at each corner.
+The figures come from the CI run of commit 6a0d070 on 2026-12-21, which ended SIGNOFF PASS. Every
+channel bench simulates the drawn first string as Magic extracted it (capacitance only) and the other
+cells from their schematics with the kit's models, so each figure below is from the schematic with the
+extracted first string. Linearity rows hold over six fixed-seed mismatch samples at each corner.
 
 | Parameter | Limit | Worst | Where | Range over corners and samples |
 |---|---|---|---|---|
@@ -80,11 +80,22 @@ point of that transient is an operating point at code 0, and it agreed with the 
 0.00001 LSB in every run. The largest end-of-window drift over the 24 runs was 0.012 LSB (ss_hot,
 sample 3).
 
-![INL and DNL at typical, worst of six mismatch samples](img/linearity.png)
+![INL and DNL at the worst of 24 runs, with the model on that run's probed parameters](img/linearity.png)
 
-![Full-scale rise and fall at typical](img/settling.png)
+The worst INL of the 24 linearity runs is at tt, sample 2. The model, run on the taps and buffer levels
+probed in the same sweep, lies on the transistors' curve to within 0.058 LSB.
 
-The plots are drawn by `doc/plots.py` from the run folders of the same CI run (commit fc9acc1).
+![Full-scale rise and fall at the four corners](img/settling.png)
+
+![Supply rejection at code 512](img/psrr.png)
+
+The rejection curves are small-signal runs of the core alone at code 512, its selects held by kit
+buffers (`make psrr-curve`, on the tree of commit 6a0d070 with only documents changed), and the dots
+are the channel's transient bench with a 50 mV tone on VDDA. They agree within 0.02 dB at ss_hot, the
+worst corner, where the curve gives 66.67 dB at 10 kHz and 30.01 dB at 1 MHz.
+
+The linearity, settling and dots of the rejection plot are drawn by `doc/plots.py` from the run folders
+of the CI run of commit 6a0d070.
 
 ## Block figures
 
@@ -119,8 +130,8 @@ capacitor now returns to the folding cascode's source, so at code 0 the first st
 only the output gate (see `doc/notes/buffer-code-zero-tail.md`).
 
 Six fixed-seed mismatch samples of `benches/buffer_step.sp` at typical, run while the buffer was first
-designed, gave an input offset of 0.53 mV rms. The compensation change leaves the input pair as it
-was, and that run was not repeated.
+designed, gave an input offset of 0.53 mV rms. The short model bench now measures it on 64 copies at
+every corner, 0.64 to 0.75 mV rms (see Model below).
 
 ## First string layout
 
@@ -133,7 +144,7 @@ the left and odd taps on the right, as the trees take them. The cell measures 64
 
 The order keeps the centroid of the units below every tap near the array's centre. Under a linear
 gradient of 0.1 % of a unit per pitch, the placement check of `make layout` gave these figures in the
-CI run of commit fc9acc1:
+CI run of commit 6a0d070:
 
 | Gradient | Drawn order | Plain row order | Ratio |
 |---|---|---|---|
@@ -242,15 +253,15 @@ assumed and the 0.53 mV that six samples gave when the buffer was designed.
 `make yield` runs the short model bench at each corner under its two samples, pools their spreads,
 and runs the model over 10,000 seeds a corner. Each seed draws all 32 first-string units, the foot's
 eight, all 32 second-string units and the three buffer offsets. Gains, floors and the reference come
-from the corner's block runs. The table is from `make yield` on commit 334123d, with the transistor
-samples of the CI run of the same commit.
+from the corner's block runs. The table is from `make yield` on commit 6a0d070 (the work tree differed
+only in documents), with the transistor samples of the CI run of the same commit.
 
 | Corner | Seeds | Monotonic, DNL above -0.9 LSB | Above -1 LSB | INL mean | INL sigma | INL 99.9 % | Worst DNL | Zero-code error | Full-scale error | CPU |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 10000 | 100 % | 100 % | 0.856 LSB | 0.479 LSB | 2.87 LSB | -0.142 LSB | 0.78 to 7.03 LSB | -4.01 to 2.22 LSB | 14.9 s |
-| ss_cold | 10000 | 100 % | 100 % | 0.891 LSB | 0.512 LSB | 3.00 LSB | -0.150 LSB | 0.90 to 6.51 LSB | -3.75 to 1.85 LSB | 13.4 s |
-| ss_hot | 10000 | 100 % | 100 % | 0.852 LSB | 0.483 LSB | 2.77 LSB | -0.128 LSB | 0.53 to 6.75 LSB | -4.30 to 2.02 LSB | 14.9 s |
-| ff_hot | 10000 | 100 % | 100 % | 0.841 LSB | 0.473 LSB | 2.83 LSB | -0.137 LSB | 0.45 to 6.60 LSB | -4.89 to 1.40 LSB | 13.8 s |
+| tt | 10000 | 100 % | 100 % | 0.856 LSB | 0.479 LSB | 2.87 LSB | -0.142 LSB | 0.78 to 7.03 LSB | -4.01 to 2.22 LSB | 13.0 s |
+| ss_cold | 10000 | 100 % | 100 % | 0.891 LSB | 0.512 LSB | 3.00 LSB | -0.150 LSB | 0.90 to 6.51 LSB | -3.75 to 1.85 LSB | 11.7 s |
+| ss_hot | 10000 | 100 % | 100 % | 0.852 LSB | 0.483 LSB | 2.77 LSB | -0.128 LSB | 0.53 to 6.75 LSB | -4.30 to 2.02 LSB | 12.4 s |
+| ff_hot | 10000 | 100 % | 100 % | 0.841 LSB | 0.473 LSB | 2.83 LSB | -0.137 LSB | 0.45 to 6.60 LSB | -4.89 to 1.40 LSB | 11.3 s |
 
 No seed at any corner had a step below 0.1 LSB, and every seed held its zero-code and full-scale
 errors within 8 LSB. The zero-code error reaches 7.03 LSB because the offsets of A and the output
@@ -265,7 +276,8 @@ test its tail.
 
 The decoder is placed and routed by the kit's stock OpenROAD flow on sky130hd (`flow/`), at a 20 ns
 clock with 6 ns input and output budgets and a 5 % derate, timed at the slow (`ss_100C_1v60`) and
-fast (`ff_n40C_1v95`) corners. In the CI run of commit 334123d it had 84 instances over 728 um2.
+fast (`ff_n40C_1v95`) corners. In the CI run of commit 6a0d070 it had 84 instances over 728 um2, and
+the flow took 84 s.
 
 | Figure | Limit | Value | Worst path |
 |---|---|---|---|

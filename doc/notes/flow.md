@@ -57,9 +57,9 @@ must agree with the last count in the route log.
 | `hold_slack_ns` | 5.77 | removal from `rst_n` at `code_q[9]`, slow |
 | `route_violations` | 0 | |
 
-These are from `signoff sim signoff/ladder.toml flow --out build/work/flow`, run on commit 1b0c386
-with the flow files of this note not yet committed. The flow took 86 s of wall time and 100 s of CPU
-time (84 s user, 16 s system). The routed block has 84 instances over 728 um2 (30 % of the core),
+These are from the CI run of commit 6a0d070, where the flow took 83 s of wall time and 94 s of CPU
+time (81 s user, 12 s system). The same figures came from `signoff sim signoff/ladder.toml flow` on
+the flow files before they were committed. The routed block has 84 instances over 728 um2 (30 % of the core),
 among them 10 registers, 3 clock buffers and 26 port buffers.
 
 Two limits of these figures are worth knowing. The flow's final timing uses one extraction with the
