@@ -6,10 +6,10 @@ import os
 
 import numpy as np
 
-from ladder.characterise import bench_tokens, bench_vref, characterise
+from ladder.characterise import bench_vref, characterise
 from ladder.linearity import analyse, transfer_errors
 from ladder.model import run_model
-from ladder.sweep import transistor_sweep
+from ladder.sweep import bench_tokens, transistor_sweep
 from ladder.waveform import MeasurementError, main_guard, print_figures, run_dir
 
 PROBED = "probed.json"
@@ -97,7 +97,7 @@ def probed_agreement(folder, levels, probes):
 def main():
     folder = run_dir()
     vref = bench_vref()
-    result, sinks = characterise(folder, bench_tokens(), vref, with_spreads=False)
+    result, sinks = characterise(folder, bench_tokens(folder, os.getcwd()), vref, with_spreads=False)
     model_levels = run_model([result["channel"]], folder)[0]
     levels, _, transistor, _ = transistor_sweep(folder, os.getcwd())
     model = analyse(model_levels, vref)

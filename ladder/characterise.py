@@ -13,7 +13,7 @@ import numpy as np
 
 from ladder.linearity import analyse
 from ladder.model import run_model
-from ladder.sweep import run_ngspice
+from ladder.sweep import bench_tokens, run_ngspice
 from ladder.waveform import MeasurementError, main_guard, print_figures, read_named, run_dir
 
 REFERENCE_SOURCE = 100.0
@@ -219,14 +219,6 @@ def characterise(folder, tokens, vref, with_spreads=True):
     return result, sinks
 
 
-def bench_tokens():
-    tokens = {name: os.environ.get(name[1:], "") for name in ("$SIGNOFF_HEADER", "$SIGNOFF_NETLIST")}
-    for token, value in tokens.items():
-        if not value:
-            raise MeasurementError(f"{token[1:]} is not set")
-    return tokens
-
-
 def bench_vref():
     try:
         vref = float(os.environ["SIGNOFF_VREF"])
@@ -240,7 +232,7 @@ def bench_vref():
 def main():
     folder = run_dir()
     vref = bench_vref()
-    result, sinks = characterise(folder, bench_tokens(), vref)
+    result, sinks = characterise(folder, bench_tokens(folder, os.getcwd()), vref)
     levels = run_model([result["channel"]], folder)[0]
     figures = {name: value for name, value in analyse(levels, vref).items()
                if name in ("dnl_min_lsb", "inl_abs_max_lsb", "zero_error_lsb", "fullscale_error_lsb")}

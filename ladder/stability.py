@@ -9,8 +9,7 @@ import os
 import numpy as np
 
 from ladder.agreement import code_taps
-from ladder.characterise import bench_tokens
-from ladder.sweep import run_ngspice
+from ladder.sweep import bench_tokens, run_ngspice
 from ladder.waveform import MeasurementError, main_guard, print_figures, read_params, require, run_dir
 
 # A and the output buffer at codes 0, 512 and 1023 (output on F0, F0 and F1, next to A); B at codes
@@ -102,7 +101,7 @@ def phase_margin(start, crossing, name, code):
 
 def main():
     folder = run_dir()
-    tokens = dict(bench_tokens(), **{"$ROOT": os.getcwd()})
+    tokens = bench_tokens(folder, os.getcwd())
     figures, margins = {}, {"a": {}, "b": {}, "out": {}}
     for code, names in CODES.items():
         code_folder = os.path.join(folder, f"code{code}")
