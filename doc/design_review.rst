@@ -97,7 +97,7 @@ were repaired. M1 to M5 were found while the model, its benches and the yield sw
      - serious
      - The linearity bench runs the model on the taps and buffer levels probed in its own sweep. A
        project row holds the INL difference to 0.5 LSB at every typical sample, and it is printed at
-       every other corner and sample. In the CI run of commit 334123d it was at most 0.058 LSB at
+       every other corner and sample. In the CI run of commit 0d7ec1f it was at most 0.058 LSB at
        typical and 0.158 LSB anywhere (ff_hot).
      - ``linearity`` (``model_inl_difference_lsb``), ``model_probed_agreement``, ``tests/test_agreement.py``
    * - Q3

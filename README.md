@@ -29,8 +29,10 @@ end, so the decoder reverses the fine code there.
 
 ## Results
 
-All figures come from the CI run of commit 6a0d070 on 2026-12-21 (a clean clone with an empty HOME,
-on this 8-core machine), in which `signoff run` ended SIGNOFF PASS on both configurations. Every
+All figures come from the CI run of commit 0d7ec1f on 2026-12-21 (a clean clone with an empty HOME,
+on this 8-core machine), in which `signoff run` ended SIGNOFF PASS on both configurations. The CI run
+of commit 6a0d070 before it, which differed only in how three scripts read their settings, gave the
+same figures. Every
 channel bench simulates the drawn first string as Magic extracted it (capacitance only), and the other
 cells from their schematics with the kit's models. The model rows come from the Verilog-A model, on
 parameters from block runs in the same run or probed in the linearity bench's sweep. `signoff/pending`
@@ -150,27 +152,28 @@ signed off. SIGNOFF OPEN means that everything that failed is on the pending lis
 
 ## Run time
 
-The CI run of commit 6a0d070 took 17 minutes 57 seconds on this 8-core machine. All its processes
-together used 113.4 minutes of CPU time (user and system), which includes the package installs,
+The CI run of commit 0d7ec1f took 15 minutes 10 seconds on this 8-core machine. All its processes
+together used 96.5 minutes of CPU time (user and system), which includes the package installs,
 pytest, Magic, the decoder's flow and the sign-off command's own work besides the simulations. The
 table gives each bench's runs from the first to the last file written in each run folder, with eight
-runs side by side. The simulations sum to 111 minutes, within the budget of 120 CPU minutes, so a
-2-core machine would need about an hour for them. This machine's speed varies by a third between
-days: the same benches took 153 minutes in the CI run of commit 334123d, before the stability bench
-and the linearity bench's logic step were made cheaper (`doc/notes/ci-time-model.md`).
+runs side by side. The simulations sum to 94 minutes, within the budget of 120 CPU minutes, so a
+2-core machine would need about 50 minutes for them. This machine's speed varies by a third between
+days and runs: the CI run of commit 6a0d070, with the same benches, used 113.4 minutes, and the CI run
+of commit 334123d used 153 minutes before the stability bench and the linearity bench's logic step
+were made cheaper (`doc/notes/ci-time-model.md`).
 
 | Bench | Runs | Seconds a run | Minutes in all |
 |---|---|---|---|
-| `linearity` | 24 | 146 to 223, 181 on average | 72.5 |
-| `function` | 4, and 2 faults | 121 on average, 144 for a fault | 12.9 |
-| `settling` | 10 | 36 on average | 5.9 |
-| `stability` | 4 | 74 on average | 4.9 |
-| `psrr` | 4 | 67 on average | 4.5 |
-| `model_short` | 8, and 2 for a fault | 27 on average | 4.7 |
-| `model` | 1 | 205 | 3.4 |
-| `startup` | 4 | 32 on average | 2.1 |
-| `flow` | 1 | 84 (94 s of CPU on two threads) | 1.4 |
-| `supply` | 1 | 19 | 0.3 |
+| `linearity` | 24 | 113 to 206, 154 on average | 61.4 |
+| `function` | 4, and 2 faults | 124 on average, 117 for a fault | 12.2 |
+| `settling` | 10 | 27 on average | 4.5 |
+| `stability` | 4 | 66 on average | 4.4 |
+| `psrr` | 4 | 62 on average | 4.2 |
+| `model_short` | 8, and 2 for a fault | 23 on average | 3.9 |
+| `model` | 1 | 154 | 2.6 |
+| `flow` | 1 | 70 (78 s of CPU on two threads) | 1.2 |
+| `startup` | 4 | 18 on average | 1.2 |
+| `supply` | 1 | 10 | 0.2 |
 
 A linearity run is about 25 s of logic step and most of the rest the core's transient, which takes
 21,000 time points for its 1024 codes. The `model` bench repeats that sweep at typical and adds its
