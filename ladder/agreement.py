@@ -6,7 +6,7 @@ import os
 
 import numpy as np
 
-from ladder.characterise import bench_vref, characterise
+from ladder.characterise import bench_vref, characterise, code_taps
 from ladder.linearity import analyse, transfer_errors
 from ladder.model import run_model
 from ladder.sweep import bench_tokens, transistor_sweep
@@ -28,15 +28,6 @@ def inl_difference(model_levels, levels):
 def follower_fit(inputs, outputs):
     slope, offset = np.polyfit(np.asarray(inputs, dtype=float), np.asarray(outputs, dtype=float), 1)
     return {"offset": float(offset), "gain": float(slope - 1), "floor": 0.0}
-
-
-def code_taps(codes):
-    """First-string taps of A and B and the fine tap at each code, as the decoder selects them."""
-    codes = np.asarray(codes)
-    coarse, fine = codes >> 5, codes & 31
-    odd = coarse % 2 == 1
-    return (np.where(odd, coarse + 1, coarse), np.where(odd, coarse, coarse + 1),
-            np.where(odd, 32 - fine, fine))
 
 
 def tap_medians(values, taps, wanted):

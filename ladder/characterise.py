@@ -34,18 +34,20 @@ def ideal_fraction(tap):
     return (FOOT + tap) / (SEGMENTS + FOOT)
 
 
-def segment_taps(segment):
-    """First-string taps of buffers A and B in one segment: A on the even tap, B on the odd one."""
-    if segment % 2 == 0:
-        return segment, segment + 1
-    return segment + 1, segment
+def code_taps(codes):
+    """First-string taps of A and B and the fine tap at each code, as the decoder selects them."""
+    codes = np.asarray(codes)
+    coarse, fine = codes >> 5, codes & 31
+    odd = coarse % 2 == 1
+    return (np.where(odd, coarse + 1, coarse), np.where(odd, coarse, coarse + 1),
+            np.where(odd, 32 - fine, fine))
 
 
 def buffer_points(vref):
     """Input levels of A, B and the output buffer: one pair a segment, the output buffer midway."""
     points = []
     for segment in range(SEGMENTS):
-        tap_a, tap_b = segment_taps(segment)
+        tap_a, tap_b, _ = (int(tap) for tap in code_taps(32 * segment))
         level_a, level_b = vref * ideal_fraction(tap_a), vref * ideal_fraction(tap_b)
         points.append((level_a, level_b, 0.5 * (level_a + level_b)))
     return points
@@ -181,7 +183,7 @@ def unit_spread(drops):
     return float(np.sqrt(np.sum(errors ** 2) / (drops.size - drops.shape[0])))
 
 
-def spreads(table, vref):
+def spreads(table):
     mid = float(table["v(mid)"][0])
     offsets = np.array([table[f"v(out{copy})"][0] for copy in range(BUFFER_COPIES)]) - mid
     top, low, high = (float(table[name][0]) for name in ("v(top)", "v(low)", "v(high)"))
@@ -213,7 +215,7 @@ def characterise(folder, tokens, vref, with_spreads=True):
         raise MeasurementError("a bias sink carries no current")
     if with_spreads:
         run_ngspice(folder, "spreads", spreads_deck(tokens, vref, float(np.mean(sinks))))
-        result["spreads"] = spreads(read_named(os.path.join(folder, "spreads.data")), vref)
+        result["spreads"] = spreads(read_named(os.path.join(folder, "spreads.data")))
     with open(os.path.join(folder, CHARACTERISATION), "w") as handle:
         json.dump(result, handle, indent=1)
     return result, sinks

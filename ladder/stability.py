@@ -8,7 +8,7 @@ import os
 
 import numpy as np
 
-from ladder.agreement import code_taps
+from ladder.characterise import code_taps
 from ladder.sweep import bench_tokens, run_ngspice
 from ladder.waveform import MeasurementError, main_guard, print_figures, read_params, require, run_dir
 

@@ -1,7 +1,8 @@
 import numpy as np
 import pytest
 
-from ladder.agreement import code_taps, inl_difference, probed_parameters
+from ladder.agreement import inl_difference, probed_parameters
+from ladder.characterise import code_taps
 from ladder.waveform import MeasurementError
 
 CODES = np.arange(1024)

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from ladder.characterise import (SEGMENTS, TAPS1, TAPS2, buffer_points, channel_parameters, fit_buffer,
-                                 ideal_fraction, segment_taps, unit_spread)
+                                 code_taps, ideal_fraction, unit_spread)
 from ladder.waveform import MeasurementError, read_named
 
 
@@ -12,9 +12,9 @@ def follower(vin, offset, gain, floor):
 
 
 def test_buffer_points_follow_the_leapfrog():
-    assert segment_taps(0) == (0, 1)
-    assert segment_taps(1) == (2, 1)
-    assert segment_taps(31) == (32, 31)
+    assert [int(tap) for tap in code_taps(0)[:2]] == [0, 1]
+    assert [int(tap) for tap in code_taps(32)[:2]] == [2, 1]
+    assert [int(tap) for tap in code_taps(31 * 32)[:2]] == [32, 31]
     points = buffer_points(1.2)
     assert len(points) == SEGMENTS
     assert points[1][0] == pytest.approx(1.2 * 2.125 / 32.125)
