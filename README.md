@@ -29,9 +29,9 @@ end, so the decoder reverses the fine code there.
 
 ## Results
 
-All figures come from the CI run of commit 0d7ec1f on 2026-12-21 (a clean clone with an empty HOME,
-on this 8-core machine), in which `signoff run` ended SIGNOFF PASS on both configurations. The CI run
-of commit 6a0d070 before it, which differed only in how three scripts read their settings, gave the
+All figures come from the CI run of commit 5db615f on 2026-12-21 (a clean clone with an empty HOME,
+on this 8-core machine), in which `signoff run` ended SIGNOFF PASS on both configurations. The CI runs
+of commits 0d7ec1f and 6a0d070 before it, which differed only in how the scripts are arranged, gave the
 same figures. Every
 channel bench simulates the drawn first string as Magic extracted it (capacitance only), and the other
 cells from their schematics with the kit's models. The model rows come from the Verilog-A model, on
@@ -152,28 +152,28 @@ signed off. SIGNOFF OPEN means that everything that failed is on the pending lis
 
 ## Run time
 
-The CI run of commit 0d7ec1f took 15 minutes 10 seconds on this 8-core machine. All its processes
-together used 96.5 minutes of CPU time (user and system), which includes the package installs,
+The CI run of commit 5db615f took 17 minutes 15 seconds on this 8-core machine. All its processes
+together used 109.7 minutes of CPU time (user and system), which includes the package installs,
 pytest, Magic, the decoder's flow and the sign-off command's own work besides the simulations. The
 table gives each bench's runs from the first to the last file written in each run folder, with eight
-runs side by side. The simulations sum to 94 minutes, within the budget of 120 CPU minutes, so a
-2-core machine would need about 50 minutes for them. This machine's speed varies by a third between
-days and runs: the CI run of commit 6a0d070, with the same benches, used 113.4 minutes, and the CI run
-of commit 334123d used 153 minutes before the stability bench and the linearity bench's logic step
-were made cheaper (`doc/notes/ci-time-model.md`).
+runs side by side. The simulations sum to 108 minutes, within the budget of 120 CPU minutes, so a
+2-core machine would need about an hour for them. This machine's speed varies by a fifth between
+runs of the same benches: the CI runs of commits 0d7ec1f and 6a0d070 used 96.5 and 113.4 minutes. The
+CI run of commit 334123d used 153 minutes, before the stability bench and the linearity bench's logic
+step were made cheaper (`doc/notes/ci-time-model.md`).
 
 | Bench | Runs | Seconds a run | Minutes in all |
 |---|---|---|---|
-| `linearity` | 24 | 113 to 206, 154 on average | 61.4 |
-| `function` | 4, and 2 faults | 124 on average, 117 for a fault | 12.2 |
-| `settling` | 10 | 27 on average | 4.5 |
-| `stability` | 4 | 66 on average | 4.4 |
-| `psrr` | 4 | 62 on average | 4.2 |
-| `model_short` | 8, and 2 for a fault | 23 on average | 3.9 |
-| `model` | 1 | 154 | 2.6 |
-| `flow` | 1 | 70 (78 s of CPU on two threads) | 1.2 |
-| `startup` | 4 | 18 on average | 1.2 |
-| `supply` | 1 | 10 | 0.2 |
+| `linearity` | 24 | 156 to 210, 179 on average | 71.7 |
+| `function` | 4, and 2 faults | 137 on average, 118 for a fault | 13.0 |
+| `settling` | 10 | 29 on average | 4.7 |
+| `psrr` | 4 | 69 on average | 4.6 |
+| `stability` | 4 | 63 on average | 4.2 |
+| `model_short` | 8, and 2 for a fault | 25 on average | 4.2 |
+| `model` | 1 | 197 | 3.3 |
+| `startup` | 4 | 23 on average | 1.6 |
+| `flow` | 1 | 73 (81 s of CPU on two threads) | 1.2 |
+| `supply` | 1 | 13 | 0.2 |
 
 A linearity run is about 25 s of logic step and most of the rest the core's transient, which takes
 21,000 time points for its 1024 codes. The `model` bench repeats that sweep at typical and adds its

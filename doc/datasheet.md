@@ -42,8 +42,8 @@ One LSB is 1.2 V / 1024 = 1.172 mV.
 
 ## Characteristics
 
-The figures come from the CI run of commit 0d7ec1f on 2026-12-21, which ended SIGNOFF PASS, and the CI
-run of commit 6a0d070 gave the same. Every channel bench simulates the drawn first string as Magic
+The figures come from the CI run of commit 5db615f on 2026-12-21, which ended SIGNOFF PASS, and the CI
+runs of commits 0d7ec1f and 6a0d070 gave the same. Every channel bench simulates the drawn first string as Magic
 extracted it (capacitance only) and the other cells from their schematics with the kit's models, so
 each figure below is from the schematic with the extracted first string. Linearity rows hold over six
 fixed-seed mismatch samples at each corner.
@@ -96,7 +96,7 @@ are the channel's transient bench with a 50 mV tone on VDDA. They agree within 0
 worst corner, where the curve gives 66.67 dB at 10 kHz and 30.01 dB at 1 MHz.
 
 The linearity, settling and dots of the rejection plot are drawn by `doc/plots.py` from the run folders
-of the CI run of commit 6a0d070, whose figures the CI run of commit 0d7ec1f repeated.
+of the CI run of commit 6a0d070, whose figures the CI run of commit 5db615f repeated.
 
 ## Block figures
 
@@ -145,7 +145,7 @@ the left and odd taps on the right, as the trees take them. The cell measures 64
 
 The order keeps the centroid of the units below every tap near the array's centre. Under a linear
 gradient of 0.1 % of a unit per pitch, the placement check of `make layout` gave these figures in the
-CI run of commit 0d7ec1f:
+CI run of commit 5db615f:
 
 | Gradient | Drawn order | Plain row order | Ratio |
 |---|---|---|---|
@@ -277,8 +277,8 @@ test its tail.
 
 The decoder is placed and routed by the kit's stock OpenROAD flow on sky130hd (`flow/`), at a 20 ns
 clock with 6 ns input and output budgets and a 5 % derate, timed at the slow (`ss_100C_1v60`) and
-fast (`ff_n40C_1v95`) corners. In the CI run of commit 0d7ec1f it had 84 instances over 728 um2, and
-the flow took 70 s.
+fast (`ff_n40C_1v95`) corners. In the CI run of commit 5db615f it had 84 instances over 728 um2, and
+the flow took 73 s.
 
 | Figure | Limit | Value | Worst path |
 |---|---|---|---|
