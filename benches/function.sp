@@ -6,7 +6,10 @@ astimulus [rst_n_d clk_d code9_d code8_d code7_d code6_d code5_d code4_d code3_d
 .model stimulus d_source input_file="$ROOT/benches/stimuli/function.stim"
 
 * Only the settled end of each window is read, so the local error may be loose on charge.
-.options reltol=1e-4 vntol=1e-6 abstol=1e-12 chgtol=1e-12 klu
+* With the trapezoidal rule the select lines, the taps and OUT rang from point to point after a large
+* step, by millivolts and by up to 1.3 LSB at OUT, until the next clock edge. Gear damps it, as in
+* the linearity transient.
+.options reltol=1e-4 vntol=1e-6 abstol=1e-12 chgtol=1e-12 method=gear klu
 .control
 save v(out) v.xchannel.xcore.vsense_a#branch v.xchannel.xcore.vsense_b#branch v.xchannel.xcore.vsense_o#branch
 tran 100n 871u 0 500n

@@ -20,7 +20,7 @@ cload out 0 5p
 .options reltol=1e-4 vntol=1e-6 abstol=1e-12 chgtol=1e-12 method=gear maxord=1 trtol=30 klu
 .control
 save v(out) v.xcore.vsense_a#branch v.xcore.vsense_b#branch v.xcore.vsense_o#branch $PROBES
-tran 100n 3898u 0 3u
+tran 100n 2937u 0 3u
 set wr_singlescale
 wrdata core.data v(out) v.xcore.vsense_a#branch v.xcore.vsense_b#branch v.xcore.vsense_o#branch
 

@@ -13,7 +13,7 @@ import numpy as np
 
 from ladder.linearity import analyse
 from ladder.model import run_model
-from ladder.sweep import bench_tokens, run_ngspice
+from ladder.ngspice import bench_tokens, run_ngspice
 from ladder.waveform import MeasurementError, main_guard, print_figures, read_named, run_dir
 
 REFERENCE_SOURCE = 100.0

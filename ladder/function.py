@@ -43,6 +43,20 @@ def smallest_step(levels, sequence, vref, bits=10):
     return float(steps[smallest]), int(min(sequence[first], sequence[first + 1]))
 
 
+def step_drift(drift, sequence):
+    """Largest end-of-window drift over the windows that `smallest_step` reads, and its code."""
+    drift = np.asarray(drift, dtype=float)
+    sequence = np.asarray(sequence, dtype=int)
+    if drift.shape != sequence.shape:
+        raise MeasurementError(f"{drift.size} drifts for {sequence.size} codes")
+    pairs = np.flatnonzero(np.abs(np.diff(sequence)) == 1)
+    if pairs.size == 0:
+        raise MeasurementError("the sequence holds no pair of adjacent codes")
+    windows = np.union1d(pairs, pairs + 1)
+    worst = windows[int(np.argmax(drift[windows]))]
+    return float(drift[worst]), int(sequence[worst])
+
+
 def main():
     folder = run_dir()
     params = read_params(os.path.join(folder, "function.params"))
@@ -52,12 +66,16 @@ def main():
     levels, drift = window_samples(table[:, 0], table[:, 1], edges)
     error, code, _ = worst_error(levels, sequence, vref)
     step, step_code = smallest_step(levels, sequence, vref)
+    lsb = vref / 1024
+    pair_drift, pair_drift_code = step_drift(drift, sequence)
     print_figures({
         "error_lsb": error,
         "error_code": code,
         "step_min_lsb": step,
         "step_min_code": step_code,
-        "drift_max_lsb": float(np.max(drift) / (vref / 1024)),
+        "drift_max_lsb": float(np.max(drift) / lsb),
+        "step_drift_max_lsb": pair_drift / lsb,
+        "step_drift_code": pair_drift_code,
     })
 
 

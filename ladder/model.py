@@ -9,7 +9,7 @@ import re
 import numpy as np
 
 from ladder.linearity import analyse
-from ladder.sweep import run_ngspice
+from ladder.ngspice import run_ngspice
 from ladder.waveform import MeasurementError, main_guard, print_figures
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))

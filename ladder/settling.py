@@ -8,9 +8,9 @@ from ladder import stimulus
 from ladder.waveform import (MeasurementError, main_guard, print_figures, read_columns, read_params,
                              require, run_dir)
 
-# A rise whose output still moves by more than this over the second half of its window has a tail
+# A step whose output still moves by more than this over the second half of its window has a tail
 # that the window cut off, so its end value is no final value.
-RISE_DRIFT_LSB = 0.01
+END_DRIFT_LSB = 0.01
 
 
 def settle_time(time, value, edge, end, band, final=None):
@@ -58,8 +58,9 @@ def figures(folder, stimulus_path="benches/stimuli/settling.stim"):
     params = read_params(os.path.join(folder, "settling.params"))
     vref, zero_op = require(params, "vref", "zero_op")
     edges, codes = stimulus.read(stimulus_path)
-    if list(codes) != [0, 1023, 0]:
-        raise MeasurementError("the settling stimulus must step 0, 1023, 0")
+    codes = [int(code) for code in codes]
+    if codes[:3] != [0, 1023, 0] or len(codes) < 4:
+        raise MeasurementError("the settling stimulus must step 0, 1023, 0 and then jump")
     table = read_columns(os.path.join(folder, "settling.data"), 2)
     time, value = table[:, 0], table[:, 1]
     lsb = vref / 1024
@@ -68,21 +69,33 @@ def figures(folder, stimulus_path="benches/stimuli/settling.stim"):
     # windows end 10 ns before the next clock edge, ahead of any response to it
     ends = edges[1:] - 10e-9
 
-    # rise: the output at the window's end, once its tail has died
-    drift = end_drift(time, value, edges[1], ends[1])
-    if drift > RISE_DRIFT_LSB * lsb:
-        raise MeasurementError(f"the rise still moves by {drift / lsb:.4f} LSB over the second half of its window")
-    rise = settle_time(time, value, edges[1], ends[1], band)
-
     # The fall ends at code 0, where the loop is slowest and a tail can outlast the window. Its final
     # value is the operating point at the start of the run, where reset holds the decoder at code 0.
     fall = settle_time(time, value, edges[2], ends[2], band, final=zero_op)
     residual = float(np.interp(ends[2], time, value)) - zero_op
+
+    # every other step: the output at the window's end, once its tail has died
+    steps = {}
+    drifts = []
+    for index in [1] + list(range(3, len(codes))):
+        drift = end_drift(time, value, edges[index], ends[index])
+        if drift > END_DRIFT_LSB * lsb:
+            raise MeasurementError(f"the step from code {codes[index - 1]} to {codes[index]} still moves by "
+                                   f"{drift / lsb:.4f} LSB over the second half of its window")
+        drifts.append(drift)
+        steps[index] = settle_time(time, value, edges[index], ends[index], band)
+
+    jumps = {}
+    for index in range(3, len(codes)):
+        name = f"settle_jump_{codes[index - 1]}_{codes[index]}_us"
+        jumps[name] = max(jumps.get(name, 0.0), steps[index] * 1e6)
     return {
-        "settle_us": max(rise, fall) * 1e6,
-        "settle_rise_us": rise * 1e6,
+        "settle_us": max(fall, *steps.values()) * 1e6,
+        "settle_rise_us": steps[1] * 1e6,
         "settle_fall_us": fall * 1e6,
-        "rise_drift_lsb": drift / lsb,
+        "settle_jump_us": max(jumps.values()),
+        **jumps,
+        "end_drift_max_lsb": max(drifts) / lsb,
         "fall_residual_lsb": residual / lsb,
     }
 

@@ -9,7 +9,7 @@ import os
 import numpy as np
 
 from ladder.characterise import code_taps
-from ladder.sweep import bench_tokens, run_ngspice
+from ladder.ngspice import bench_tokens, run_ngspice
 from ladder.waveform import MeasurementError, main_guard, print_figures, read_params, require, run_dir
 
 # A and the output buffer at codes 0, 512 and 1023 (output on F0, F0 and F1, next to A); B at codes

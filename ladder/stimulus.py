@@ -17,6 +17,10 @@ LEAD_IN = 1e-6
 FINE_CARRY_SEGMENTS = (6, 25)
 FINE_CARRY_CODES = (0, 1, 2, 3, 4, 7, 8, 15, 16)
 
+# Segments 6, 25, 7, 24 and 6: up from even to odd, down from odd to odd, up from odd to even and down
+# from even to even, so that each direction starts and ends in both parities
+SETTLING_JUMPS = (192, 800, 239, 784, 192)
+
 
 def rows(windows):
     """Rows of (time, rst_n, clk, code) for a list of (code, window length) pairs."""
@@ -83,7 +87,7 @@ def sequences():
     """The committed stimuli: name, windows and title."""
     # The first segment holds the buffers near triode, where they settle slowly. At the first code of
     # every other segment a coarse buffer moves by two taps.
-    ramp = [(code, 20e-6 if code < 32 else 12e-6 if code % 32 == 0 else 3e-6) for code in range(1024)]
+    ramp = [(code, 20e-6 if code < 32 else 12e-6 if code % 32 == 0 else 2e-6) for code in range(1024)]
 
     function = [0, 1023, 0, 341, 682, 341, 511, 512, 511]
     for coarse in range(31):
@@ -96,15 +100,17 @@ def sequences():
         upward = [32 * coarse + fine for fine in FINE_CARRY_CODES]
         function += upward + upward[::-1]
 
-    settle = [(0, 5e-6), (1023, 20e-6), (0, 20e-6)]
+    # The fall's window can show a settling time up to the 10 us limit. The other windows only need
+    # to end on their final value, which the post script checks.
+    settle = [(0, 5e-6), (1023, 12.5e-6), (0, 12.5e-6)] + [(code, 10e-6) for code in SETTLING_JUMPS]
     mid = [(0, 2e-6), (512, 248e-6)]
     supply = [(0, 20e-6), (512, 20e-6), (1023, 20e-6)]
     return [
-        ("linearity", ramp, "every code once, upward, 3 us a code, 12 us for a segment's first code and 20 us for codes 0 to 31"),
+        ("linearity", ramp, "every code once, upward, 2 us a code, 12 us for a segment's first code and 20 us for codes 0 to 31"),
         ("logic", [(code, 200e-9) for code in range(1024)], "every code once, upward, 200 ns a code"),
         ("function", [(code, 12e-6 if index < 3 else 5e-6) for index, code in enumerate(function)],
          "full scale, all bits, every segment boundary and fine carry both ways, 5 us a code after the full-scale steps"),
-        ("settling", settle, "full-scale rise and fall, 20 us each"),
+        ("settling", settle, "full-scale rise and fall, 12.5 us each, then jumps across the scale, 10 us each"),
         ("midscale", mid, "code 512 held"),
         ("supply", supply, "codes 0, 512 and 1023, 20 us each"),
     ]

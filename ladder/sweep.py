@@ -8,15 +8,15 @@ for the core, so a transient is the only warm start that it offers.
 """
 
 import os
-import re
 import shutil
-import subprocess
 
 import numpy as np
 
 from ladder.linearity import STIMULUS, analyse, ramp_edges, save_levels
+from ladder.ngspice import bench_tokens, render, run_ngspice
+from ladder.probed import probed_agreement
 from ladder.waveform import (MeasurementError, main_guard, print_figures, read_columns, read_params,
-                             require, run_dir, window_samples)
+                             require, run_dir, sample_times, window_samples)
 
 SELECTS = ["sa4", "sa3", "sa2", "sa1", "sa0", "sb3", "sb2", "sb1", "sb0",
            "sf5", "sf4", "sf3", "sf2", "sf1", "sf0"]
@@ -26,52 +26,12 @@ CORE_DECK = "benches/linearity_core.sp"
 COSIM = "build/rtl/ladder_cosim.vvp"
 RAIL_SHARE = 0.1
 SELECT_EDGE = 2e-9
+HOLD = 1.0
 
-# ngspice words that void a run even where it exits with status 0
-FATAL = re.compile(r"^error|simulation\(s\) aborted|timestep too small|time reversal|no convergence",
-                   re.IGNORECASE | re.MULTILINE)
-
-
-def render(path, tokens, seen=()):
-    """A deck's text with its tokens replaced and every `.include $ROOT/...` written inline."""
-    if path in seen:
-        raise MeasurementError(f"{path} includes itself")
-    try:
-        with open(path) as handle:
-            text = handle.read()
-    except OSError as error:
-        raise MeasurementError(f"cannot read {path}: {error}") from error
-    lines = []
-    for line in text.splitlines():
-        fields = line.split()
-        if len(fields) == 2 and fields[0].lower() == ".include" and fields[1].startswith("$ROOT/"):
-            inner = os.path.join(tokens["$ROOT"], fields[1][len("$ROOT/"):])
-            lines.append(render(inner, tokens, seen + (path,)).rstrip("\n"))
-            continue
-        for token, value in tokens.items():
-            line = line.replace(token, value)
-        lines.append(line)
-    return "\n".join(lines) + "\n"
-
-
-def run_ngspice(folder, name, text):
-    """Write a deck into the run folder and run it there. Any failure is an error of the run."""
-    deck = os.path.join(folder, f"{name}.sp")
-    log = os.path.join(folder, f"{name}.log")
-    with open(deck, "w") as handle:
-        handle.write(text)
-    result = subprocess.run(["ngspice", "-b", "-o", log, deck], cwd=folder,
-                            stdout=subprocess.DEVNULL, stderr=subprocess.STDOUT)
-    try:
-        with open(log, errors="replace") as handle:
-            output = handle.read()
-    except OSError as error:
-        raise MeasurementError(f"ngspice wrote no log for {name}: {error}") from error
-    if result.returncode != 0:
-        raise MeasurementError(f"ngspice exited with status {result.returncode} on {name}, see {log}")
-    fatal = FATAL.search(output)
-    if fatal:
-        raise MeasurementError(f"ngspice reported '{fatal.group(0)}' on {name}, see {log}")
+# ngspice restarts its step at a tenth of the gap to the next breakpoint. Breakpoints at the 2 ns
+# select edges restarted every code at 0.1 ns. A mark this far ahead of each sample starts the next
+# code at about 20 ns instead, and longer or shorter leads took more Newton iterations.
+MARK_LEAD = 300e-9
 
 
 def select_levels(table, edges, vddl):
@@ -96,39 +56,43 @@ def select_levels(table, edges, vddl):
 def select_sources(levels, edges):
     """Netlist lines that hold each select pin at its level through every code window.
 
-    Level i starts at edges[i] with a 2 ns edge and drives a kit buffer through 1 kohm.
+    Level i starts at edges[i] with a 2 ns edge and drives a kit buffer through 1 kohm. The drives are
+    behavioural sources, whose corners are no breakpoints. A marker source alone sets the breakpoints:
+    one at each window's sample time and one MARK_LEAD before it.
     """
     if levels.shape[0] + 1 != len(edges):
         raise MeasurementError(f"{levels.shape[0]} codes for {len(edges)} window edges")
+    if edges[-1] >= HOLD:
+        raise MeasurementError(f"the run outlasts the last drive point at {HOLD:g} s")
     lines = []
     for line, name in enumerate(SELECTS):
         column = levels[:, line]
         points = [(0.0, column[0])]
         for code in np.flatnonzero(np.diff(column)) + 1:
             points += [(edges[code], column[code - 1]), (edges[code] + SELECT_EDGE, column[code])]
-        text = " ".join(f"{time:.9e} {level:.6g}" for time, level in points)
-        lines += [f"vdrive_{name} drive_{name} 0 pwl({text})",
+
+        # pwl() in a behavioural source extrapolates past its last point, so the level is held to the end
+        points.append((HOLD, column[-1]))
+        text = ", ".join(f"{time:.9e}, {level:.6g}" for time, level in points)
+        lines += [f"bdrive_{name} drive_{name} 0 v=pwl(time, {text})",
                   f"rdrive_{name} drive_{name} in_{name} 1k",
                   f"xdrive_{name} in_{name} 0 0 vddl vddl {name} sky130_fd_sc_hd__buf_2"]
+
+    samples = sample_times(edges)
+    if np.any(samples - MARK_LEAD <= np.asarray(edges[:-1]) + SELECT_EDGE):
+        raise MeasurementError(f"a window leaves no room for a mark {MARK_LEAD * 1e9:.0f} ns ahead of its sample")
+    marks = np.sort(np.concatenate([samples - MARK_LEAD, samples]))
+    text = " ".join(f"{time:.9e} {index % 2}" for index, time in enumerate(marks))
+    lines += [f"vmark mark 0 pwl(0 0 {text})", "rmark mark 0 1k"]
     return "\n".join(lines) + "\n"
 
 
 PROBES = ["v(vref)", "v(xcore.in_a)", "v(xcore.in_b)", "v(xcore.fa)", "v(xcore.fb)", "v(xcore.in_o)", "v(out)"]
 
 
-def bench_tokens(folder, root):
-    tokens = {"$SIGNOFF_HEADER": os.environ.get("SIGNOFF_HEADER", ""),
-              "$SIGNOFF_NETLIST": os.environ.get("SIGNOFF_NETLIST", ""),
-              "$SIGNOFF_DIR": folder, "$ROOT": root, "$PROBES": " ".join(PROBES)}
-    for token in ("$SIGNOFF_HEADER", "$SIGNOFF_NETLIST"):
-        if not tokens[token]:
-            raise MeasurementError(f"{token[1:]} is not set")
-    return tokens
-
-
 def transistor_sweep(folder, root):
     """Both steps in the run folder. Returns the settled output, its figures and the probes at every code."""
-    tokens = bench_tokens(folder, root)
+    tokens = bench_tokens(folder, root, {"$PROBES": " ".join(PROBES)})
     logic_edges = ramp_edges(LOGIC_STIMULUS)
     edges = ramp_edges(STIMULUS)
 
@@ -162,9 +126,6 @@ def transistor_sweep(folder, root):
 
 
 def main():
-    # The model's comparison imports this module, so it is imported here.
-    from ladder.agreement import probed_agreement
-
     folder = run_dir()
     output, vref, figures, probes = transistor_sweep(folder, os.getcwd())
     figures["model_inl_difference_lsb"] = probed_agreement(folder, output, probes)

@@ -108,17 +108,23 @@ def require(params, *keys):
     return [params[key] for key in keys]
 
 
-def window_samples(time, value, edges, tail=0.2):
-    """End-of-window samples of a clocked staircase whose window i runs from edges[i] to edges[i + 1].
-
-    Returns the value 10 ns before each window closes and, for each window, the largest distance
-    from that value over the window's last `tail` share, which shows an unsettled sample.
-    """
+def sample_times(edges):
+    """Where each window of a clocked staircase is read: 10 ns before it closes, or 1 % of a short window."""
     edges = np.asarray(edges, dtype=float)
     if edges.size < 2 or np.any(np.diff(edges) <= 0):
         raise MeasurementError("window edges must rise")
+    return edges[1:] - np.minimum(10e-9, 0.01 * np.diff(edges))
+
+
+def window_samples(time, value, edges, tail=0.2):
+    """End-of-window samples of a clocked staircase whose window i runs from edges[i] to edges[i + 1].
+
+    Returns the value at each window's sample time and, for each window, the largest distance
+    from that value over the window's last `tail` share, which shows an unsettled sample.
+    """
+    ends = sample_times(edges)
+    edges = np.asarray(edges, dtype=float)
     lengths = np.diff(edges)
-    ends = edges[1:] - np.minimum(10e-9, 0.01 * lengths)
     if ends[-1] > time[-1] + 1e-15 or edges[0] < time[0]:
         raise MeasurementError(f"the run ends at {time[-1]:.6g} s, before the last window at {ends[-1]:.6g} s")
     samples = np.interp(ends, time, value)

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from ladder.agreement import inl_difference, probed_parameters
+from ladder.probed import inl_difference, probed_parameters
 from ladder.characterise import code_taps
 from ladder.waveform import MeasurementError
 

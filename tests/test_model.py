@@ -10,7 +10,7 @@ import pytest
 
 from ladder import model
 from ladder.linearity import analyse, transfer_errors
-from ladder.sweep import run_ngspice
+from ladder.ngspice import run_ngspice
 from ladder.waveform import MeasurementError
 
 ROOT = Path(__file__).resolve().parent.parent

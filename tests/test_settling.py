@@ -9,7 +9,8 @@ from ladder.settling import end_drift, settle_time
 from ladder.settling import figures as settling_figures
 from ladder.waveform import MeasurementError
 
-BAND = 0.5 * 1.2 / 1024
+LSB = 1.2 / 1024
+BAND = 0.5 * LSB
 ROOT = Path(__file__).resolve().parent.parent
 STIMULUS = ROOT / "benches" / "stimuli" / "settling.stim"
 CASES = ROOT / "tests" / "cases"
@@ -96,32 +97,85 @@ def test_end_drift_shows_a_tail_cut_off_by_the_window(tau, moving):
         assert drift == pytest.approx(expected, rel=1e-3)
 
 
-def write_run(folder, params, rise_tau=0.5e-6, fall_tau=3.2e-6):
-    edges, _ = stimulus.read(STIMULUS)
-    time = np.linspace(0, edges[-1], 47001)
-    value = np.interp(time, *code_zero_fall(tail_tau=fall_tau, edge=edges[2], end=edges[3])[:2])
-    rise = (time >= edges[1]) & (time < edges[2])
-    value[rise] = 1.2 - (1.2 - 4.67e-3) * np.exp(-(time[rise] - edges[1]) / rise_tau)
-    value[time < edges[1]] = 4.67e-3
+ZERO = 4.67e-3
+
+
+def level(code):
+    return ZERO if code == 0 else code * 1.2 / 1024
+
+
+def write_run(folder, params, taus=None, fall_tau=3.2e-6, stimulus_path=STIMULUS):
+    """A run of the committed stimulus: each step an exponential of its own time constant, the fall
+    to code 0 a fast part and a slow tail towards the operating point."""
+    edges, codes = stimulus.read(stimulus_path)
+    taus = taus or {}
+    time = np.linspace(0, edges[-1], int(round(edges[-1] / 1e-9)) + 1)
+    value = np.full_like(time, ZERO)
+    for index in range(1, len(codes)):
+        start, target = edges[index], level(codes[index])
+        after = time >= start
+        begin = float(np.interp(start, time, value))
+        elapsed = time[after] - start
+        if index == 2:
+            tail = 10e-3
+            value[after] = target + (begin - target - tail) * np.exp(-elapsed / 0.3e-6) + tail * np.exp(-elapsed / fall_tau)
+        else:
+            value[after] = target + (begin - target) * np.exp(-elapsed / taus.get(index, 0.25e-6))
     np.savetxt(folder / "settling.data", np.column_stack([time, value]))
     (folder / "settling.params").write_text(params)
+    return edges, codes
+
+
+def expected(codes, index, tau):
+    return tau * math.log(abs(level(codes[index]) - level(codes[index - 1])) / BAND) * 1e6
 
 
 def test_figures_from_a_run_folder(tmp_path):
-    write_run(tmp_path, "vref 1.2\nzero_op 4.67e-3\n")
+    edges, codes = write_run(tmp_path, "vref 1.2\nzero_op 4.67e-3\n")
     figures = settling_figures(str(tmp_path), STIMULUS)
     assert figures["settle_fall_us"] == pytest.approx(3.2 * math.log(10e-3 / BAND), rel=2e-3)
-    assert figures["settle_rise_us"] == pytest.approx(0.5 * math.log((1.2 - 4.67e-3) / BAND), rel=2e-3)
+    assert figures["settle_rise_us"] == pytest.approx(expected(codes, 1, 0.25e-6), rel=2e-3)
     assert figures["settle_us"] == figures["settle_fall_us"]
-    assert 0.01 < figures["fall_residual_lsb"] < 0.03
+    # the tail is still 0.17 LSB high when the fall's window closes
+    end = edges[3] - edges[2] - 10e-9
+    assert figures["fall_residual_lsb"] == pytest.approx(10e-3 * math.exp(-end / 3.2e-6) / LSB, rel=1e-2)
+    for index in range(3, len(codes)):
+        name = f"settle_jump_{codes[index - 1]}_{codes[index]}_us"
+        assert figures[name] == pytest.approx(expected(codes, index, 0.25e-6), rel=2e-3)
+    assert figures["settle_jump_192_800_us"] > figures["settle_jump_0_192_us"] + 0.2
 
 
 def test_slow_rise_sets_the_figure(tmp_path):
-    write_run(tmp_path, "vref 1.2\nzero_op 4.67e-3\n", rise_tau=0.8e-6, fall_tau=0.5e-6)
+    _, codes = write_run(tmp_path, "vref 1.2\nzero_op 4.67e-3\n", taus={1: 0.45e-6}, fall_tau=0.4e-6)
     figures = settling_figures(str(tmp_path), STIMULUS)
     assert figures["settle_us"] == figures["settle_rise_us"]
-    assert figures["settle_rise_us"] == pytest.approx(0.8 * math.log((1.2 - 4.67e-3) / BAND), rel=2e-3)
-    assert figures["settle_fall_us"] < 0.5 * figures["settle_rise_us"]
+    assert figures["settle_rise_us"] == pytest.approx(expected(codes, 1, 0.45e-6), rel=2e-3)
+    assert figures["settle_fall_us"] < 0.9 * figures["settle_rise_us"]
+
+
+@pytest.mark.parametrize("slow", [3, 6])
+def test_slowest_jump_sets_the_figure_wherever_it_lies(tmp_path, slow):
+    _, codes = write_run(tmp_path, "vref 1.2\nzero_op 4.67e-3\n", taus={slow: 0.42e-6}, fall_tau=0.3e-6)
+    figures = settling_figures(str(tmp_path), STIMULUS)
+    name = f"settle_jump_{codes[slow - 1]}_{codes[slow]}_us"
+    assert figures[name] == pytest.approx(expected(codes, slow, 0.42e-6), rel=2e-3)
+    assert figures["settle_us"] == figures[name] == figures["settle_jump_us"]
+    assert figures["settle_rise_us"] < 0.8 * figures["settle_us"]
+
+
+def test_jump_cut_off_by_its_window_fails(tmp_path):
+    # a 2 us tail still moves by several LSB over the second half of its window
+    write_run(tmp_path, "vref 1.2\nzero_op 4.67e-3\n", taus={5: 2e-6})
+    with pytest.raises(MeasurementError, match="still moves"):
+        settling_figures(str(tmp_path), STIMULUS)
+
+
+def test_stimulus_without_jumps_fails(tmp_path):
+    path = tmp_path / "short.stim"
+    stimulus.write(path, [(0, 5e-6), (1023, 12.5e-6), (0, 12.5e-6)], "no jumps")
+    write_run(tmp_path, "vref 1.2\nzero_op 4.67e-3\n", stimulus_path=path)
+    with pytest.raises(MeasurementError):
+        settling_figures(str(tmp_path), path)
 
 
 def test_run_without_its_operating_point_fails(tmp_path):

@@ -53,35 +53,40 @@ def test_select_sources_step_only_where_a_line_changes():
     levels[1:, LINES - 1] = VDDL
     text = sweep.select_sources(levels, edges)
     lines = text.splitlines()
-    assert len(lines) == 3 * LINES
-    assert lines[0] == "vdrive_sa4 drive_sa4 0 pwl(0.000000000e+00 0)"
-    changed = next(line for line in lines if line.startswith("vdrive_sf0 "))
-    assert changed == ("vdrive_sf0 drive_sf0 0 pwl(0.000000000e+00 0 4.000000000e-06 0 "
-                       "4.002000000e-06 1.8)")
+    assert len(lines) == 3 * LINES + 2
+    assert lines[0] == "bdrive_sa4 drive_sa4 0 v=pwl(time, 0.000000000e+00, 0, 1.000000000e+00, 0)"
+    changed = next(line for line in lines if line.startswith("bdrive_sf0 "))
+    assert changed == ("bdrive_sf0 drive_sf0 0 v=pwl(time, 0.000000000e+00, 0, 4.000000000e-06, 0, "
+                       "4.002000000e-06, 1.8, 1.000000000e+00, 1.8)")
     assert "xdrive_sf0 in_sf0 0 0 vddl vddl sf0 sky130_fd_sc_hd__buf_2" in lines
+
+
+def test_select_sources_mark_each_sample_and_a_lead_before_it():
+    edges = np.array([1e-6, 4e-6, 7e-6, 10e-6])
+    lines = sweep.select_sources(np.zeros((3, LINES)), edges).splitlines()
+    marker = next(line for line in lines if line.startswith("vmark "))
+    times = [float(field) for field in marker[marker.index("(") + 1:-1].split()[2::2]]
+    samples = edges[1:] - 10e-9
+    expected = np.sort(np.concatenate([samples - sweep.MARK_LEAD, samples]))
+    assert np.allclose(times, expected, rtol=0, atol=1e-15)
+    assert "rmark mark 0 1k" in lines
+
+
+def test_select_sources_refuse_a_run_past_the_held_level():
+    edges = np.array([1e-6, 4e-6, 7e-6, 2 * sweep.HOLD])
+    with pytest.raises(MeasurementError, match="outlasts"):
+        sweep.select_sources(np.zeros((3, LINES)), edges)
+
+
+def test_select_sources_refuse_windows_too_short_for_the_marks():
+    edges = np.arange(4) * 0.2e-6 + 1e-6
+    with pytest.raises(MeasurementError, match="no room for a mark"):
+        sweep.select_sources(np.zeros((3, LINES)), edges)
 
 
 def test_select_sources_need_one_edge_more_than_codes():
     with pytest.raises(MeasurementError):
         sweep.select_sources(np.zeros((3, LINES)), np.arange(3) * 1e-6)
-
-
-def test_render_inlines_project_includes(tmp_path):
-    (tmp_path / "inner.inc").write_text("r1 a b 1k\n.include $ROOT/deep.inc\n")
-    (tmp_path / "deep.inc").write_text("c1 b 0 $VALUE\n")
-    (tmp_path / "deck.sp").write_text("title\n.include $ROOT/inner.inc\n.include $SIGNOFF_HEADER\n")
-    tokens = {"$ROOT": str(tmp_path), "$SIGNOFF_HEADER": "/x/header.spice", "$VALUE": "1p"}
-    assert sweep.render(str(tmp_path / "deck.sp"), tokens) == (
-        "title\nr1 a b 1k\nc1 b 0 1p\n.include /x/header.spice\n")
-
-
-def test_render_fails_on_a_missing_or_looping_include(tmp_path):
-    (tmp_path / "deck.sp").write_text("title\n.include $ROOT/absent.inc\n")
-    with pytest.raises(MeasurementError):
-        sweep.render(str(tmp_path / "deck.sp"), {"$ROOT": str(tmp_path)})
-    (tmp_path / "loop.sp").write_text("title\n.include $ROOT/loop.sp\n")
-    with pytest.raises(MeasurementError):
-        sweep.render(str(tmp_path / "loop.sp"), {"$ROOT": str(tmp_path)})
 
 
 def test_command_fails_without_the_signoff_environment(tmp_path, monkeypatch):

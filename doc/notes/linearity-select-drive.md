@@ -1,0 +1,70 @@
+# Linearity core step: breakpoints of the select drive
+
+The core step of the linearity bench spent about 21,000 time points on its 1024 codes. Each select
+pin was driven by a PWL source with a 2 ns edge at every code, and every PWL corner is a breakpoint.
+After a breakpoint ngspice restarts its step at a tenth of the smaller of the last step and the gap
+to the next breakpoint, so after the edge's second corner every code started again at about 0.1 ns and
+doubled its step up to the window's end. The aim was half the CPU time of a whole linearity run, with
+every code within 0.01 LSB of the committed bench.
+
+The trials below ran the core deck of one tt run without mismatch (`signoff sim signoff/ladder.toml
+linearity --corner tt --samples 0`, commit 2504ddc) directly with ngspice in private folders on
+2026-12-21, with the sign-off start-up file and one thread. Only the select drive or the options were
+changed. The CPU time of a deck moved by up to 60 % from run to run with the load that other
+simulations put on this machine, so the table gives ngspice's own count of transient Newton
+iterations, which does not move, and times only for decks that ran side by side.
+
+| Select drive and options | Time points | Newton iterations | Largest code difference | Drift |
+|---|---|---|---|---|
+| PWL, 2 ns edges (committed) | 21,107 | 80,710 | | 0.0042 LSB |
+| the same without the 5 pF load | 21,103 | 80,812 | | |
+| PWL, 6 ns and 20 ns edges | 20,098, 18,704 | 84,272, 88,872 | 0.0005, 0.0008 LSB | |
+| PWL, 200 ns edges | | stopped at 1.8 times the committed deck's CPU time | | |
+| behavioural source without breakpoints, 2 ns edges | | stopped at 1.8 times the committed deck's CPU time | | |
+| behavioural source, one mark at each sample | 8,979 | 136,334 | | |
+| the same with `trtol` 1000 | 7,641 | 151,148 | | |
+| the same, marks at each sample and 60 or 300 ns after the edge | 16,871, 14,030 | 73,350, 83,301 | | |
+| behavioural source, marks at each sample and 100, 300 or 600 ns before it | 16,504, 13,905, 13,235 | 70,506, 70,529, 99,913 | 0.0010 LSB (300 ns) | 0.0017 LSB (300 ns) |
+| the 300 ns marks with `abstol` 1e-9 | 13,892 | 67,384 | 0.0010 LSB | 0.0017 LSB |
+| the 300 ns marks with `reltol` 1e-3 or 3e-4 | 12,416, 13,399 | 90,889, 85,636 | | |
+| PWL, 2 ns edges, `reltol` 1e-3 | 19,729 | 66,323 | | |
+| PWL, 2 ns edges, device bypass | 21,246 | 81,668 | 0.0028 LSB | |
+
+The first behavioural trials held every select line's last level badly, because `pwl()` in a
+behavioural source extrapolates past its last point (a test deck ran to 1000 V). The rows with marks
+before the sample were rerun with a last point far beyond the run, which the bench now writes.
+
+Fewer time points did not mean less work. A code whose step starts at some hundreds of nanoseconds
+crosses the kit buffers' switching and the buffers' response in a few long steps, and each of them
+took 12 to 20 Newton iterations against about 4 in the committed deck. Long select edges did the same
+inside the edge. The cheapest drive found is the behavioural source with a mark at each sample and
+one 300 ns before it. The lead mark makes the step at the sample about 30 ns, so the edge 10 ns later
+is crossed in a step of about 20 ns, and the code needs 13 time points instead of 20. Device bypass
+saved a seventh of the load time but left the transient's first operating point at 23.9 mV where it
+is 4.43 mV, as found before, so it is not used. A looser `reltol` cut the committed deck's iterations
+by a fifth but raised them with the marks, and it loosens the bound that every sample relies on.
+
+Once the marks had removed the restart, the last step of a 3 us window was about 1 us long and
+carried nothing, so the windows that last 3 us now last 2 us (the first segment keeps 20 us and the
+first code of every segment 12 us). With the marks and 2 us windows the core deck took 69,122
+iterations and 13,190 time points, every code lay within 0.0006 LSB of the committed deck and the
+largest drift was 0.0036 LSB. Windows of 1.5 us gave a drift of 0.0106 LSB at code 1023 and were not
+taken.
+
+Side by side (decks started together on an otherwise similar load), the core deck with the marks took
+250 s of CPU time against 298 s for the committed one, and the marks with 2 us windows took 226 s
+against 249 s for the marks alone. Together that is about 0.76 of the committed core step. Two whole
+runs of the bench at tt without mismatch, started together with the marks but 3 us windows, took
+315 s and 339 s. The logic step (35 to 50 s) and the model on the probed parameters are unchanged.
+A whole run is therefore about a fifth cheaper, where half was asked for.
+
+The Newton iterations of every drive that was tried stayed between 66,000 and 90,000 except the long
+steps. The time of an iteration is set by about 465 BSIM4 devices, every one of them evaluated at
+every iteration, so a factor of two is not in reach with the select drive, the windows or the
+integration settings.
+
+Device bypass on the final deck (marks and 2 us windows) took 194 s against 226 s side by side, with
+every code within 0.0026 LSB of the committed deck, but its first operating point was again 23.9 mV.
+A separate operating-point deck without bypass would cost about 5 s and restore the code-0 check.
+Bypass is still not used, because an earlier trial moved samples by whole LSB and a 0.003 LSB
+agreement at one corner does not show that it holds at the others.
