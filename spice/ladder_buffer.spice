@@ -5,7 +5,7 @@
 xmpb IBIAS IBIAS VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 as=2.9 ad=2.9 ps=20.6 pd=20.6 $ mirror unit, Vdsat near 0.2 V for tail headroom
 xmpt tail IBIAS VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=20 l=2 as=5.8 ad=5.8 ps=40.6 pd=40.6 $ two units, 10 uA tail
 xmpl OUT IBIAS VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=35 l=2 as=10.15 ad=10.15 ps=70.6 pd=70.6 $ 3.5 units, rising slew into 5 pF plus Cc
-xmpn bias_n IBIAS VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=5 l=2 as=1.45 ad=1.45 ps=10.6 pd=10.6 $ half unit
+xmpn bias_n IBIAS VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=6 l=2 as=1.74 ad=1.74 ps=12.6 pd=12.6 $ 0.6 unit, sinks 20 % above the tail
 xmpnc bias_ncasc IBIAS VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=5 l=2 as=1.45 ad=1.45 ps=10.6 pd=10.6 $ half unit
 xmnb bias_n bias_n VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=30 l=20 as=8.7 ad=8.7 ps=60.6 pd=60.6 $ quarter of a folding sink
 xmnbc bias_ncasc bias_ncasc VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=3 l=8 as=0.87 ad=0.87 ps=6.6 pd=6.6 $ long diode, folding nodes at 0.22 to 0.32 V
@@ -15,12 +15,17 @@ xmpbc bias_pcasc bias_pcasc VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=10 as=0
 * input pair
 * The pair bulk is tied to the tail in its own n-well. With the body at VDDA the raised |Vt|
 * would leave the tail source in triode at 1.2 V input in ss_cold.
-xm1 fold_left INN tail tail sky130_fd_pr__pfet_g5v0d10v5 w=120 l=10 as=34.8 ad=34.8 ps=240.6 pd=240.6 $ 1200 um2 for 0.5 mV rms pair offset
-xm2 fold_right INP tail tail sky130_fd_pr__pfet_g5v0d10v5 w=120 l=10 as=34.8 ad=34.8 ps=240.6 pd=240.6 $ 1200 um2 for 0.5 mV rms pair offset
+* The pair is wide for weak inversion, so that its gm outweighs the sinks and the mirror load in
+* the offset. A longer pair would lower its own share further, but its gate on the tree resistance
+* costs phase margin (57.5 deg for buffer A at ff_hot with L 5).
+xm1 fold_left INN tail tail sky130_fd_pr__pfet_g5v0d10v5 w=1000 l=4 as=290 ad=290 ps=2000.6 pd=2000.6 $ 4000 um2, 0.27 mV rms for the pair
+xm2 fold_right INP tail tail sky130_fd_pr__pfet_g5v0d10v5 w=1000 l=4 as=290 ad=290 ps=2000.6 pd=2000.6 $ 4000 um2, 0.27 mV rms for the pair
 
 * folding sinks and cascodes
-xmn1 fold_left bias_n VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=120 l=20 as=34.8 ad=34.8 ps=240.6 pd=240.6 $ 2400 um2, sink gm is 1.7 times the pair gm
-xmn2 fold_right bias_n VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=120 l=20 as=34.8 ad=34.8 ps=240.6 pd=240.6 $ 2400 um2, sink gm is 1.7 times the pair gm
+* The sinks carry 20 % more than the tail. With equal currents a full-scale rising step left the
+* slewing side's folding node at the tail for about 0.8 us, and the wide pair then overshot by 40 mV.
+xmn1 fold_left bias_n VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=120 l=20 as=34.8 ad=34.8 ps=240.6 pd=240.6 $ 2400 um2, sink gm near the pair gm
+xmn2 fold_right bias_n VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=120 l=20 as=34.8 ad=34.8 ps=240.6 pd=240.6 $ 2400 um2, sink gm near the pair gm
 xmnc1 mirror bias_ncasc fold_left VSSA sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 as=5.8 ad=5.8 ps=40.6 pd=40.6 $ weak inversion, fits under the 0.51 V output gate at ff_hot
 xmnc2 stage1 bias_ncasc fold_right VSSA sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 as=5.8 ad=5.8 ps=40.6 pd=40.6 $ weak inversion, fits under the 0.51 V output gate at ff_hot
 
@@ -39,6 +44,6 @@ xmo OUT stage1 VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=600 l=0.5 as=174 ad=174 
 * the slow code-0 loop with its full value. On the cascode source it leaves only the gate there.
 * Keep the series resistor small. At 4 kohm the small-signal margin rose further, but a rising step at
 * ss_cold overshot by 42 mV and rang for several microseconds.
-xrc fold_right miller VSSA sky130_fd_pr__res_high_po_0p69 l=3 $ about 1.5 kohm, 65 deg at ff_hot with the channel's load
-xcc miller OUT sky130_fd_pr__cap_mim_m3_1 w=63.1 l=63.1 $ 8 pF, 1.1 MHz crossing at tt and 1 V/us rising slew at ss_cold
+xrc fold_right miller VSSA sky130_fd_pr__res_high_po_0p69 l=3 $ about 1.5 kohm, 61 deg at ff_hot with the channel's load (1.75 kohm overshot by 17 mV at ss_cold)
+xcc miller OUT sky130_fd_pr__cap_mim_m3_1 w=77.3 l=77.3 $ 12 pF against the wide pair's gm, 0.8 V/us rising slew at ss_cold
 .ends
