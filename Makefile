@@ -105,19 +105,21 @@ crossings:
 
 # Model INL and monotonicity yield over mismatch seeds, outside CI. The short model bench characterises
 # each corner under its two samples, whose spreads are pooled, and the model then runs 10,000 seeds a
-# corner. Results land in build/yield/results.
+# corner, three ngspice runs at a time. Results land in build/yield/results.
 YIELD_SEEDS ?= 10000
+YIELD_CORNERS ?= $(CORNERS)
+YIELD_PROCESSES ?= 3
 YIELD_VALUES ?=
 
 .PHONY: yield psrr-curve
 
 yield: rtl layout model
 	rm -rf build/yield && mkdir -p build/yield
-	@for corner in $(CORNERS); do \
+	@for corner in $(YIELD_CORNERS); do \
 		$(SIGNOFF) sim signoff/ladder.toml model_short --corner $$corner --out build/yield/$$corner \
 			> build/yield/$$corner.txt 2>&1 || { cat build/yield/$$corner.txt; exit 1; }; \
 	done
-	$(PYTHON) -m ladder.yield_sweep --seeds $(YIELD_SEEDS) --out build/yield/results \
+	$(PYTHON) -m ladder.yield_sweep --seeds $(YIELD_SEEDS) --processes $(YIELD_PROCESSES) --out build/yield/results \
 		$(if $(YIELD_VALUES),--transistors $(YIELD_VALUES)) build/yield/*/spec/model_short/*_sample_*
 	cat build/yield/results/results.md
 

@@ -29,6 +29,12 @@ FOOT_UNITS = 8
 NOMINAL_UNITS = 32 + 1 / FOOT_UNITS
 DNL_LIMIT = -0.9
 INL_PERCENTILE = 99.9
+FIGURES = ("inl_abs_max_lsb", "dnl_min_lsb", "zero_error_lsb", "fullscale_error_lsb")
+CODES_KEPT = ("dnl_min_code", "inl_worst_code")
+
+# tails whose worst seeds are kept with their draws and levels: figure, and whether its low end is worst
+TAILS = {"dnl_min_lsb": True, "zero_error_lsb": False, "fullscale_error_lsb": True, "inl_abs_max_lsb": False}
+KEPT = 20
 
 # specification rows that hold the transistor figures in a sign-off run's values.csv
 TRANSISTOR_ROWS = {"inl": "inl_abs_max_lsb", "dnl": "dnl_min_lsb"}
@@ -135,22 +141,92 @@ def pool(records):
     return list(pooled.values())
 
 
-def run_chunks(params_list, folder, osdi=None, processes=PROCESSES):
-    """Model output at every code for every parameter set, CHUNK instances a run."""
-    starts = range(0, len(params_list), CHUNK)
+def worst_seeds(values, count, lowest):
+    """Positions of the `count` most extreme values, worst first, the lower position first on a tie."""
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or not np.all(np.isfinite(values)):
+        raise MeasurementError("figures to rank must be one finite row")
+    order = np.argsort(values if lowest else -values, kind="stable")
+    return order[:count]
+
+
+def merge_worst(kept, candidates, count, lowest):
+    """The `count` worst of two lists of (value, seed, levels), worst first, the lower seed first on a tie."""
+    merged = sorted(kept + candidates, key=lambda entry: (entry[0] if lowest else -entry[0], entry[1]))
+    return merged[:count]
+
+
+def reduce_chunk(levels, vref, seeds, params_list):
+    """Per-seed figures of one run, and the worst seeds of every tail with their levels."""
+    levels = np.asarray(levels, dtype=float)
+    seeds = np.asarray(seeds)
+    if levels.ndim != 2 or levels.shape[0] != seeds.size or len(params_list) != seeds.size:
+        raise MeasurementError(f"{levels.shape[0]} rows of levels for {seeds.size} seeds")
+    figures = [analyse(row, vref) for row in levels]
+    arrays = {key: np.array([entry[key] for entry in figures]) for key in FIGURES}
+    arrays.update({key: np.array([entry[key] for entry in figures], dtype=np.int16) for key in CODES_KEPT})
+    for name in BUFFERS:
+        arrays[f"offset_{name}"] = np.array([params["buffers"][name]["offset"] for params in params_list])
+    tails = {}
+    for key, lowest in TAILS.items():
+        rows = worst_seeds(arrays[key], KEPT, lowest)
+        tails[key] = [(float(arrays[key][row]), int(seeds[row]), levels[row].copy()) for row in rows]
+    return arrays, tails
+
+
+def run_chunks(record, seeds, folder, osdi=None, processes=PROCESSES):
+    """Every seed's figures, CHUNK seeds a run, each run reduced as it comes back."""
+    corner, channel, spreads = record["corner"], record["channel"], record["spreads"]
+    if processes < 1:
+        raise MeasurementError("at least one process is needed")
+    starts = range(0, seeds, CHUNK)
 
     def run(start):
+        indices = np.arange(start, min(start + CHUNK, seeds))
+        params_list = [draw_channel(channel, spreads, corner_rng(corner, int(index))) for index in indices]
         chunk_folder = os.path.join(folder, f"chunk{start // CHUNK:03d}")
-        levels = run_model(params_list[start:start + CHUNK], chunk_folder, osdi)
-        os.remove(os.path.join(chunk_folder, "model.raw"))
-        return levels
+        levels = run_model(params_list, chunk_folder, osdi)
 
-    with concurrent.futures.ThreadPoolExecutor(max_workers=processes) as pool:
-        return np.concatenate(list(pool.map(run, starts)))
+        # a million seeds leave 2 GB of decks, and every deck can be drawn again from its seeds
+        for name in ("model.raw", "model.sp"):
+            os.remove(os.path.join(chunk_folder, name))
+        return reduce_chunk(levels, channel["vref"], indices, params_list)
+
+    parts = {}
+    kept = {key: [] for key in TAILS}
+    with concurrent.futures.ThreadPoolExecutor(max_workers=processes) as executor:
+        for arrays, tails in executor.map(run, starts):
+            for key, values in arrays.items():
+                parts.setdefault(key, []).append(values)
+            for key, lowest in TAILS.items():
+                kept[key] = merge_worst(kept[key], tails[key], KEPT, lowest)
+    return {key: np.concatenate(values) for key, values in parts.items()}, kept
+
+
+def describe_worst(record, kept):
+    """Each kept seed of each tail with its figure, its drawn offsets and the levels at its low codes."""
+    corner, channel, spreads = record["corner"], record["channel"], record["spreads"]
+    lsb = channel["vref"] / 1024
+    described = {}
+    for key, entries in kept.items():
+        rows = []
+        for value, seed, levels in entries:
+            figures = analyse(levels, channel["vref"])
+            params = draw_channel(channel, spreads, corner_rng(corner, seed))
+            rows.append({"seed": seed, key: value,
+                         **{name: figures[name] for name in FIGURES + CODES_KEPT},
+                         "offsets_mv": {name: 1e3 * params["buffers"][name]["offset"] for name in BUFFERS},
+                         "levels_lsb_codes_0_to_7": [float(level / lsb) for level in levels[:8]],
+                         "levels_lsb_near_dnl_code": {int(code): float(levels[code] / lsb) for code in
+                                                      range(max(figures["dnl_min_code"] - 3, 0),
+                                                            min(figures["dnl_min_code"] + 3, 1024))},
+                         "params": params})
+        described[key] = rows
+    return described
 
 
 def sweep_corner(record, seeds, folder, osdi=None, processes=PROCESSES):
-    """Figures of `seeds` mismatch seeds at one corner, and the per-seed arrays."""
+    """Figures of `seeds` mismatch seeds at one corner, the per-seed arrays, and the worst seeds."""
     if seeds < 1:
         raise MeasurementError("at least one seed is needed")
     corner, channel, spreads = record["corner"], record["channel"], record["spreads"]
@@ -159,11 +235,7 @@ def sweep_corner(record, seeds, folder, osdi=None, processes=PROCESSES):
     # channel as characterised, then every seed
     (nominal_levels,) = run_model([channel], os.path.join(folder, "nominal"), osdi)
     nominal = analyse(nominal_levels, channel["vref"])
-    params_list = [draw_channel(channel, spreads, corner_rng(corner, index)) for index in range(seeds)]
-    levels = run_chunks(params_list, folder, osdi, processes)
-    figures = [analyse(row, channel["vref"]) for row in levels]
-    arrays = {key: np.array([entry[key] for entry in figures])
-              for key in ("inl_abs_max_lsb", "dnl_min_lsb", "zero_error_lsb", "fullscale_error_lsb")}
+    arrays, kept = run_chunks(record, seeds, folder, osdi, processes)
 
     children_after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu_seconds = (time.process_time() - cpu + children_after.ru_utime - children.ru_utime
@@ -176,7 +248,8 @@ def sweep_corner(record, seeds, folder, osdi=None, processes=PROCESSES):
         "base_seed": [BASE_SEED, zlib.crc32(corner.encode())],
         "spreads": spreads,
         "characterisations": record.get("records", 1),
-        "nominal": {key: nominal[key] for key in arrays},
+        "floors_mv": {name: 1e3 * channel["buffers"][name]["floor"] for name in BUFFERS},
+        "nominal": {key: nominal[key] for key in FIGURES},
         "failures_dnl_0p9": int(np.sum(dnl <= DNL_LIMIT)),
         "failures_monotonic": int(np.sum(dnl <= -1)),
         "yield_dnl_0p9": float(np.mean(dnl > DNL_LIMIT)),
@@ -188,15 +261,16 @@ def sweep_corner(record, seeds, folder, osdi=None, processes=PROCESSES):
         "inl_max_seed": int(np.argmax(inl)),
         "dnl_worst_lsb": float(dnl[worst]),
         "dnl_worst_seed": worst,
-        "dnl_worst_code": figures[worst]["dnl_min_code"],
+        "dnl_worst_code": int(arrays["dnl_min_code"][worst]),
         "zero_error_range_lsb": [float(np.min(arrays["zero_error_lsb"])), float(np.max(arrays["zero_error_lsb"]))],
         "fullscale_error_range_lsb": [float(np.min(arrays["fullscale_error_lsb"])),
                                       float(np.max(arrays["fullscale_error_lsb"]))],
         "ngspice_runs": 1 + math.ceil(seeds / CHUNK),
+        "processes": processes,
         "cpu_seconds": cpu_seconds,
         "wall_seconds": time.perf_counter() - wall,
     }
-    return summary, arrays
+    return summary, arrays, describe_worst(record, kept)
 
 
 def read_transistors(path):
@@ -267,9 +341,11 @@ def write_markdown(path, results):
              "|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for entry in results["corners"]:
         zero, full = entry["zero_error_range_lsb"], entry["fullscale_error_range_lsb"]
-        lines.append(f"| {entry['corner']} | {entry['seeds']} | {entry['yield_dnl_0p9']:.4f} "
-                     f"| {entry['yield_monotonic']:.4f} | {entry['inl_mean_lsb']:.3f} | {entry['inl_sigma_lsb']:.3f} "
-                     f"| {entry['inl_p999_lsb']:.3f} | {entry['dnl_worst_lsb']:.3f} "
+        lines.append(f"| {entry['corner']} | {entry['seeds']} "
+                     f"| {100 * entry['yield_dnl_0p9']:.4f} % ({entry['failures_dnl_0p9']} fail) "
+                     f"| {100 * entry['yield_monotonic']:.4f} % ({entry['failures_monotonic']} fail) "
+                     f"| {entry['inl_mean_lsb']:.3f} | {entry['inl_sigma_lsb']:.3f} | {entry['inl_p999_lsb']:.3f} "
+                     f"| {entry['dnl_worst_lsb']:.3f} at code {entry['dnl_worst_code']}, seed {entry['dnl_worst_seed']} "
                      f"| {zero[0]:.2f} to {zero[1]:.2f} | {full[0]:.2f} to {full[1]:.2f} "
                      f"| {entry['cpu_seconds']:.1f} | {entry['wall_seconds']:.1f} |")
     lines += ["", "INL and DNL in LSB of the endpoint fit, the errors in ideal LSB.",
@@ -299,7 +375,10 @@ def main():
     parser.add_argument("--out", required=True, help="results folder")
     parser.add_argument("--transistors", help="a sign-off run's spec/values.csv to compare with")
     parser.add_argument("--osdi", help="compiled model")
+    parser.add_argument("--processes", type=int, default=PROCESSES, help="ngspice runs at once")
     args = parser.parse_args()
+    if args.processes < 1:
+        raise MeasurementError("--processes must be at least 1")
 
     records = pool([load_characterisation(folder) for folder in args.corners])
     names = [record["corner"] for record in records]
@@ -313,11 +392,12 @@ def main():
     run = run_description(sys.argv[1:], args.seeds)
     results = {"run": run, "corners": []}
     arrays_out = {"corners": np.array(names), "title": np.array(
-        f"Model INL over {args.seeds} seeds a corner\ncommit {run['commit']}"
+        f"Model INL and worst DNL over {args.seeds} seeds a corner\ncommit {run['commit']}"
         + (" with local changes" if run["tree_modified"] else "") + f", {os.path.normpath(args.out)}")}
+    worst = {}
     for record in records:
-        summary, arrays = sweep_corner(record, args.seeds, os.path.join(args.out, "runs", record["corner"]),
-                                       args.osdi)
+        summary, arrays, worst[record["corner"]] = sweep_corner(
+            record, args.seeds, os.path.join(args.out, "runs", record["corner"]), args.osdi, args.processes)
         results["corners"].append(summary)
         for key, values in arrays.items():
             arrays_out[f"{key}.{record['corner']}"] = values
@@ -330,6 +410,8 @@ def main():
 
     with open(os.path.join(args.out, "results.json"), "w") as handle:
         json.dump(results, handle, indent=1)
+    with open(os.path.join(args.out, "worst.json"), "w") as handle:
+        json.dump({"run": run, "kept": KEPT, "corners": worst}, handle, indent=1)
     write_markdown(os.path.join(args.out, "results.md"), results)
     np.savez(os.path.join(args.out, "seeds.npz"), **arrays_out)
 

@@ -1,7 +1,9 @@
 import copy
 import json
+import os
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 import numpy as np
@@ -118,7 +120,7 @@ def test_drawn_spreads_match_the_characterised_sigmas():
 
 def test_zero_sigma_sweep_repeats_the_nominal_at_every_seed(osdi, tmp_path):
     tt = record(string1_unit_sigma=0.0, string2_unit_sigma=0.0, offset_sigma_v=0.0)
-    summary, arrays = yield_sweep.sweep_corner(tt, 20, tmp_path / "sweep", osdi)
+    summary, arrays, _ = yield_sweep.sweep_corner(tt, 20, tmp_path / "sweep", osdi)
 
     # offsets come from the spreads' mean, not from the characterised channel
     nominal = copy.deepcopy(tt["channel"])
@@ -137,24 +139,54 @@ def test_zero_sigma_sweep_repeats_the_nominal_at_every_seed(osdi, tmp_path):
 
 def test_fixed_seeds_repeat_across_runs_and_chunks(osdi, tmp_path, monkeypatch):
     tt = record()
-    _, first = yield_sweep.sweep_corner(tt, 20, tmp_path / "first", osdi)
+    _, first, first_worst = yield_sweep.sweep_corner(tt, 20, tmp_path / "first", osdi)
     monkeypatch.setattr(yield_sweep, "CHUNK", 7)
-    summary, chunked = yield_sweep.sweep_corner(tt, 20, tmp_path / "chunked", osdi)
-    _, short = yield_sweep.sweep_corner(tt, 5, tmp_path / "short", osdi)
-    assert summary["ngspice_runs"] == 4
-    for key in FIGURES:
+    summary, chunked, chunked_worst = yield_sweep.sweep_corner(tt, 20, tmp_path / "chunked", osdi, processes=3)
+    _, short, _ = yield_sweep.sweep_corner(tt, 5, tmp_path / "short", osdi)
+    assert summary["ngspice_runs"] == 4 and summary["processes"] == 3
+    for key in FIGURES + ("dnl_min_code", "inl_worst_code", "offset_a", "offset_b", "offset_o"):
         assert np.array_equal(first[key], chunked[key])
         assert np.array_equal(first[key][:5], short[key])
+
+    # worst seeds kept across runs are the worst of the whole sweep
+    for key, lowest in yield_sweep.TAILS.items():
+        expected = yield_sweep.worst_seeds(first[key], yield_sweep.KEPT, lowest)
+        assert [row["seed"] for row in chunked_worst[key]] == expected.tolist()
+        assert chunked_worst[key] == first_worst[key]
+    assert sorted(path.name for path in (tmp_path / "chunked" / "chunk000").iterdir()) == ["model.log"]
     assert len(set(first["inl_abs_max_lsb"].tolist())) == 20
 
     other = copy.deepcopy(tt)
     other["corner"] = "ss_cold"
-    _, moved = yield_sweep.sweep_corner(other, 5, tmp_path / "other", osdi)
+    _, moved, _ = yield_sweep.sweep_corner(other, 5, tmp_path / "other", osdi)
     assert not np.array_equal(moved["inl_abs_max_lsb"], short["inl_abs_max_lsb"])
 
 
+def test_a_failed_run_stops_the_sweep_without_the_queued_runs(tmp_path, monkeypatch):
+    calls = []
+
+    def run_model(params_list, folder, osdi=None):
+        calls.append(folder)
+        if len(calls) == 3:
+            raise MeasurementError("ngspice reported 'no convergence'")
+        if len(calls) > 3:
+            time.sleep(0.01)
+        os.makedirs(folder)
+        for name in ("model.raw", "model.sp"):
+            open(os.path.join(folder, name), "w").close()
+        return np.tile(np.arange(1024) * 1.2 / 1024, (len(params_list), 1))
+
+    monkeypatch.setattr(yield_sweep, "run_model", run_model)
+    monkeypatch.setattr(yield_sweep, "CHUNK", 2)
+    with pytest.raises(MeasurementError, match="no convergence"):
+        yield_sweep.run_chunks(record(), 200, tmp_path, processes=1)
+
+    # the worker may start a run or two more before the failure reaches the sweep, but not the other 97
+    assert 3 <= len(calls) < 10
+
+
 def test_huge_offset_sigma_loses_yield(osdi, tmp_path):
-    summary, arrays = yield_sweep.sweep_corner(record(offset_sigma_v=0.03), 40, tmp_path, osdi)
+    summary, arrays, worst = yield_sweep.sweep_corner(record(offset_sigma_v=0.03), 40, tmp_path, osdi)
     assert 0 < summary["yield_dnl_0p9"] < 1
     assert summary["yield_monotonic"] >= summary["yield_dnl_0p9"]
     assert summary["failures_dnl_0p9"] == round(40 * (1 - summary["yield_dnl_0p9"]))
@@ -163,6 +195,71 @@ def test_huge_offset_sigma_loses_yield(osdi, tmp_path):
     assert summary["dnl_worst_seed"] == int(np.argmin(arrays["dnl_min_lsb"]))
     low, high = summary["zero_error_range_lsb"]
     assert low == np.min(arrays["zero_error_lsb"]) < high == np.max(arrays["zero_error_lsb"])
+
+    # the worst seed's own draw, run again alone, gives its figures back
+    first = worst["dnl_min_lsb"][0]
+    assert first["seed"] == summary["dnl_worst_seed"]
+    assert first["dnl_min_code"] == summary["dnl_worst_code"]
+    assert [first["offsets_mv"][name] for name in "abo"] == pytest.approx(
+        [1e3 * arrays[f"offset_{name}"][first["seed"]] for name in "abo"], rel=1e-12)
+    (levels,) = model.run_model([first["params"]], tmp_path / "again", osdi)
+    again = analyse(levels, 1.2)
+    assert again["dnl_min_lsb"] == pytest.approx(first["dnl_min_lsb"], abs=1e-6)
+    assert again["dnl_min_code"] == first["dnl_min_code"]
+    assert levels[:8] / (1.2 / 1024) == pytest.approx(first["levels_lsb_codes_0_to_7"], abs=1e-6)
+
+
+# worst seeds
+
+def test_worst_seeds_rank_either_end_and_keep_the_lower_seed_on_a_tie():
+    values = np.array([0.3, -0.5, 0.9, -0.5, 0.1, 0.9])
+    assert yield_sweep.worst_seeds(values, 3, lowest=True).tolist() == [1, 3, 4]
+    assert yield_sweep.worst_seeds(values, 3, lowest=False).tolist() == [2, 5, 0]
+    assert yield_sweep.worst_seeds(values[::-1], 2, lowest=True).tolist() == [2, 4]
+    assert yield_sweep.worst_seeds(values, 10, lowest=True).size == 6
+
+
+@pytest.mark.parametrize("values", [[0.1, float("nan")], [[0.1, 0.2]], [0.1, float("inf")]])
+def test_worst_seeds_refuse_a_garbled_row(values):
+    with pytest.raises(MeasurementError, match="finite"):
+        yield_sweep.worst_seeds(values, 1, lowest=True)
+
+
+def test_kept_worst_seeds_merge_in_either_order():
+    first = [(-0.4, 7, "g"), (-0.1, 2, "b")]
+    second = [(-0.4, 3, "c"), (-0.2, 9, "i"), (0.0, 1, "a")]
+    for kept, candidates in ((first, second), (second, first)):
+        assert yield_sweep.merge_worst(kept, candidates, 3, lowest=True) == [(-0.4, 3, "c"), (-0.4, 7, "g"),
+                                                                              (-0.2, 9, "i")]
+        assert [entry[1] for entry in yield_sweep.merge_worst(kept, candidates, 2, lowest=False)] == [1, 2]
+
+
+def test_a_run_reduces_to_per_seed_figures_and_its_worst_rows():
+    lsb = 1.2 / 1024
+    ramp = np.arange(1024) * lsb
+    dipped, lowered = ramp + 3 * lsb, ramp.copy()
+    dipped[:2] = [3 * lsb, 3.2 * lsb]
+    lowered[500:] -= 0.5 * lsb
+    levels = np.array([ramp, dipped, lowered])
+    tt = record(offset_sigma_v=5e-4)
+    params_list = [yield_sweep.draw_channel(tt["channel"], tt["spreads"], yield_sweep.corner_rng("tt", seed))
+                   for seed in (40, 41, 42)]
+    arrays, tails = yield_sweep.reduce_chunk(levels, 1.2, np.array([40, 41, 42]), params_list)
+
+    assert arrays["zero_error_lsb"] == pytest.approx([0, 3, 0], abs=1e-9)
+    assert arrays["dnl_min_code"].tolist()[1:] == [1, 500]
+    assert arrays["dnl_min_lsb"][1:] == pytest.approx([-0.8, 0.5 * 1023 / 1022.5 - 1], abs=1e-9)
+    assert arrays["inl_abs_max_lsb"][1:] == pytest.approx([0.8, 0.5 * 523 / 1022.5], abs=1e-9)
+    assert arrays["offset_o"][2] == params_list[2]["buffers"]["o"]["offset"]
+    assert [entry[1] for entry in tails["dnl_min_lsb"]] == [41, 42, 40]
+    assert [entry[1] for entry in tails["zero_error_lsb"]][0] == 41
+    assert [entry[1] for entry in tails["inl_abs_max_lsb"]] == [41, 42, 40]
+    assert np.array_equal(tails["dnl_min_lsb"][0][2], dipped)
+
+    with pytest.raises(MeasurementError, match="rows of levels"):
+        yield_sweep.reduce_chunk(levels[:2], 1.2, np.array([40, 41, 42]), params_list)
+    with pytest.raises(MeasurementError, match="codes"):
+        yield_sweep.reduce_chunk(levels[:, :1000], 1.2, np.array([40, 41, 42]), params_list)
 
 
 @pytest.mark.parametrize("case, message", [
@@ -215,7 +312,13 @@ def test_command_writes_results_and_fails_without_samples_of_a_corner(osdi, tmp_
     assert [row["sample"] for row in results["transistors"]["corners"]["tt"]] == [1, 2]
     seeds = np.load(tmp_path / "good" / "seeds.npz")
     assert seeds["inl_abs_max_lsb.tt"].shape == (20,)
-    assert "| tt | 20 |" in (tmp_path / "good" / "results.md").read_text()
+    assert seeds["dnl_min_code.tt"].shape == seeds["offset_o.tt"].shape == (20,)
+    worst = json.loads((tmp_path / "good" / "worst.json").read_text())
+    assert worst["corners"]["tt"]["dnl_min_lsb"][0]["seed"] == results["corners"][0]["dnl_worst_seed"]
+    table = (tmp_path / "good" / "results.md").read_text()
+    summary = results["corners"][0]
+    assert f"| tt | 20 | 100.0000 % (0 fail) | 100.0000 % (0 fail) | {summary['inl_mean_lsb']:.3f} |" in table
+    assert f"at code {summary['dnl_worst_code']}, seed {summary['dnl_worst_seed']} |" in table
 
     other = tmp_path / "ff_hot"
     other.mkdir()
@@ -226,3 +329,8 @@ def test_command_writes_results_and_fails_without_samples_of_a_corner(osdi, tmp_
                             capture_output=True, text=True)
     assert result.returncode == 1
     assert "ff_hot" in result.stderr
+
+    result = subprocess.run(command + ["--processes", "0", "--out", str(tmp_path / "none"), str(TT)], cwd=ROOT,
+                            capture_output=True, text=True)
+    assert result.returncode == 1 and "--processes" in result.stderr
+    assert not (tmp_path / "none" / "results.json").exists()
