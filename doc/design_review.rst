@@ -6,7 +6,10 @@ concrete cases through it. S1 comes from a second reading of the plan, with noth
 come from the review of the revised plan after the first cut (linearity by operating point, the drawn
 first string, the model), also worked by arithmetic. Each case held for the plan, which was changed to
 fix it. P1 to P4 come from a reading of the first cut's results, and L1 and B1 were found while they
-were repaired. M1 to M5 were found while the model, its benches and the yield sweeps were built. The last column names the bench or run that now covers the case.
+were repaired. M1 to M5 were found while the model, its benches and the yield sweeps were built.
+N1 to N9 were found while the linearity bench's cost, the buffer's offset and the settling over
+large steps were worked on, in a reading of the CI runs and of a million-seed yield sweep. The last
+column names the bench or run that now covers the case.
 
 .. list-table::
    :header-rows: 1
@@ -204,4 +207,76 @@ were repaired. M1 to M5 were found while the model, its benches and the yield sw
        logic step bypasses the evaluation of idle devices. Bypass on the core step left its
        operating point at code 0 wrong by 16.6 LSB, so the core runs without it.
      - run time in the README, ``make linearity-transient``
-
+   * - N1
+     - A clean-clone CI run summed 219 CPU minutes on another host, where a 2-core machine can finish
+       about 200 in two hours. The linearity bench was 70 % of it. Its core step restarted every
+       code at 0.1 ns after the breakpoints of the select drive's 2 ns edges and took 21,000 time
+       points.
+     - serious
+     - Behavioural select drives without breakpoints and one marker source with a breakpoint at
+       each sample and 300 ns before it. The core step takes 16 % less CPU time with every code
+       within 0.001 LSB. Half was asked for and is not reached, because fewer time points cost more
+       Newton iterations each.
+     - ``tests/test_sweep.py``, ``doc/notes/linearity-select-drive.md``, run time in the README
+   * - N2
+     - The buffer's offset spread was 0.64 to 0.75 mV rms against the 0.5 mV of the error budget
+       (M2), because the folding sinks carried 1.7 times the pair's transconductance.
+     - serious
+     - The input pair is 1000/4 in weak inversion, so its transconductance outweighs the sinks and
+       the mirror load, and the sinks carry a fifth more than the tail to stop a slewing overshoot.
+       The Miller capacitor grows to 12 pF for the pair's transconductance. Longer sinks at
+       constant overdrive left buffer A 48 to 53 degrees at ff_hot and would have put four times
+       the gate on bias_n, so they were not taken.
+     - ``buffer_offset`` on ``model_short.offset_sigma_mv`` at every corner and sample
+   * - N3
+     - Over 1,000,000 model seeds the worst DNL reached -0.47 LSB (tt) and -0.51 LSB (ss_cold) at
+       code 1, where 10,000 seeds showed -0.14. When the offsets of A and the output buffer sum to
+       about -4.7 mV, the output buffer's code-0 level reaches its floor and the first step shrinks.
+       The zero-code error reached 7.56 and 7.77 of its 8 LSB from the same sum.
+     - serious
+     - The lower offset (N2) narrows the sum. Over 1,000,000 seeds of commit 59502df the worst DNL is
+       -0.117 LSB (tt) and -0.122 LSB (ss_cold), away from code 1, and the zero-code error stays
+       within 1.12 to 6.31 LSB.
+     - ``make yield`` with ``YIELD_SEEDS=1000000`` at tt and ss_cold, outside CI
+   * - N4
+     - Below a code-0 output of about -0.7 mV the model's floor keeps falling towards 0 V, where the
+       transistors hold a hard floor of 60 to 80 uV. The model then reaches a DNL of -0.9 LSB at an
+       offset sum of about -6.35 mV against -6.05 mV for the transistors.
+     - minor
+     - Not mended. No seed of the million-seed sweeps comes near either sum. It is listed in
+       ``signoff/pending``.
+     - ``doc/notes/yield-million-seeds.md``
+   * - N5
+     - After the jump from code 192 to 800 at ss_cold the function bench showed OUT still 0.96 LSB
+       low 3.7 us after the edge. The trapezoidal rule left an undamped point-to-point ringing on
+       stiff nodes at the bench's loose tolerances, and the buffers rectified part of it.
+     - serious
+     - The function bench integrates with Gear, where the jump settles in 1.5 us. The settling bench
+       gains five jumps across the scale in both directions and parities, and its figure is the worst
+       step. A real tail of about 0.1 LSB with a time constant near 0.7 us remains on the buffer's
+       bias_n node.
+     - ``settling``, ``settling_mismatch``, ``tests/test_settling.py``
+   * - N6
+     - In the same run the select lines sat 3.6 to 4.5 mV beyond their rails until the clock fell.
+     - minor
+     - The same ringing as N5, gone with Gear. Bypass, the bridges and the kit buffers were ruled
+       out by runs.
+     - ``function``, ``doc/notes/select-levels.md``
+   * - N7
+     - The function bench's end-of-window drift reached 0.94 LSB at ss_cold, so its step row read
+       samples that had not settled.
+     - serious
+     - The bench prints the drift of the windows that its step row reads (``step_drift_max_lsb``),
+       0.0069 LSB at ss_cold with Gear.
+     - ``function``, ``tests/test_function.py``
+   * - N8
+     - The locked first-string row now holds every corner, which a project row duplicated.
+     - minor
+     - The project row is gone and the locked copy is current.
+     - ``string1_tap_error``
+   * - N9
+     - The sweep, agreement, characterisation and model modules imported each other in a circle.
+     - minor
+     - The ngspice runner and the deck rendering sit in one module below them, and the model on
+       probed parameters in another.
+     - ``tests/test_ngspice.py``

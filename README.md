@@ -118,7 +118,7 @@ The other targets run outside CI.
 | `make stimuli` | rewrites the code sequences in `benches/stimuli/` from `ladder/stimulus.py` |
 | `make layout-png` | redraws `doc/img/string1_layout.png` with KLayout |
 | `make model` | compiles `model/ladder.va` with OpenVAF into `build/model/ladder.osdi` |
-| `make yield` | the short model bench at each corner, then the model over 10,000 mismatch seeds a corner; `YIELD_VALUES=` a sign-off run's `spec/values.csv` sets the transistor samples beside it |
+| `make yield` | the short model bench at each corner, then the model over 10,000 mismatch seeds a corner; `YIELD_SEEDS=`, `YIELD_CORNERS=` and `YIELD_PROCESSES=` set the seeds, corners and parallel ngspice runs, and `YIELD_VALUES=` a sign-off run's `spec/values.csv` sets the transistor samples beside it |
 | `make psrr-curve` | supply rejection against frequency at code 512, the core alone, at the four corners |
 
 `python3 doc/plots.py build/signoff/ladder build/psrr_ac` redraws the datasheet's plots from a sign-off
@@ -131,6 +131,9 @@ than 10 % from a rail stops the run), and then runs `ladder_core` alone with its
 through kit buffers at those levels, code after code. Each code is read at the settled end of its
 window, which is its operating point up to the drift that the bench prints. ngspice's dc sweep solves
 every point from a cold start here, so it is not used (`doc/notes/linearity-operating-point.md`).
+The select pins are driven by behavioural sources, which set no breakpoints, and one marker source
+puts a breakpoint at each sample and 300 ns before it. Breakpoints at every select edge made ngspice
+restart each code at 0.1 ns (`doc/notes/linearity-select-drive.md`).
 After the sweep the bench runs the channel model on the taps and buffer levels that it probed and
 prints the largest INL difference, which a project row holds to 0.5 LSB at every typical sample.
 
@@ -179,6 +182,8 @@ A linearity run is about 25 s of logic step and most of the rest the core's tran
 21,000 time points for its 1024 codes. The `model` bench repeats that sweep at typical and adds its
 block runs.
 
-`make linearity-transient` ran on 2026-12-21 with the decks and scripts of commit 6a0d070, before it
-was committed: the linearity bench's logic step with bypass and its core step without. The whole
-channel's transient and the linearity bench agreed within 0.0010 LSB at every code (code 1023).
+`make linearity-transient` ran on 2026-12-21 on commit 59502df, with the behavioural select drive,
+its marks and the 2 us windows in both decks. The whole channel's transient and the linearity bench
+agreed within 0.0038 LSB at every code (code 941), against 0.02 LSB allowed. The transient's own
+end-of-window drift was 0.014 LSB and the bench's 0.0028 LSB. With 3 us windows and the earlier
+select drive (commit 6a0d070) they had agreed within 0.0010 LSB.

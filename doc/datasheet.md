@@ -71,9 +71,11 @@ The last row is the drawn string on its own, from `signoff/string1.toml`, at eve
 samples. Each buffer's phase margin is the least over three codes, with its real load: A with the
 output buffer's gate on F0, and B with it on F32. The function sequence holds an adjacent pair at every
 carry of the fine code, in an even and an odd segment and in both directions, so a swapped select line
-shows as a negative step. The settling row is the slower of the rising and the falling step, and the
-fall to code 0 is the slower one at every corner and sample. Its final value is the run's operating
-point at code 0.
+shows as a negative step. The settling row is the slowest of seven steps: the full-scale rise, the
+fall to code 0, and five jumps across the scale (0 to 192, 192 to 800, 800 to 239, 239 to 784 and 784
+to 192) in which both coarse buffers move, in both directions and both parities. The fall's final
+value is the run's operating point at code 0, and every other step must have stopped moving by the
+end of its window or the bench gives no figure.
 
 The linearity figures are read at the settled end of each code's window in a transient of the analog
 core, with the select levels that a co-simulation of the decoder's logic gave at that code. The first
@@ -100,8 +102,10 @@ of the CI run of commit 6a0d070, whose figures the CI run of commit 5db615f repe
 
 ## Block figures
 
-The block benches run outside CI. The figures below are from the `make blocks` run of 2026-12-21 on
-commit bf8a15c, one corner a call, with the first string drawn and extracted. The buffer benches feed
+The block benches run outside CI. The bias, tree and string figures below are from the `make blocks`
+run of 2026-12-21 on commit bf8a15c, one corner a call, with the first string drawn and extracted. The
+buffer rows are from `signoff sim signoff/ladder.toml BENCH --corner C` of `buffer_loop`,
+`buffer_step` and `buffer_psrr` on 2026-12-21 with the buffer of commit 8c3ee8e. The buffer benches feed
 the buffer from an ideal 5 uA sink, so its corners differ from the channel's only in process, supply
 and temperature.
 
@@ -111,15 +115,15 @@ and temperature.
 | `ladder_bias` | own supply current (uA) | 21.7 | 15.7 | 21.7 | 31.2 |
 | `ladder_bias` | start-up after a 10 us ramp (us) | 6.79 | 7.90 | 7.37 | 5.83 |
 | `ladder_bias` | sink rejection of VDDA at 10 kHz (dB) | 78.0 | 76.0 | 76.8 | 78.6 |
-| `ladder_buffer` | supply current (uA) | 53.3 | 54.3 | 54.7 | 54.1 |
-| `ladder_buffer` | phase margin into 5 pF and 100 kohm (deg) | 81.6 | 84.8 | 84.4 | 77.8 |
-| `ladder_buffer` | unity-gain frequency (MHz) | 1.15 | 1.11 | 0.94 | 1.17 |
-| `ladder_buffer` | DC loop gain (dB) | 91.1 | 94.9 | 85.7 | 76.9 |
-| `ladder_buffer` | rising step to 0.59 mV, 5 pF (us) | 1.65 | 1.87 | 1.95 | 1.40 |
-| `ladder_buffer` | falling step to 4.67 mV, 5 pF (us) | 1.80 | 1.90 | 2.24 | 1.73 |
-| `ladder_buffer` | rising slew at 5 uA (V/us) | 1.26 | 1.04 | 1.14 | 1.46 |
-| `ladder_buffer` | output with the input at 0 V (mV) | 0.084 | 0.099 | 0.134 | 0.089 |
-| `ladder_buffer` | VDDA rejection at 10 kHz (dB) | 79.5 | 74.8 | 73.7 | 81.3 |
+| `ladder_buffer` | supply current (uA) | 57.5 | 58.4 | 59.0 | 58.4 |
+| `ladder_buffer` | phase margin into 5 pF and 100 kohm (deg) | 83.2 | 87.8 | 86.8 | 78.2 |
+| `ladder_buffer` | unity-gain frequency (MHz) | 1.37 | 1.41 | 1.06 | 1.31 |
+| `ladder_buffer` | DC loop gain (dB) | 91.6 | 96.2 | 85.6 | 77.2 |
+| `ladder_buffer` | rising step to 0.59 mV, 5 pF (us) | 2.28 | 2.73 | 2.64 | 2.00 |
+| `ladder_buffer` | falling step to 4.67 mV, 5 pF (us) | 2.05 | 2.17 | 2.50 | 1.94 |
+| `ladder_buffer` | rising slew at 5 uA (V/us) | 0.92 | 0.79 | 0.76 | 1.11 |
+| `ladder_buffer` | output with the input at 0 V (mV) | 0.085 | 0.097 | 0.139 | 0.091 |
+| `ladder_buffer` | VDDA rejection at 10 kHz (dB) | 80.0 | 76.2 | 74.2 | 81.2 |
 | `ladder_tree_f` | worst path resistance over 0 to 1.2 V (kohm) | 5.77 | 16.0 | 9.95 | 3.18 |
 | `ladder_tree_a` | worst path resistance over 0 to 1.2 V (kohm) | 4.81 | 13.4 | 8.30 | 2.65 |
 | `ladder_tree_f` | off leakage with the taps at 1.2 V (nA) | 0.11 | 0.03 | 0.47 | 6.82 |
@@ -130,9 +134,10 @@ The buffer's falling step to code 0 took 4.3 to 6.4 us with the first cut's comp
 capacitor now returns to the folding cascode's source, so at code 0 the first stage's node carries
 only the output gate (see `doc/notes/buffer-code-zero-tail.md`).
 
-Six fixed-seed mismatch samples of `benches/buffer_step.sp` at typical, run while the buffer was first
-designed, gave an input offset of 0.53 mV rms. The short model bench now measures it on 64 copies at
-every corner, 0.64 to 0.75 mV rms (see Model below).
+The buffer has a 1000/4 input pair in weak inversion, folding sinks a fifth above the tail and a
+12 pF Miller capacitor, for an offset within the error budget's 0.5 mV rms (see Model below and
+`doc/notes/buffer-offset.md`). The first buffer, with a 120/10 pair and 8 pF, slewed at 1.04 V/us at
+ss_cold against 0.79 V/us now, and its steps settled 0.2 to 0.9 us sooner.
 
 ## First string layout
 
@@ -272,6 +277,26 @@ DNL, so the 24 samples look like draws from the model's distribution. Six sample
 test its tail.
 
 ![Model INL over 10,000 seeds a corner](img/yield.png)
+
+The table above was made with the first buffer, whose offset spread was 0.64 to 0.75 mV rms. A million
+seeds at tt and ss_cold were run before and after the buffer's offset was brought within its budget,
+with `make yield YIELD_CORNERS="tt ss_cold" YIELD_SEEDS=1000000`. Before is commit 2504ddc with only
+the sweep changed to hold a million seeds, after is commit 59502df (the work tree differed only in
+documents). Both took about 33 minutes with three ngspice runs at once.
+
+| Buffer | Corner | Monotonic, DNL above -0.9 LSB | INL mean | INL sigma | INL 99.9 % | Worst DNL | Zero-code error | Full-scale error |
+|---|---|---|---|---|---|---|---|---|
+| first | tt | 100 % | 0.853 LSB | 0.485 LSB | 2.89 LSB | -0.467 LSB at code 1 | 0.09 to 7.56 LSB | -5.22 to 2.79 LSB |
+| first | ss_cold | 100 % | 0.892 LSB | 0.513 LSB | 3.05 LSB | -0.511 LSB at code 1 | 0.08 to 7.77 LSB | -5.17 to 3.09 LSB |
+| now | tt | 100 % | 0.606 LSB | 0.291 LSB | 1.86 LSB | -0.117 LSB at code 901 | 1.22 to 6.06 LSB | -3.51 to 1.31 LSB |
+| now | ss_cold | 100 % | 0.646 LSB | 0.321 LSB | 2.02 LSB | -0.122 LSB at code 586 | 1.12 to 6.31 LSB | -3.53 to 1.64 LSB |
+
+With the first buffer the DNL tail sat at code 1. When the offsets of A and the output buffer sum to
+about -4.7 mV, the output buffer's code-0 level reaches its floor and the step to code 1 shrinks. The
+same sum sets the zero-code error, about `4.00 LSB + 0.85 (offset A + offset out) / mV`. With the
+offset now within 0.47 mV rms, no seed of either corner comes near that sum, and every seed holds its
+zero-code and full-scale errors within 8 LSB and its DNL above -0.9 LSB. The analysis is in
+`doc/notes/yield-million-seeds.md`.
 
 ## Decoder timing
 

@@ -53,10 +53,14 @@ taken.
 
 Side by side (decks started together on an otherwise similar load), the core deck with the marks took
 250 s of CPU time against 298 s for the committed one, and the marks with 2 us windows took 226 s
-against 249 s for the marks alone. Together that is about 0.76 of the committed core step. Two whole
-runs of the bench at tt without mismatch, started together with the marks but 3 us windows, took
-315 s and 339 s. The logic step (35 to 50 s) and the model on the probed parameters are unchanged.
-A whole run is therefore about a fifth cheaper, where half was asked for.
+against 249 s for the marks alone.
+
+The whole bench, before and after, ran side by side at tt without mismatch on the first buffer, in
+two clean clones of commit 2504ddc, one of them with the new scripts, decks and stimulus
+(`signoff sim signoff/ladder.toml linearity --corner tt --samples 0`, started together at 11:26 on
+2026-12-21). The committed bench took 316 s of CPU time (logic step 57 s, core step 261 s) and the new
+one 281 s (logic step 59 s, core step 225 s), a ratio of 1.12 for the run and 1.16 for the core step.
+Every code lay within 0.001 LSB of the committed bench's. Half was asked for, and this is far from it.
 
 The Newton iterations of every drive that was tried stayed between 66,000 and 90,000 except the long
 steps. The time of an iteration is set by about 465 BSIM4 devices, every one of them evaluated at
@@ -68,3 +72,9 @@ every code within 0.0026 LSB of the committed deck, but its first operating poin
 A separate operating-point deck without bypass would cost about 5 s and restore the code-0 check.
 Bypass is still not used, because an earlier trial moved samples by whole LSB and a 0.003 LSB
 agreement at one corner does not show that it holds at the others.
+
+`make linearity-transient` on commit 59502df, with the new buffer, the marks and 2 us windows in both
+decks, gave a largest difference of 0.0038 LSB (code 941) against the 0.02 LSB allowed. The whole
+channel's transient drifted by up to 0.014 LSB at the end of its 2 us windows, against 0.00016 LSB
+with 3 us, and the bench by 0.0028 LSB. Single runs of the bench at ss_cold and ss_hot without
+mismatch printed drifts of 0.0076 and 0.0062 LSB.

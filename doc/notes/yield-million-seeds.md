@@ -167,3 +167,18 @@ the histograms from `python3 doc/plot_yield.py build/yield/results PNG`. On 2504
 the shared machine: about a minute of short model bench a corner, then 996 s for tt and 877 s for
 ss_cold with three ngspice runs at once. The tail should shrink with the offset sigma, since the sum
 of A and the output buffer must still reach about -4.7 mV before code 1 moves.
+
+## A million seeds after the offset change
+
+With the buffer of commit 8c3ee8e (offset 0.39 to 0.43 mV rms at tt and 0.43 to 0.47 mV at ss_cold
+in the sweep's own characterisation), `make yield YIELD_CORNERS="tt ss_cold" YIELD_SEEDS=1000000` ran
+on commit 59502df on 2026-12-21, with only documents changed in the work tree, while other
+simulations shared the machine.
+
+| Corner | Seeds | DNL above -0.9 LSB | Monotonic | INL mean | INL sigma | INL 99.9 % | Worst DNL | Zero-code error | Full-scale error | CPU | Wall |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 1,000,000 | 100 % (no failure) | 100 % | 0.606 LSB | 0.291 LSB | 1.86 LSB | -0.117 LSB at code 901, seed 226423 | 1.22 to 6.06 LSB | -3.51 to 1.31 LSB | 2106 s | 784 s |
+| ss_cold | 1,000,000 | 100 % (no failure) | 100 % | 0.646 LSB | 0.321 LSB | 2.02 LSB | -0.122 LSB at code 586, seed 738777 | 1.12 to 6.31 LSB | -3.53 to 1.64 LSB | 2078 s | 791 s |
+
+The code-1 tail is gone. The worst step of either corner now lies inside the range, where the spread
+of the units and of the A and B offsets sets it.
