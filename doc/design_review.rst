@@ -213,10 +213,11 @@ column names the bench or run that now covers the case.
        code at 0.1 ns after the breakpoints of the select drive's 2 ns edges and took 21,000 time
        points.
      - serious
-     - Behavioural select drives without breakpoints and one marker source with a breakpoint at
-       each sample and 300 ns before it. The core step takes 16 % less CPU time with every code
-       within 0.001 LSB. Half was asked for and is not reached, because fewer time points cost more
-       Newton iterations each.
+     - Behavioural select drives without breakpoints, one marker source with a breakpoint at each
+       sample and 300 ns before it, and 2 us windows where 3 us were. Side by side a whole run
+       takes 0.89 of the committed bench's CPU time, with every code within 0.001 LSB. Half was
+       asked for and is not reached, because fewer time points cost more Newton iterations each.
+       It is listed in ``signoff/pending``.
      - ``tests/test_sweep.py``, ``doc/notes/linearity-select-drive.md``, run time in the README
    * - N2
      - The buffer's offset spread was 0.64 to 0.75 mV rms against the 0.5 mV of the error budget

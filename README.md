@@ -29,55 +29,58 @@ end, so the decoder reverses the fine code there.
 
 ## Results
 
-All figures come from the CI run of commit 5db615f on 2026-12-21 (a clean clone with an empty HOME,
-on this 8-core machine), in which `signoff run` ended SIGNOFF PASS on both configurations. The CI runs
-of commits 0d7ec1f and 6a0d070 before it, which differed only in how the scripts are arranged, gave the
-same figures. Every
-channel bench simulates the drawn first string as Magic extracted it (capacitance only), and the other
-cells from their schematics with the kit's models. The model rows come from the Verilog-A model, on
-parameters from block runs in the same run or probed in the linearity bench's sweep. `signoff/pending`
-is empty.
+All figures come from the CI run of commit 5112807 on 2026-12-21 (`.ci/run` in a clean clone with an
+empty HOME and `CI=true`, on this 8-core machine), in which `signoff run` ended SIGNOFF PASS on both
+configurations. Every channel bench simulates the drawn first string as Magic extracted it
+(capacitance only), and the other cells from their schematics with the kit's models. The model rows
+come from the Verilog-A model, on parameters from block runs in the same run or probed in the
+linearity bench's sweep. `signoff/pending` holds four rows of the project's own: the linearity
+bench's cost, CI's CPU time on this machine, the model's floor below ground and the text of the
+locked settling row. None of them is a row of the specification.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
-| Function, worst settled error over the code sequence, typical | at most 14 LSB | 3.78 LSB | tt | schematic, extracted string |
-| Function, worst settled error over the code sequence | at most 14 LSB | 3.84 LSB | ss_cold | schematic, extracted string |
-| Function, smallest step between adjacent codes (project row) | at least 0.1 LSB | 0.889 LSB | ss_hot | schematic, extracted string |
-| DNL, least over all 1024 codes | at least -0.9 LSB | -0.065 LSB | ff_hot, sample 5 | schematic, extracted string |
-| INL, endpoint fit | at most 6 LSB | 1.13 LSB | tt, sample 2 | schematic, extracted string |
-| Zero-code error | within 8 LSB | 4.59 LSB | ss_cold, sample 4 | schematic, extracted string |
-| Full-scale error | within 8 LSB | -2.61 LSB | ff_hot, sample 2 | schematic, extracted string |
-| INL, stretch | at most 3 LSB | 1.13 LSB | tt, sample 2 | schematic, extracted string |
-| Full-scale step into 5 pF, settled to 0.5 LSB | at most 10 us | 2.88 us | ss_cold | schematic, extracted string |
-| The same under six mismatch samples (project row) | at most 10 us | 2.83 us | ss_hot, sample 2 | schematic, extracted string |
-| VDDA rejection at 10 kHz, code 512 | at least 50 dB | 66.7 dB | ss_hot | schematic, extracted string |
-| VDDA rejection at 1 MHz, code 512, stretch | at least 25 dB | 30.0 dB | ss_hot | schematic, extracted string |
-| Phase margin, buffer A, least of codes 0, 512 and 1023 | at least 55 deg | 65.4 deg | ff_hot, code 512 | schematic, extracted string |
-| Phase margin, buffer B, least of codes 32, 544 and 992 | at least 55 deg | 65.5 deg | ff_hot, code 544 | schematic, extracted string |
-| Phase margin, output buffer into 5 pF, least of codes 0, 512 and 1023 | at least 55 deg | 73.4 deg | ff_hot, code 1023 | schematic, extracted string |
+| Function, worst settled error over the code sequence, typical | at most 14 LSB | 3.81 LSB | tt | schematic, extracted string |
+| Function, worst settled error over the code sequence | at most 14 LSB | 3.87 LSB | ss_cold | schematic, extracted string |
+| Function, smallest step between adjacent codes (project row) | at least 0.1 LSB | 0.979 LSB | ss_cold | schematic, extracted string |
+| DNL, least over all 1024 codes | at least -0.9 LSB | -0.053 LSB | ff_hot, sample 5 | schematic, extracted string |
+| INL, endpoint fit | at most 6 LSB | 0.80 LSB | ss_cold, sample 4 | schematic, extracted string |
+| Zero-code error | within 8 LSB | 4.31 LSB | ss_cold, sample 4 | schematic, extracted string |
+| Full-scale error | within 8 LSB | -2.11 LSB | ff_hot, sample 2 | schematic, extracted string |
+| INL, stretch | at most 3 LSB | 0.80 LSB | ss_cold, sample 4 | schematic, extracted string |
+| Settling to 0.5 LSB into 5 pF, worst of the full-scale rise and fall and five jumps across the scale | at most 10 us | 3.41 us | ss_cold, full-scale rise | schematic, extracted string |
+| The same under six mismatch samples (project row) | at most 10 us | 2.99 us | ss_hot, sample 6, jump 239 to 784 | schematic, extracted string |
+| VDDA rejection at 10 kHz, code 512 | at least 50 dB | 66.1 dB | ss_hot | schematic, extracted string |
+| VDDA rejection at 1 MHz, code 512, stretch | at least 25 dB | 29.9 dB | ss_hot | schematic, extracted string |
+| Phase margin, buffer A, least of codes 0, 512 and 1023 | at least 55 deg | 60.8 deg | ff_hot | schematic, extracted string |
+| Phase margin, buffer B, least of codes 32, 544 and 992 | at least 55 deg | 60.9 deg | ff_hot | schematic, extracted string |
+| Phase margin, output buffer into 5 pF, least of codes 0, 512 and 1023 | at least 55 deg | 67.0 deg | ff_hot | schematic, extracted string |
 | Bias start-up after a 10 us rail ramp | at most 20 us | 7.96 us | ss_cold | schematic, extracted string |
-| VDDA current, reference excluded, largest of codes 0, 512 and 1023 | at most 300 uA | 195 uA | tt, code 0 | schematic, extracted string |
-| Model INL against transistors, block-run parameters, no mismatch | at most 0.5 LSB | 0.037 LSB | tt | model against schematic, extracted string |
-| The same on parameters probed in the linearity sweep (project row) | at most 0.5 LSB | 0.058 LSB | tt, sample 2 | model against schematic, extracted string |
-| Model DNL on block-run parameters (project rows) | at least -0.9 LSB | -0.061 LSB | tt, sample 2 | model |
-| Model INL on block-run parameters (project row) | at most 6 LSB | 1.02 LSB | tt, sample 2 | model |
-| First string alone, largest tap error against its endpoint fit | at most 6 LSB | 0.276 LSB | tt, sample 5 | extracted layout |
-| The same at every corner (project row) | at most 6 LSB | 0.276 LSB | ss_hot, sample 5 | extracted layout |
+| VDDA current, reference excluded, largest of codes 0, 512 and 1023 | at most 300 uA | 208 uA | tt | schematic, extracted string |
+| Model INL against transistors, block-run parameters, no mismatch | at most 0.5 LSB | 0.035 LSB | tt | model against schematic, extracted string |
+| The same on parameters probed in the linearity sweep (project row) | at most 0.5 LSB | 0.051 LSB | tt, sample 2 | model against schematic, extracted string |
+| Model DNL on block-run parameters (project rows) | at least -0.9 LSB | -0.056 LSB | ss_cold, sample 1 | model |
+| Model INL on block-run parameters (project row) | at most 6 LSB | 0.65 LSB | tt, sample 2 | model |
+| Buffer offset, sigma over 64 copies (project row) | at most 0.5 mV | 0.473 mV | ss_cold, sample 1 | schematic |
+| First string alone, largest tap error against its endpoint fit, every corner | at most 6 LSB | 0.276 LSB | ss_hot, sample 5 | extracted layout |
 | Decoder bench mismatches | 0 | 0 | Icarus | RTL |
 | Decoder outputs unknown after reset | 0 | 0 | Icarus | RTL |
 | Routed decoder, worst setup slack, slow and fast corners, 5 % derate | at least 0 ns | 10.83 ns | slow | routed layout, the flow's own extraction |
-| Routed decoder, worst hold slack | at least 0 ns | 5.77 ns | slow, removal from `rst_n` | routed layout, the flow's own extraction |
+| Routed decoder, worst hold slack | at least 0 ns | 5.77 ns | slow | routed layout, the flow's own extraction |
 | Routed decoder, detailed-route violations | 0 | 0 | | routed layout |
 
 Every linearity row holds over six fixed-seed mismatch samples at each of the four corners, and the
-model rows over two at each corner. All five planted faults fail their rows: a tap swap in
+model rows over two at each corner. The linearity bench's largest end-of-window drift was 0.0095 LSB
+(ss_cold, sample 3), and the function bench's largest drift in the windows that its step row reads
+was 0.078 LSB (ss_cold, code 800). All five planted faults fail their rows: a tap swap in
 `ladder_tree_b` (`function_typical`, 66.7 LSB), swapped SF3 and SF4 select buffers
 (`function_step_typical`, -14.9 LSB), two adjacent units of `ladder_string2` on one tap
 (`model_dnl_typical`, -1 LSB), a decoder without the fine reversal (`decoder_failures`) and a metal
-short across one unit of the drawn string (LVS). Over 10,000 model seeds at each corner no seed lost
-monotonicity, and the INL's 99.9th percentile was 3.0 LSB or below (`make yield`, see the datasheet).
-The datasheet, `doc/datasheet.md`, has the ranges over corners, the model and yield figures, the block
-figures, the crossing corners and the main curves.
+short across one unit of the drawn string (LVS). Over 1,000,000 model seeds at tt and at ss_cold no
+seed lost monotonicity or came within 1.6 LSB of the zero-code or full-scale limit, and the worst DNL
+was -0.122 LSB (`make yield`, see the datasheet). The datasheet, `doc/datasheet.md`, has the ranges
+over corners, the model and yield figures, the block figures, the crossing corners and the main
+curves.
 
 ## Blocks
 
@@ -155,32 +158,40 @@ signed off. SIGNOFF OPEN means that everything that failed is on the pending lis
 
 ## Run time
 
-The CI run of commit 5db615f took 17 minutes 15 seconds on this 8-core machine. All its processes
-together used 109.7 minutes of CPU time (user and system), which includes the package installs,
+The CI run of commit 5112807 took 30 minutes 33 seconds on this 8-core machine. All its processes
+together used 196.4 minutes of CPU time (user and system), which includes the package installs,
 pytest, Magic, the decoder's flow and the sign-off command's own work besides the simulations. The
 table gives each bench's runs from the first to the last file written in each run folder, with eight
-runs side by side. The simulations sum to 108 minutes, within the budget of 120 CPU minutes, so a
-2-core machine would need about an hour for them. This machine's speed varies by a fifth between
-runs of the same benches: the CI runs of commits 0d7ec1f and 6a0d070 used 96.5 and 113.4 minutes. The
-CI run of commit 334123d used 153 minutes, before the stability bench and the linearity bench's logic
-step were made cheaper (`doc/notes/ci-time-model.md`).
+runs side by side. The simulations sum to about 196 minutes, far over the budget of 100 CPU minutes,
+and a 2-core machine would need about 100 minutes for them, close to CI's two hours. The CPU time
+over budget is listed in `signoff/pending`.
+
+This machine ran slower on this day than on the day of the CI run of commit 5db615f. The benches that
+did not change ran 1.7 to 2.2 times as long (`psrr` 69 s then, 115 s now, `startup` 23 s and 45 s,
+`supply` 13 s and 29 s, `stability` 63 s and 123 s a corner). The linearity bench took 299 s a run
+against 179 s then, which at the same speed would be about 160 s. Run side by side with the bench it
+replaced, on the same tree and corner, a linearity run now takes 281 s of CPU time against 316 s, a
+ratio of 1.12 where 2 was the aim (`doc/notes/linearity-select-drive.md`).
 
 | Bench | Runs | Seconds a run | Minutes in all |
 |---|---|---|---|
-| `linearity` | 24 | 156 to 210, 179 on average | 71.7 |
-| `function` | 4, and 2 faults | 137 on average, 118 for a fault | 13.0 |
-| `settling` | 10 | 29 on average | 4.7 |
-| `psrr` | 4 | 69 on average | 4.6 |
-| `stability` | 4 | 63 on average | 4.2 |
-| `model_short` | 8, and 2 for a fault | 25 on average | 4.2 |
-| `model` | 1 | 197 | 3.3 |
-| `startup` | 4 | 23 on average | 1.6 |
-| `flow` | 1 | 73 (81 s of CPU on two threads) | 1.2 |
-| `supply` | 1 | 13 | 0.2 |
+| `linearity` | 24 | 250 to 359, 299 on average | 119.5 |
+| `function` | 4, and 2 faults | 282 on average, 277 for a fault | 28.0 |
+| `settling` | 10 | 96 on average | 16.1 |
+| `stability` | 4, one deck a code | 123 a corner on average | 8.2 |
+| `psrr` | 4 | 115 on average | 7.7 |
+| `model_short` | 8, and 2 for a fault | 36 on average, 40 for a fault | 6.2 |
+| `model` | 1 | 282 | 4.7 |
+| `startup` | 4 | 45 on average | 3.0 |
+| `flow` | 1 | 100 on two threads | 1.7 |
+| `supply` | 1 | 29 | 0.5 |
+| `string1` | 24 | 1.1 on average | 0.4 |
 
-A linearity run is about 25 s of logic step and most of the rest the core's transient, which takes
-21,000 time points for its 1024 codes. The `model` bench repeats that sweep at typical and adds its
-block runs.
+A linearity run is about 40 s of logic step and 230 s of the core's transient, which takes about
+13,000 time points for its 1024 codes. The `model` bench repeats that sweep at typical and adds its
+block runs. The settling bench doubled its cost with the five jumps, and the function bench gained
+about a tenth from Gear integration. Every command bench's time-out is at least three times its
+slowest run here: `linearity` and `model` 20 minutes, `stability` 10, `model_short` 5 and `flow` 30.
 
 `make linearity-transient` ran on 2026-12-21 on commit 59502df, with the behavioural select drive,
 its marks and the 2 us windows in both decks. The whole channel's transient and the linearity bench

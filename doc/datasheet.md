@@ -42,63 +42,65 @@ One LSB is 1.2 V / 1024 = 1.172 mV.
 
 ## Characteristics
 
-The figures come from the CI run of commit 5db615f on 2026-12-21, which ended SIGNOFF PASS, and the CI
-runs of commits 0d7ec1f and 6a0d070 gave the same. Every channel bench simulates the drawn first string as Magic
-extracted it (capacitance only) and the other cells from their schematics with the kit's models, so
-each figure below is from the schematic with the extracted first string. Linearity rows hold over six
-fixed-seed mismatch samples at each corner.
+The figures come from the CI run of commit 5112807 on 2026-12-21, which ended SIGNOFF PASS. Every
+channel bench simulates the drawn first string as Magic extracted it (capacitance only) and the other
+cells from their schematics with the kit's models, so each figure below is from the schematic with the
+extracted first string. Linearity rows hold over six fixed-seed mismatch samples at each corner.
 
 | Parameter | Limit | Worst | Where | Range over corners and samples |
 |---|---|---|---|---|
-| DNL, least over 1024 codes | at least -0.9 LSB | -0.065 LSB | ff_hot, sample 5 | -0.065 to -0.027 LSB |
-| INL, endpoint fit | within 6 LSB | 1.13 LSB | tt, sample 2 | 0.30 to 1.13 LSB |
-| Zero-code error | within 8 LSB | 4.59 LSB | ss_cold, sample 4 | 2.57 to 4.59 LSB |
-| Full-scale error | within 8 LSB | -2.61 LSB | ff_hot, sample 2 | -2.61 to -0.04 LSB |
-| Settling of a full-scale step into 5 pF to 0.5 LSB | at most 10 us | 2.88 us | ss_cold | 1.62 to 2.88 us |
-| The same under six mismatch samples at ss_hot | at most 10 us | 2.83 us | sample 2 | 2.49 to 2.83 us |
-| Rejection of VDDA at 10 kHz, code 512 | at least 50 dB | 66.7 dB | ss_hot | 66.7 to 75.0 dB |
-| Rejection of VDDA at 1 MHz, code 512 (stretch) | at least 25 dB | 30.0 dB | ss_hot | 30.0 to 35.2 dB |
-| Phase margin of buffer A, codes 0, 512 and 1023 | at least 55 deg | 65.4 deg | ff_hot, code 512 | 65.4 to 85.3 deg |
-| Phase margin of buffer B, codes 32, 544 and 992 | at least 55 deg | 65.5 deg | ff_hot, code 544 | 65.5 to 82.9 deg |
-| Phase margin of the output buffer, 5 pF, codes 0, 512 and 1023 | at least 55 deg | 73.4 deg | ff_hot, code 1023 | 73.4 to 84.2 deg |
+| DNL, least over 1024 codes | at least -0.9 LSB | -0.053 LSB | ff_hot, sample 5 | -0.053 to -0.028 LSB |
+| INL, endpoint fit | within 6 LSB | 0.80 LSB | ss_cold, sample 4 | 0.30 to 0.80 LSB |
+| Zero-code error | within 8 LSB | 4.31 LSB | ss_cold, sample 4 | 3.04 to 4.31 LSB |
+| Full-scale error | within 8 LSB | -2.11 LSB | ff_hot, sample 2 | -2.11 to -0.33 LSB |
+| Settling into 5 pF to 0.5 LSB, worst of seven steps | at most 10 us | 3.41 us | ss_cold, full-scale rise | 2.17 to 3.41 us |
+| The same under six mismatch samples at ss_hot | at most 10 us | 2.99 us | sample 6, jump 239 to 784 | 2.87 to 2.99 us |
+| Rejection of VDDA at 10 kHz, code 512 | at least 50 dB | 66.1 dB | ss_hot | 66.1 to 75.1 dB |
+| Rejection of VDDA at 1 MHz, code 512 (stretch) | at least 25 dB | 29.9 dB | ss_hot | 29.9 to 32.6 dB |
+| Phase margin of buffer A, codes 0, 512 and 1023 | at least 55 deg | 60.8 deg | ff_hot, code 512 | 60.8 to 87.8 deg |
+| Phase margin of buffer B, codes 32, 544 and 992 | at least 55 deg | 60.9 deg | ff_hot, code 544 | 60.9 to 80.9 deg |
+| Phase margin of the output buffer, 5 pF, codes 0, 512 and 1023 | at least 55 deg | 67.0 deg | ff_hot, code 1023 | 67.0 to 85.6 deg |
 | Bias start-up after a 10 us rail ramp | at most 20 us | 7.96 us | ss_cold | 5.80 to 7.96 us |
-| VDDA current, reference excluded, codes 0, 512 and 1023 | at most 300 uA | 195 uA | tt, code 0 | 192 to 195 uA |
-| Worst settled error over the function sequence | at most 14 LSB | 3.84 LSB | ss_cold | 3.73 to 3.84 LSB |
-| Smallest step between adjacent codes of the function sequence | at least 0.1 LSB | 0.889 LSB | ss_hot | 0.889 to 0.975 LSB |
+| VDDA current, reference excluded, codes 0, 512 and 1023 | at most 300 uA | 208 uA | tt, code 0 | 206 to 208 uA |
+| Worst settled error over the function sequence | at most 14 LSB | 3.87 LSB | ss_cold | 3.76 to 3.87 LSB |
+| Smallest step between adjacent codes of the function sequence | at least 0.1 LSB | 0.979 LSB | ss_cold | 0.979 to 0.989 LSB |
 | First string alone, largest tap error against its endpoint fit | at most 6 LSB | 0.276 LSB | ss_hot, sample 5 | 0.142 to 0.276 LSB |
 
 The last row is the drawn string on its own, from `signoff/string1.toml`, at every corner under six
 samples. Each buffer's phase margin is the least over three codes, with its real load: A with the
 output buffer's gate on F0, and B with it on F32. The function sequence holds an adjacent pair at every
 carry of the fine code, in an even and an odd segment and in both directions, so a swapped select line
-shows as a negative step. The settling row is the slowest of seven steps: the full-scale rise, the
-fall to code 0, and five jumps across the scale (0 to 192, 192 to 800, 800 to 239, 239 to 784 and 784
-to 192) in which both coarse buffers move, in both directions and both parities. The fall's final
-value is the run's operating point at code 0, and every other step must have stopped moving by the
-end of its window or the bench gives no figure.
+shows as a negative step. The windows that this step reads drifted by at most 0.078 LSB at their ends
+(ss_cold, code 800). The settling row is the slowest of seven steps: the full-scale rise, the fall to
+code 0, and five jumps across the scale (0 to 192, 192 to 800, 800 to 239, 239 to 784 and 784 to 192)
+in which both coarse buffers move, in both directions and both parities. The fall's final value is the
+run's operating point at code 0, and every other step must have stopped moving by the end of its
+window or the bench gives no figure. With the wider input pair the full-scale rise at ss_cold is now
+the slowest step (3.41 us), ahead of the fall (3.21 us) and the jump from 239 to 784 (3.23 us).
 
 The linearity figures are read at the settled end of each code's window in a transient of the analog
 core, with the select levels that a co-simulation of the decoder's logic gave at that code. The first
 point of that transient is an operating point at code 0, and it agreed with the code-0 sample within
-0.00001 LSB in every run. The largest end-of-window drift over the 24 runs was 0.012 LSB (ss_hot,
+0.000005 LSB in every run. The largest end-of-window drift over the 24 runs was 0.0095 LSB (ss_cold,
 sample 3).
 
 ![INL and DNL at the worst of 24 runs, with the model on that run's probed parameters](img/linearity.png)
 
-The worst INL of the 24 linearity runs is at tt, sample 2. The model, run on the taps and buffer levels
-probed in the same sweep, lies on the transistors' curve to within 0.058 LSB.
+The worst INL of the 24 linearity runs is at ss_cold, sample 4 (0.80 LSB). The model, run on the taps
+and buffer levels probed in the same sweep, lies on the transistors' curve to within 0.031 LSB there.
 
 ![Full-scale rise and fall at the four corners](img/settling.png)
 
 ![Supply rejection at code 512](img/psrr.png)
 
 The rejection curves are small-signal runs of the core alone at code 512, its selects held by kit
-buffers (`make psrr-curve`, on the tree of commit 6a0d070 with only documents changed), and the dots
-are the channel's transient bench with a 50 mV tone on VDDA. They agree within 0.02 dB at ss_hot, the
-worst corner, where the curve gives 66.67 dB at 10 kHz and 30.01 dB at 1 MHz.
+buffers (`make psrr-curve`, on commit 5112807 with only documents changed), and the dots are the
+channel's transient bench with a 50 mV tone on VDDA. They agree within 0.02 dB at ss_hot, the worst
+corner, where the curve gives 66.15 dB at 10 kHz and 29.94 dB at 1 MHz.
 
 The linearity, settling and dots of the rejection plot are drawn by `doc/plots.py` from the run folders
-of the CI run of commit 6a0d070, whose figures the CI run of commit 5db615f repeated.
+of the CI run of commit 5112807. The settling plot shows the full-scale rise and fall. The five jumps
+are in the settling bench's figures only.
 
 ## Block figures
 
@@ -234,25 +236,27 @@ terms that the locked row cannot see.
 
 | Figure | Limit | Worst | Where | Range |
 |---|---|---|---|---|
-| Model INL against transistors, block-run parameters | at most 0.5 LSB | 0.037 LSB | tt | |
-| Model INL against transistors, probed parameters, typical (project row) | at most 0.5 LSB | 0.058 LSB | tt, sample 2 | 0.043 to 0.058 LSB |
-| The same at the other corners, printed | | 0.158 LSB | ff_hot, sample 2 | 0.033 to 0.158 LSB |
-| Model DNL, block-run parameters (project rows) | at least -0.9 LSB | -0.061 LSB | tt, sample 2 | -0.061 to -0.046 LSB |
-| Model INL, block-run parameters (project row) | at most 6 LSB | 1.02 LSB | tt, sample 2 | 0.20 to 1.02 LSB |
+| Model INL against transistors, block-run parameters | at most 0.5 LSB | 0.035 LSB | tt | |
+| Model INL against transistors, probed parameters, typical (project row) | at most 0.5 LSB | 0.051 LSB | tt, sample 2 | 0.040 to 0.051 LSB |
+| The same at the other corners, printed | | 0.144 LSB | ff_hot, sample 2 | 0.029 to 0.144 LSB |
+| Model DNL, block-run parameters (project rows) | at least -0.9 LSB | -0.056 LSB | ss_cold, sample 1 | -0.056 to -0.048 LSB |
+| Model INL, block-run parameters (project row) | at most 6 LSB | 0.65 LSB | tt, sample 2 | 0.23 to 0.65 LSB |
+| Buffer offset, sigma over 64 copies (project row) | at most 0.5 mV | 0.473 mV | ss_cold, sample 1 | 0.362 to 0.473 mV |
 
-The probed difference is largest in the first segment, where buffer A's offset at 4.7 mV input
-departs from the straight line fitted over the whole range by about 0.05 LSB. The short model bench
-measured these spreads under two fixed-seed samples at each corner:
+These are from the CI run of commit 5112807. The probed difference is largest in the first segment,
+where buffer A's offset at 4.7 mV input departs from the straight line fitted over the whole range.
+The short model bench measured these spreads under two fixed-seed samples at each corner:
 
 | Spread | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| first-string unit, sigma (%) | 0.203, 0.223 | 0.204, 0.223 | 0.202, 0.221 | 0.203, 0.222 |
-| second-string unit, sigma (%) | 1.34, 1.41 | 1.34, 1.41 | 1.31, 1.39 | 1.33, 1.40 |
-| buffer offset, sigma (mV) | 0.654, 0.708 | 0.687, 0.750 | 0.652, 0.702 | 0.636, 0.685 |
-| buffer offset, mean (mV) | -0.25, -0.16 | -0.22, -0.12 | -0.26, -0.17 | -0.41, -0.33 |
+| first-string unit, sigma (%) | 0.223, 0.203 | 0.223, 0.204 | 0.221, 0.202 | 0.222, 0.203 |
+| second-string unit, sigma (%) | 1.41, 1.34 | 1.41, 1.34 | 1.39, 1.31 | 1.40, 1.33 |
+| buffer offset, sigma (mV) | 0.429, 0.388 | 0.473, 0.426 | 0.440, 0.398 | 0.398, 0.362 |
+| buffer offset, mean (mV) | -0.14, -0.19 | -0.10, -0.17 | -0.16, -0.22 | -0.29, -0.34 |
 
-The buffer offset's sigma is 0.64 to 0.75 mV over 64 copies, above the 0.5 mV that the error budget
-assumed and the 0.53 mV that six samples gave when the buffer was designed.
+The buffer offset's sigma is within the 0.5 mV that the error budget assumed at every corner and
+sample. The first buffer gave 0.64 to 0.75 mV, because its folding sinks carried 1.7 times the input
+pair's transconductance. The wide pair in weak inversion now outweighs them.
 
 ## Yield
 
@@ -260,7 +264,7 @@ assumed and the 0.53 mV that six samples gave when the buffer was designed.
 and runs the model over 10,000 seeds a corner. Each seed draws all 32 first-string units, the foot's
 eight, all 32 second-string units and the three buffer offsets. Gains, floors and the reference come
 from the corner's block runs. The table is from `make yield` on commit 6a0d070 (the work tree differed
-only in documents), with the transistor samples of the CI run of the same commit.
+only in documents), with the first buffer and the transistor samples of the CI run of the same commit.
 
 | Corner | Seeds | Monotonic, DNL above -0.9 LSB | Above -1 LSB | INL mean | INL sigma | INL 99.9 % | Worst DNL | Zero-code error | Full-scale error | CPU |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -276,7 +280,6 @@ percentile of the model's INL distribution there, and between the 19th and the 9
 DNL, so the 24 samples look like draws from the model's distribution. Six samples a corner cannot
 test its tail.
 
-![Model INL over 10,000 seeds a corner](img/yield.png)
 
 The table above was made with the first buffer, whose offset spread was 0.64 to 0.75 mV rms. A million
 seeds at tt and ss_cold were run before and after the buffer's offset was brought within its budget,
@@ -298,12 +301,18 @@ offset now within 0.47 mV rms, no seed of either corner comes near that sum, and
 zero-code and full-scale errors within 8 LSB and its DNL above -0.9 LSB. The analysis is in
 `doc/notes/yield-million-seeds.md`.
 
+![Model INL and worst DNL over 1,000,000 seeds at tt and ss_cold](img/yield.png)
+
+The plot is drawn by `doc/plot_yield.py` from the million-seed run of commit 59502df. The dashed
+curves are the seeds whose worst step lies at codes 1 to 3, where the first buffer's tail was.
+
 ## Decoder timing
 
 The decoder is placed and routed by the kit's stock OpenROAD flow on sky130hd (`flow/`), at a 20 ns
 clock with 6 ns input and output budgets and a 5 % derate, timed at the slow (`ss_100C_1v60`) and
 fast (`ff_n40C_1v95`) corners. In the CI run of commit 5db615f it had 84 instances over 728 um2, and
-the flow took 73 s.
+the flow took 73 s. The RTL has not changed since, and the CI run of commit 5112807 gave the same
+slacks and no violation, in 100 s.
 
 | Figure | Limit | Value | Worst path |
 |---|---|---|---|
