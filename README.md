@@ -34,7 +34,9 @@ empty HOME and `CI=true`, on this 8-core machine), in which `signoff run` ended 
 configurations. Every channel bench simulates the drawn first string as Magic extracted it
 (capacitance only), and the other cells from their schematics with the kit's models. The model rows
 come from the Verilog-A model, on parameters from block runs in the same run or probed in the
-linearity bench's sweep. `signoff/pending` holds four rows of the project's own: the linearity
+linearity bench's sweep. The CI run of commit c9f54a7, which changed only documents, the plots and
+`signoff/pending`, ended SIGNOFF PASS on both configurations with every figure equal. `signoff/pending`
+holds four rows of the project's own: the linearity
 bench's cost, CI's CPU time on this machine, the model's floor below ground and the text of the
 locked settling row. None of them is a row of the specification.
 
@@ -164,7 +166,9 @@ pytest, Magic, the decoder's flow and the sign-off command's own work besides th
 table gives each bench's runs from the first to the last file written in each run folder, with eight
 runs side by side. The simulations sum to about 196 minutes, far over the budget of 100 CPU minutes,
 and a 2-core machine would need about 100 minutes for them, close to CI's two hours. The CPU time
-over budget is listed in `signoff/pending`.
+over budget is listed in `signoff/pending`. The CI run of commit c9f54a7 took 30 minutes 31 seconds
+and 193.5 CPU minutes for all its processes. Its linearity runs averaged 285 s, and its simulations
+summed about 195 minutes.
 
 This machine ran slower on this day than on the day of the CI run of commit 5db615f. The benches that
 did not change ran 1.7 to 2.2 times as long (`psrr` 69 s then, 115 s now, `startup` 23 s and 45 s,
