@@ -12,6 +12,7 @@ from ladder.probed import inl_difference
 from ladder.sweep import transistor_sweep
 from ladder.waveform import main_guard, print_figures, run_dir
 
+
 def main():
     folder = run_dir()
     vref = bench_vref()

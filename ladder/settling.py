@@ -6,7 +6,7 @@ import numpy as np
 
 from ladder import stimulus
 from ladder.waveform import (MeasurementError, main_guard, print_figures, read_columns, read_params,
-                             require, run_dir)
+                             require, run_dir, sample_times)
 
 # A step whose output still moves by more than this over the second half of its window has a tail
 # that the window cut off, so its end value is no final value.
@@ -67,7 +67,7 @@ def figures(folder, stimulus_path="benches/stimuli/settling.stim"):
     band = 0.5 * lsb
 
     # windows end 10 ns before the next clock edge, ahead of any response to it
-    ends = edges[1:] - 10e-9
+    ends = sample_times(edges)
 
     # The fall ends at code 0, where the loop is slowest and a tail can outlast the window. Its final
     # value is the operating point at the start of the run, where reset holds the decoder at code 0.
