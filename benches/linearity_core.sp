@@ -9,7 +9,7 @@ vreference reference 0 {vref}
 rreference reference vref 100
 .csparam vref_ideal = {vref}
 
-* select pins at the first step's levels, through kit buffers as in the channel
+* select pins at the first step's levels
 .include $SIGNOFF_DIR/selects.inc
 
 xcore vdda 0 vddl vref sa4 sa3 sa2 sa1 sa0 sb3 sb2 sb1 sb0 sf5 sf4 sf3 sf2 sf1 sf0 out ladder_core

@@ -1,10 +1,9 @@
-"""Linearity at every code: the decoder's logic through every code, then the analog core at each code.
+"""Linearity at every code: the decoder through every code, then the analog core settled at each code.
 
-The first step runs the channel's logic (kit buffers, bridges and the decoder in Icarus) through every
-code and reads each select line at the end of its window. The second step drives the core's select pins
-through kit buffers at those levels, code after code, and reads the settled output at the end of each
-window. ngspice's dc sweep solves every point from a cold start here, at about 2500 iterations a point
-for the core, so a transient is the only warm start that it offers.
+The kit buffers between the decoder and the trees settle at a rail and hold no DC information, so
+neither step simulates them; the function bench runs them with the whole channel. ngspice's dc sweep
+solves every point of the core from a cold start (gmin stepping, about 2,400 iterations a point), so
+a transient whose windows settle is the warm start here.
 """
 
 import os
@@ -56,9 +55,9 @@ def select_levels(table, edges, vddl):
 def select_sources(levels, edges):
     """Netlist lines that hold each select pin at its level through every code window.
 
-    Level i starts at edges[i] with a 2 ns edge and drives a kit buffer through 1 kohm. The drives are
-    behavioural sources, whose corners are no breakpoints. A marker source alone sets the breakpoints:
-    one at each window's sample time and one MARK_LEAD before it.
+    Level i starts at edges[i] with a 2 ns edge. The drives are behavioural sources, whose corners are
+    no breakpoints. A marker source alone sets the breakpoints: one at each window's sample time and
+    one MARK_LEAD before it.
     """
     if levels.shape[0] + 1 != len(edges):
         raise MeasurementError(f"{levels.shape[0]} codes for {len(edges)} window edges")
@@ -74,9 +73,7 @@ def select_sources(levels, edges):
         # pwl() in a behavioural source extrapolates past its last point, so the level is held to the end
         points.append((HOLD, column[-1]))
         text = ", ".join(f"{time:.9e}, {level:.6g}" for time, level in points)
-        lines += [f"bdrive_{name} drive_{name} 0 v=pwl(time, {text})",
-                  f"rdrive_{name} drive_{name} in_{name} 1k",
-                  f"xdrive_{name} in_{name} 0 0 vddl vddl {name} sky130_fd_sc_hd__buf_2"]
+        lines.append(f"bdrive_{name} {name} 0 v=pwl(time, {text})")
 
     samples = sample_times(edges)
     if np.any(samples - MARK_LEAD <= np.asarray(edges[:-1]) + SELECT_EDGE):
@@ -96,7 +93,7 @@ def transistor_sweep(folder, root):
     logic_edges = ramp_edges(LOGIC_STIMULUS)
     edges = ramp_edges(STIMULUS)
 
-    # logic through every code, with its own copy of the decoder as in the plain channel benches
+    # decoder through every code, on its own copy of the compiled decoder
     cosim = os.path.join(folder, "ladder_cosim.vvp")
     shutil.copyfile(os.path.join(root, COSIM), cosim)
     run_ngspice(folder, "logic", render(LOGIC_DECK, tokens).replace(os.path.join(root, COSIM), cosim))

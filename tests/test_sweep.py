@@ -53,12 +53,11 @@ def test_select_sources_step_only_where_a_line_changes():
     levels[1:, LINES - 1] = VDDL
     text = sweep.select_sources(levels, edges)
     lines = text.splitlines()
-    assert len(lines) == 3 * LINES + 2
-    assert lines[0] == "bdrive_sa4 drive_sa4 0 v=pwl(time, 0.000000000e+00, 0, 1.000000000e+00, 0)"
+    assert len(lines) == LINES + 2
+    assert lines[0] == "bdrive_sa4 sa4 0 v=pwl(time, 0.000000000e+00, 0, 1.000000000e+00, 0)"
     changed = next(line for line in lines if line.startswith("bdrive_sf0 "))
-    assert changed == ("bdrive_sf0 drive_sf0 0 v=pwl(time, 0.000000000e+00, 0, 4.000000000e-06, 0, "
+    assert changed == ("bdrive_sf0 sf0 0 v=pwl(time, 0.000000000e+00, 0, 4.000000000e-06, 0, "
                        "4.002000000e-06, 1.8, 1.000000000e+00, 1.8)")
-    assert "xdrive_sf0 in_sf0 0 0 vddl vddl sf0 sky130_fd_sc_hd__buf_2" in lines
 
 
 def test_select_sources_mark_each_sample_and_a_lead_before_it():
