@@ -8,7 +8,9 @@ first string, the model), also worked by arithmetic. Each case held for the plan
 fix it. P1 to P4 come from a reading of the first cut's results, and L1 and B1 were found while they
 were repaired. M1 to M5 were found while the model, its benches and the yield sweeps were built.
 N1 to N9 were found while the linearity bench's cost, the buffer's offset and the settling over
-large steps were worked on, in a reading of the CI runs and of a million-seed yield sweep. The last
+large steps were worked on, in a reading of the CI runs and of a million-seed yield sweep. E1 to E3
+come from the review of that work, which repeated its CI run on a clean clone, ran the channel at
+corners outside the CI and crossing sets, and tried the dc route on the CI run's own decks. The last
 column names the bench or run that now covers the case.
 
 .. list-table::
@@ -48,9 +50,12 @@ column names the bench or run that now covers the case.
      - A sign slip in the model's offset extraction is not caught at typical, and the plan had one
        circuit fault where two are required.
      - serious
-     - Circuit faults are a tap wiring slip in ``ladder_tree_b`` against ``function_typical`` and a
-       long first-string unit against the model's own INL row.
-     - not built yet, listed in ``signoff/pending`` with the model
+     - Circuit faults are a tap wiring slip in ``ladder_tree_b`` against ``function_typical`` and two
+       adjacent units of ``ladder_string2`` on one tap against the model's own DNL row. The long
+       first-string unit of the plan was dropped once the string was drawn, because only its LVS
+       would still see it.
+     - faults ``tree_b_tap_swap`` (``function_typical``) and ``string2_repeat``
+       (``model_dnl_typical``)
    * - R5
      - A layout fault aimed at LVS fails nothing in a configuration of kind ``models``.
      - serious

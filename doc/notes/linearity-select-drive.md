@@ -78,3 +78,34 @@ decks, gave a largest difference of 0.0038 LSB (code 941) against the 0.02 LSB a
 channel's transient drifted by up to 0.014 LSB at the end of its 2 us windows, against 0.00016 LSB
 with 3 us, and the bench by 0.0028 LSB. Single runs of the bench at ss_cold and ss_hot without
 mismatch printed drifts of 0.0076 and 0.0062 LSB.
+
+## Without the kit buffers
+
+The logic step ran the decoder between the kit's input buffers, the bridges and the kit's select
+buffers, and the core step drove each select pin through a kit buffer. Those 27 and 15 buffers only
+repeat a rail once they settle, and the function bench already runs them with the whole channel. The
+logic step now co-simulates the decoder alone, fed by the stimulus's own events, and reads its outputs
+from a bridge, whose undefined level sits at mid-rail so that an unknown output still fails the rail
+check. The core step drives the select pins directly from the behavioural sources. That removes 90 of
+the core deck's BSIM4 devices from every Newton iteration. A current tolerance of 1 nA in place of
+1 pA then saved a further 6 % of the iterations (67,311 against 72,123 on the same deck) and moved no
+code by more than 0.0002 LSB.
+
+Both clean clones ran `signoff sim signoff/ladder.toml linearity --corner tt --samples 0`, started
+together, with the CPU time of the whole command (user and system) from `/usr/bin/time`, on
+2026-12-21 on the shared 8-core machine with other simulations running beside them.
+
+| Pair | 56edf8a | New bench | Ratio | Logic step | Core step |
+|---|---|---|---|---|---|
+| commit 63e0208, without the tolerance change | 106.4 s | 68.8 s | 0.65 | 18.6 s to 0.5 s | 84.1 s to 65.3 s |
+| commit c22d26e | 125.6 s | 78.5 s | 0.63 | 22.0 s to 0.6 s | 99.8 s to 74.7 s |
+
+The step times are wall times between the files that each step wrote. Without mismatch, every code
+lay within 0.00016 LSB of 56edf8a's at tt (code 786) and within 0.00020 LSB at ss_cold (code 942).
+
+The dc route stays closed. In the review of 56edf8a (the design review's case E3), a dc sweep of an
+unconnected source on the core deck of that CI run's tt sample 1, with the sign-off's own start-up
+file, fell back to true gmin stepping at every one of its six points (14,496 iterations, about 2,400
+a point), against about 67 a code in the transient. `ladder_buffer` alone on a string tap with an
+ideal bias sink fell back to gmin stepping at every point too (about 290 iterations a point), while
+`ladder_tree_a` alone took 15 a point. We did not repeat those runs.
