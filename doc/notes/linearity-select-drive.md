@@ -102,6 +102,9 @@ together, with the CPU time of the whole command (user and system) from `/usr/bi
 
 The step times are wall times between the files that each step wrote. Without mismatch, every code
 lay within 0.00016 LSB of 56edf8a's at tt (code 786) and within 0.00020 LSB at ss_cold (code 942).
+`make linearity-transient` on commit c22d26e gave a largest difference of 0.0038 LSB (code 941)
+between the whole channel's transient and the bench, against the 0.02 LSB allowed, with drifts of
+0.014 LSB in the transient and 0.0033 LSB in the bench.
 
 The dc route stays closed. In the review of 56edf8a (the design review's case E3), a dc sweep of an
 unconnected source on the core deck of that CI run's tt sample 1, with the sign-off's own start-up
