@@ -4,7 +4,7 @@
 * bias from the sink current at IBIAS
 xmpb IBIAS IBIAS VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 as=2.9 ad=2.9 ps=20.6 pd=20.6 $ mirror unit, Vdsat near 0.2 V for tail headroom
 xmpt tail IBIAS VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=20 l=2 as=5.8 ad=5.8 ps=40.6 pd=40.6 $ two units, 10 uA tail
-xmpl OUT IBIAS VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=35 l=2 as=10.15 ad=10.15 ps=70.6 pd=70.6 $ 3.5 units, rising slew into 5 pF plus Cc
+xmpl OUT IBIAS VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=50 l=2 as=14.5 ad=14.5 ps=100.6 pd=100.6 $ 5 units, margin at sf_hot and no rising overshoot with 14 pF
 xmpn bias_n IBIAS VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=6 l=2 as=1.74 ad=1.74 ps=12.6 pd=12.6 $ 0.6 unit, sinks 20 % above the tail
 xmpnc bias_ncasc IBIAS VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=5 l=2 as=1.45 ad=1.45 ps=10.6 pd=10.6 $ half unit
 xmnb bias_n bias_n VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=30 l=20 as=8.7 ad=8.7 ps=60.6 pd=60.6 $ quarter of a folding sink
@@ -44,6 +44,6 @@ xmo OUT stage1 VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=600 l=0.5 as=174 ad=174 
 * the slow code-0 loop with its full value. On the cascode source it leaves only the gate there.
 * Keep the series resistor small. At 4 kohm the small-signal margin rose further, but a rising step at
 * ss_cold overshot by 42 mV and rang for several microseconds.
-xrc fold_right miller VSSA sky130_fd_pr__res_high_po_0p69 l=3 $ about 1.5 kohm, 61 deg at ff_hot with the channel's load (1.75 kohm overshot by 17 mV at ss_cold)
-xcc miller OUT sky130_fd_pr__cap_mim_m3_1 w=77.3 l=77.3 $ 12 pF against the wide pair's gm, 0.8 V/us rising slew at ss_cold
+xrc fold_right miller VSSA sky130_fd_pr__res_high_po_0p69 l=3 $ about 1.5 kohm (1.75 kohm overshot by 17 to 26 mV at ss_cold)
+xcc miller OUT sky130_fd_pr__cap_mim_m3_1 w=83.5 l=83.5 $ 14 pF against the wide pair's gm, 62 deg for buffer A at sf_hot
 .ends

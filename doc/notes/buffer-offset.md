@@ -4,7 +4,9 @@ The error budget of the channel assumes a buffer offset of at most 0.5 mV rms. T
 measured 0.64 to 0.75 mV rms on the 64 separately instanced copies of the short model bench
 (`offset_sigma_mv`). The buffer now has a wide input pair in weak inversion, folding sinks that carry
 20 % more than the tail, and a 12 pF Miller capacitor. It measures 0.36 to 0.47 mV rms over the four
-corners and two samples.
+corners and two samples. The Miller capacitor and the output stage's current were raised afterwards
+for phase margin at the process skews, with the offset unchanged (see
+[Buffer: phase margin at the process skews](buffer-phase-margin.md)).
 
 ## Where the offset came from
 
