@@ -111,7 +111,7 @@ YIELD_CORNERS ?= $(CORNERS)
 YIELD_PROCESSES ?= 3
 YIELD_VALUES ?=
 
-.PHONY: yield psrr-curve
+.PHONY: yield psrr-curve floor-case
 
 yield: rtl layout model
 	rm -rf build/yield && mkdir -p build/yield
@@ -122,6 +122,19 @@ yield: rtl layout model
 	$(PYTHON) -m ladder.yield_sweep --seeds $(YIELD_SEEDS) --processes $(YIELD_PROCESSES) --out build/yield/results \
 		$(if $(YIELD_VALUES),--transistors $(YIELD_VALUES)) build/yield/*/spec/model_short/*_sample_*
 	cat build/yield/results/results.md
+
+# Test case of the model's floor, outside CI: the short model bench at each corner, then the output
+# buffer at code 0 on the transistors of each corner's first sample against the offset sum.
+FLOOR_CORNERS := tt ss_cold ss_hot
+
+floor-case: rtl layout model
+	rm -rf build/floor && mkdir -p build/floor
+	@for corner in $(FLOOR_CORNERS); do \
+		$(SIGNOFF) sim signoff/ladder.toml model_short --corner $$corner --out build/floor/$$corner \
+			> build/floor/$$corner.txt 2>&1 || { cat build/floor/$$corner.txt; exit 1; }; \
+	done
+	$(PYTHON) -m ladder.floor --work build/floor/decks --out tests/cases/model_floor.json \
+		$(foreach corner,$(FLOOR_CORNERS),build/floor/$(corner)/spec/model_short/$(corner)_sample_1)
 
 # Supply rejection against frequency at code 512, the core alone with its selects held, outside CI.
 psrr-curve: layout

@@ -26,6 +26,16 @@ STRING2_COPIES = 8
 CHARACTERISATION = "characterisation.json"
 
 OPTIONS = ".options reltol=1e-6 vntol=1e-9 abstol=1e-13 klu"
+
+# Inputs near ground, all three buffers at once, for each buffer's floor. The steps are fine where the
+# knee lies for offsets up to about 1.5 mV either way.
+LOW_INPUTS = (-8e-3, -4e-3, -2e-3, -1.5e-3, -1.25e-3, -1e-3, -0.75e-3, -0.5e-3, -0.25e-3, 0.0, 0.25e-3, 0.5e-3,
+              0.75e-3, 1e-3, 1.25e-3, 1.5e-3, 2e-3, 3e-3, 4e-3, 6e-3)
+
+# floor, knee, tail and tail width to start the fit from
+FLOOR_STARTS = ((80e-6, 50e-6, 20e-6, 20e-3), (130e-6, 65e-6, 25e-6, 40e-3), (60e-6, 45e-6, 12e-6, 10e-3))
+FLOOR_PASSES = 40
+
 TAPS1 = [f"t{k}" for k in range(SEGMENTS)]
 TAPS2 = [f"f{k}" for k in range(1, SEGMENTS)]
 
@@ -57,11 +67,13 @@ def header_lines(tokens):
     return [f".include {tokens['$SIGNOFF_HEADER']}", f".include {tokens['$SIGNOFF_NETLIST']}"]
 
 
-def blocks_deck(tokens, vref):
+def blocks_circuit(tokens, title, references=("0", "0", "0")):
+    """The first deck's circuit. Each buffer's input source sits on the node named in `references`."""
     taps1 = " ".join(TAPS1)
     taps2 = " ".join(TAPS2)
     loads = " ".join(f"load{k}" for k in range(1, SEGMENTS))
-    lines = ["kastel-ladder model parameters: the channel's blocks, one copy each"] + header_lines(tokens) + [
+    reference_a, reference_b, reference_o = references
+    return [title] + header_lines(tokens) + [
         "vdda vdda 0 {vdd}",
         "",
         "* first string on the reference source",
@@ -79,15 +91,20 @@ def blocks_deck(tokens, vref):
         "vsense_a ib_a sink_a dc 0",
         "vsense_b ib_b sink_b dc 0",
         "vsense_o ib_o sink_o dc 0",
-        "vina ina 0 dc 0",
-        "vinb inb 0 dc 0",
-        "vino ino 0 dc 0",
+        f"vina ina {reference_a} dc 0",
+        f"vinb inb {reference_b} dc 0",
+        f"vino ino {reference_o} dc 0",
         "xbuffer_a ina outa outa ib_a vdda 0 ladder_buffer",
         "xbuffer_b inb outb outb ib_b vdda 0 ladder_buffer",
         f"xload outa {loads} outb 0 ladder_string2",
         "xbuffer_o ino outo outo ib_o vdda 0 ladder_buffer",
         "cload outo 0 5p",
         OPTIONS,
+    ]
+
+
+def blocks_deck(tokens, vref):
+    lines = blocks_circuit(tokens, "kastel-ladder model parameters: the channel's blocks, one copy each") + [
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
@@ -96,8 +113,8 @@ def blocks_deck(tokens, vref):
         "wrdata strings.data v(vref) i(vreference) " + " ".join(f"v({tap})" for tap in TAPS1)
         + " v(f0) " + " ".join(f"v({tap})" for tap in TAPS2) + " v(f32)",
     ]
-    # The zero-input point comes last and gives each buffer's floor.
-    points = buffer_points(vref) + [(0.0, 0.0, 0.0)]
+    # the points near ground come last
+    points = buffer_points(vref) + [(level, level, level) for level in LOW_INPUTS]
     for level_a, level_b, level_o in points:
         lines += [f"alter vina {level_a:.9g}", f"alter vinb {level_b:.9g}", f"alter vino {level_o:.9g}", "op",
                   "wrdata buffers.data v(ina) v(outa) v(inb) v(outb) v(ino) v(outo)"
@@ -135,24 +152,94 @@ def spreads_deck(tokens, vref, sink):
     return "\n".join(lines) + "\n"
 
 
-def fit_buffer(inputs, outputs, zero_output):
-    """Offset, gain error and floor of a follower from its settled points and its zero-input output.
+def follower(lin, floor, knee, tail, tail_width):
+    """The model's follower at its linear output `lin`, as model/ladder.va solves it."""
+    lin = np.asarray(lin, dtype=float)
+    rise = 0.5 * (lin - floor + np.sqrt((lin - floor) ** 2 + 4 * knee ** 2))
+    last = 2 * rise
+    for _ in range(FLOOR_PASSES):
+        if not (tail > 0 and knee > 0 and np.any(np.abs(rise - last) > 1e-9 * rise)):
+            break
+        last = rise
+        shifted = lin - floor + tail * np.log1p(tail_width / rise)
+        rise = 0.5 * (shifted + np.sqrt(shifted ** 2 + 4 * knee ** 2))
+    return floor + rise
 
-    The floor f makes the model's 0.5 * (lin + sqrt(lin**2 + 4 f**2)) equal the zero-input output.
+
+def linear_part(outputs, floor, knee, tail, tail_width):
+    """The linear output that the follower turns into each of these outputs, all above the floor."""
+    rise = np.asarray(outputs, dtype=float) - floor
+    return floor + rise - knee ** 2 / rise - tail * np.log1p(tail_width / rise)
+
+
+def least_squares(residuals, start, iterations=200):
+    """Levenberg-Marquardt on a residual function of a few parameters, from one start."""
+    params = np.array(start, dtype=float)
+    current = residuals(params)
+    cost = current @ current
+    damping = 1e-2
+    for _ in range(iterations):
+        jacobian = np.empty((current.size, params.size))
+        for column in range(params.size):
+            step = np.zeros(params.size)
+            step[column] = 1e-6
+            jacobian[:, column] = (residuals(params + step) - current) / 1e-6
+        normal = jacobian.T @ jacobian
+        gradient = jacobian.T @ current
+        while damping < 1e12:
+            trial = params - np.linalg.solve(normal + damping * np.diag(np.diag(normal) + 1e-30), gradient)
+            values = residuals(trial)
+            if np.all(np.isfinite(values)) and values @ values < cost:
+                params, current, cost = trial, values, values @ values
+                damping = max(damping / 5, 1e-12)
+                break
+            damping *= 5
+        else:
+            break
+    return params, cost
+
+
+def fit_buffer(inputs, outputs, low_inputs, low_outputs):
+    """Offset, gain error and floor of a follower from its settled points and its points near ground.
+
+    All six come from one least-squares fit over every point, started from the settled points' straight
+    line and a few floor shapes. The fit works on the offset in millivolts and the gain error in parts
+    per thousand, on the logarithms of the floor, knee and tail width so that they stay positive, and
+    on the tail as a share of the knee, because the model's fixed-point passes need it no larger.
     """
     inputs = np.asarray(inputs, dtype=float)
     outputs = np.asarray(outputs, dtype=float)
+    low_inputs = np.asarray(low_inputs, dtype=float)
+    low_outputs = np.asarray(low_outputs, dtype=float)
     if inputs.size < 2 or inputs.size != outputs.size or np.ptp(inputs) <= 0:
         raise MeasurementError("a buffer needs two or more distinct input levels")
+    if low_inputs.size < 6 or low_inputs.size != low_outputs.size:
+        raise MeasurementError("a buffer's floor needs six or more points near ground")
+    if np.min(low_outputs) <= 0:
+        raise MeasurementError(f"a buffer's output of {np.min(low_outputs):.3g} V near ground is not above ground")
+    every_input = np.concatenate([low_inputs, inputs])
+    every_output = np.concatenate([low_outputs, outputs])
+
+    def unpack(params):
+        floor, knee, tail_width = np.exp(params[[2, 3, 5]])
+        tail = 0.5 * knee * (1 + np.tanh(params[4] / 2))
+        return 1e-3 * params[0], 1e-3 * params[1], floor, knee, tail, tail_width
+
+    def residuals(params):
+        offset, gain, *floor = unpack(params)
+        return 1e6 * (follower((1 + gain) * every_input + offset, *floor) - every_output)
+
     slope, offset = np.polyfit(inputs, outputs, 1)
-    if zero_output <= 0:
-        raise MeasurementError(f"a buffer's zero-input output of {zero_output:.3g} V is not above ground")
-    floor = float(np.sqrt(max(zero_output * (zero_output - offset), 0.0)))
-    return {"offset": float(offset), "gain": float(slope - 1), "floor": floor}
+    starts = [[1e3 * offset, 1e3 * (slope - 1), np.log(floor), np.log(knee), np.log(tail / (knee - tail)),
+               np.log(tail_width)] for floor, knee, tail, tail_width in FLOOR_STARTS]
+    params, cost = min((least_squares(residuals, start) for start in starts), key=lambda fit: fit[1])
+    offset, gain, floor, knee, tail, tail_width = (float(value) for value in unpack(params))
+    return {"offset": offset, "gain": gain, "floor": floor, "knee": knee, "tail": tail, "tail_width": tail_width,
+            "fit_rms": 1e-6 * float(np.sqrt(cost / every_input.size))}
 
 
 def channel_parameters(strings, buffers, vref):
-    """Model parameters from the first deck's strings and buffer points (zero-input point last)."""
+    """Model parameters from the first deck's strings and buffer points (the points near ground last)."""
     node = float(strings["v(vref)"][0])
     current = -float(strings["i(vreference)"][0])
     if node <= 0 or current <= 0:
@@ -161,12 +248,12 @@ def channel_parameters(strings, buffers, vref):
     low, high = float(strings["v(f0)"][0]), float(strings["v(f32)"][0])
     taps2 = [0.0] + [(float(strings[f"v({tap})"][0]) - low) / (high - low) for tap in TAPS2] + [1.0]
     count = len(buffers["v(ina)"])
-    if count != SEGMENTS + 1:
-        raise MeasurementError(f"{count} buffer points where {SEGMENTS + 1} were expected")
+    if count != SEGMENTS + len(LOW_INPUTS):
+        raise MeasurementError(f"{count} buffer points where {SEGMENTS + len(LOW_INPUTS)} were expected")
     fits = {}
     for name in "abo":
         inputs, outputs = buffers[f"v(in{name})"], buffers[f"v(out{name})"]
-        fits[name] = fit_buffer(inputs[:-1], outputs[:-1], float(outputs[-1]))
+        fits[name] = fit_buffer(inputs[:SEGMENTS], outputs[:SEGMENTS], inputs[SEGMENTS:], outputs[SEGMENTS:])
     return {"vref": float(vref), "rsource": REFERENCE_SOURCE, "rstring": node / current,
             "taps1": taps1, "taps2": taps2, "buffers": fits}
 

@@ -17,7 +17,8 @@ OSDI = os.path.join(ROOT, "build", "model", "ladder.osdi")
 MODULE = "ladder_model"
 CODES = 1024
 BUFFERS = ("a", "b", "o")
-BUFFER_KEYS = ("offset", "gain", "floor")
+BUFFER_KEYS = ("offset", "gain", "floor", "knee", "tail", "tail_width")
+FLOOR_KEYS = ("floor", "knee", "tail", "tail_width")
 SCALARS = ("vref", "rsource", "rstring")
 TABLES = ("taps1", "taps2")
 RAW = "model.raw"
@@ -28,15 +29,16 @@ RAW = "model.raw"
 OPTIONS = ".options reltol=1e-10 vntol=1e-15 abstol=1e-18"
 
 
-def ideal_parameters(vref=1.2, rsource=100.0, rstring=150e3, floor=1e-4):
-    """Ideal taps with the R/8 foot, ideal fine fractions and ideal buffers with their floor."""
+def ideal_parameters(vref=1.2, rsource=100.0, rstring=150e3, knee=1e-4):
+    """Ideal taps with the R/8 foot, ideal fine fractions and ideal buffers with a plain knee at ground."""
     return {
         "vref": vref,
         "rsource": rsource,
         "rstring": rstring,
         "taps1": [(0.125 + k) / 32.125 for k in range(32)] + [1.0],
         "taps2": [k / 32 for k in range(33)],
-        "buffers": {name: {"offset": 0.0, "gain": 0.0, "floor": floor} for name in BUFFERS},
+        "buffers": {name: {"offset": 0.0, "gain": 0.0, "floor": 0.0, "knee": knee, "tail": 0.0, "tail_width": 0.0}
+                    for name in BUFFERS},
     }
 
 
@@ -81,8 +83,13 @@ def check_parameters(params):
             if key not in buffers[name]:
                 raise MeasurementError(f"buffer {name} has no {key}")
             _number(buffers[name][key], f"buffer {name} {key}")
-        if buffers[name]["floor"] < 0:
-            raise MeasurementError(f"buffer {name} has a negative floor")
+        for key in FLOOR_KEYS:
+            if buffers[name][key] < 0:
+                raise MeasurementError(f"buffer {name} has a negative {key}")
+
+        # the model's fixed-point passes for the floor need this to converge within their count
+        if buffers[name]["tail"] > buffers[name]["knee"]:
+            raise MeasurementError(f"buffer {name} has a tail above its knee")
 
 
 def model_card(name, params):

@@ -25,7 +25,8 @@ def inl_difference(model_levels, levels):
 
 def follower_fit(inputs, outputs):
     slope, offset = np.polyfit(np.asarray(inputs, dtype=float), np.asarray(outputs, dtype=float), 1)
-    return {"offset": float(offset), "gain": float(slope - 1), "floor": 0.0}
+    return {"offset": float(offset), "gain": float(slope - 1), "floor": 0.0, "knee": 0.0, "tail": 0.0,
+            "tail_width": 0.0}
 
 
 def tap_medians(values, taps, wanted):

@@ -16,7 +16,7 @@ import zlib
 import numpy as np
 
 from ladder.linearity import analyse
-from ladder.model import BUFFERS, ROOT, check_parameters, run_model
+from ladder.model import BUFFERS, FLOOR_KEYS, ROOT, check_parameters, run_model
 from ladder.waveform import MeasurementError, main_guard, parse_number
 
 CHARACTERISATION = "characterisation.json"
@@ -107,7 +107,7 @@ def draw_channel(channel, spreads, rng):
 
     offsets = spreads["offset_mean_v"] + spreads["offset_sigma_v"] * rng.standard_normal(len(BUFFERS))
     buffers = {name: {"offset": float(offset), "gain": channel["buffers"][name]["gain"],
-                      "floor": channel["buffers"][name]["floor"]}
+                      **{key: channel["buffers"][name][key] for key in FLOOR_KEYS}}
                for name, offset in zip(BUFFERS, offsets)}
     return {"vref": channel["vref"], "rsource": channel["rsource"],
             "rstring": float(channel["rstring"] * total1 / NOMINAL_UNITS),
@@ -248,7 +248,7 @@ def sweep_corner(record, seeds, folder, osdi=None, processes=PROCESSES):
         "base_seed": [BASE_SEED, zlib.crc32(corner.encode())],
         "spreads": spreads,
         "characterisations": record.get("records", 1),
-        "floors_mv": {name: 1e3 * channel["buffers"][name]["floor"] for name in BUFFERS},
+        "floors_mv": {name: {key: 1e3 * channel["buffers"][name][key] for key in FLOOR_KEYS} for name in BUFFERS},
         "nominal": {key: nominal[key] for key in FIGURES},
         "failures_dnl_0p9": int(np.sum(dnl <= DNL_LIMIT)),
         "failures_monotonic": int(np.sum(dnl <= -1)),

@@ -80,13 +80,22 @@ parameter real f31 = 31 / 32.0;
 // buffers A, B and output
 parameter real offset_a = 0;
 parameter real gain_a = 0;
-parameter real floor_a = 1e-4 from [0:inf);
+parameter real floor_a = 0 from [0:inf);
+parameter real knee_a = 1e-4 from [0:inf);
+parameter real tail_a = 0 from [0:inf);
+parameter real tail_width_a = 0 from [0:inf);
 parameter real offset_b = 0;
 parameter real gain_b = 0;
-parameter real floor_b = 1e-4 from [0:inf);
+parameter real floor_b = 0 from [0:inf);
+parameter real knee_b = 1e-4 from [0:inf);
+parameter real tail_b = 0 from [0:inf);
+parameter real tail_width_b = 0 from [0:inf);
 parameter real offset_o = 0;
 parameter real gain_o = 0;
-parameter real floor_o = 1e-4 from [0:inf);
+parameter real floor_o = 0 from [0:inf);
+parameter real knee_o = 1e-4 from [0:inf);
+parameter real tail_o = 0 from [0:inf);
+parameter real tail_width_o = 0 from [0:inf);
 
 analog function real tap1;
   input k;
@@ -168,14 +177,35 @@ analog function real tap2;
   endcase
 endfunction
 
+// positive root of u - knee^2 / u = x
+analog function real hyperbola;
+  input x, knee;
+  real x, knee;
+  hyperbola = 0.5 * (x + sqrt(x * x + 4 * knee * knee));
+endfunction
+
 // unity-gain follower with its low-swing floor
+// Near ground the output's rise u above the floor level solves
+//   u - knee^2 / u - tail * ln(1 + tail_width / u) = lin - level,
+// where the log term is the output NMOS in triode and the knee is the first stage running out of
+// swing. Fixed-point passes solve it, each shrinking the error by a factor of at most
+// tail / (2 knee), and stop once a pass moves u by less than a part in 1e9.
 analog function real follow;
-  input vin, offset, gain, level;
-  real vin, offset, gain, level;
-  real lin;
+  input vin, offset, gain, level, knee, tail, tail_width;
+  real vin, offset, gain, level, knee, tail, tail_width;
+  real lin, rise, last;
+  integer pass;
   begin
     lin = (1 + gain) * vin + offset;
-    follow = 0.5 * (lin + sqrt(lin * lin + 4 * level * level));
+    rise = hyperbola(lin - level, knee);
+    last = 2 * rise;
+    pass = 0;
+    while (tail > 0 && knee > 0 && abs(rise - last) > 1e-9 * rise && pass < 40) begin
+      last = rise;
+      rise = hyperbola(lin - level + tail * ln(1 + tail_width / rise), knee);
+      pass = pass + 1;
+    end
+    follow = level + rise;
   end
 endfunction
 
@@ -201,11 +231,11 @@ analog begin
 
   // coarse buffers on the first string
   top = vref * rstring / (rstring + rsource);
-  va = follow(top * tap1(tap_a), offset_a, gain_a, floor_a);
-  vb = follow(top * tap1(tap_b), offset_b, gain_b, floor_b);
+  va = follow(top * tap1(tap_a), offset_a, gain_a, floor_a, knee_a, tail_a, tail_width_a);
+  vb = follow(top * tap1(tap_b), offset_b, gain_b, floor_b, knee_b, tail_b, tail_width_b);
 
   // second string and output buffer
-  V(out) <+ follow(va + (vb - va) * tap2(k), offset_o, gain_o, floor_o);
+  V(out) <+ follow(va + (vb - va) * tap2(k), offset_o, gain_o, floor_o, knee_o, tail_o, tail_width_o);
 end
 
 endmodule

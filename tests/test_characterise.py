@@ -1,14 +1,15 @@
 import numpy as np
 import pytest
 
-from ladder.characterise import (SEGMENTS, TAPS1, TAPS2, buffer_points, channel_parameters, fit_buffer,
-                                 code_taps, ideal_fraction, unit_spread)
+from ladder.characterise import (LOW_INPUTS, SEGMENTS, TAPS1, TAPS2, buffer_points, channel_parameters, code_taps,
+                                 fit_buffer, follower, ideal_fraction, linear_part, unit_spread)
 from ladder.waveform import MeasurementError, read_named
 
+FLOOR = {"floor": 80e-6, "knee": 50e-6, "tail": 18e-6, "tail_width": 20e-3}
 
-def follower(vin, offset, gain, floor):
-    lin = (1 + gain) * vin + offset
-    return 0.5 * (lin + np.sqrt(lin ** 2 + 4 * floor ** 2))
+
+def buffer_outputs(inputs, offset, gain, **floor):
+    return follower((1 + gain) * np.asarray(inputs) + offset, **floor)
 
 
 def test_buffer_points_follow_the_leapfrog():
@@ -24,19 +25,36 @@ def test_buffer_points_follow_the_leapfrog():
 
 def test_fit_buffer_recovers_offset_gain_and_floor():
     inputs = np.linspace(0.01, 1.2, 32)
-    outputs = follower(inputs, -3e-4, 2e-4, 0.0)
-    zero = follower(0.0, -3e-4, 2e-4, 1.5e-4)
-    fit = fit_buffer(inputs, outputs, zero)
-    assert fit["offset"] == pytest.approx(-3e-4, abs=1e-12)
-    assert fit["gain"] == pytest.approx(2e-4, abs=1e-12)
-    assert fit["floor"] == pytest.approx(1.5e-4, rel=1e-9)
+    low = np.array(LOW_INPUTS)
+    fit = fit_buffer(inputs, buffer_outputs(inputs, -3e-4, 2e-4, **FLOOR), low,
+                     buffer_outputs(low, -3e-4, 2e-4, **FLOOR))
+    assert fit["offset"] == pytest.approx(-3e-4, abs=1e-9)
+    assert fit["gain"] == pytest.approx(2e-4, abs=1e-9)
+    for key, value in FLOOR.items():
+        assert fit[key] == pytest.approx(value, rel=1e-3), key
+    assert fit["fit_rms"] < 1e-9
 
 
-def test_fit_buffer_refuses_one_level_or_a_dead_output():
-    with pytest.raises(MeasurementError):
-        fit_buffer([0.5, 0.5], [0.5, 0.5], 1e-4)
-    with pytest.raises(MeasurementError):
-        fit_buffer([0.1, 0.5], [0.1, 0.5], 0.0)
+def test_follower_tends_to_its_floor_and_to_the_line():
+    lin = np.array([-0.1, -8e-3, 0.0, 5e-3, 0.6])
+    outputs = follower(lin, **FLOOR)
+    assert linear_part(outputs, **FLOOR) == pytest.approx(lin, abs=1e-10)
+    assert outputs[0] == pytest.approx(80e-6, abs=30e-9)
+    assert outputs[-1] - lin[-1] == pytest.approx(18e-6 * np.log1p(20e-3 / 0.6) + 50e-6 ** 2 / 0.6, rel=1e-3)
+    plain = follower(lin, 0.0, 1e-4, 0.0, 0.0)
+    assert plain == pytest.approx(0.5 * (lin + np.sqrt(lin ** 2 + 4e-8)), rel=1e-12)
+
+
+def test_fit_buffer_refuses_one_level_few_low_points_or_a_dead_output():
+    low = np.array(LOW_INPUTS)
+    outputs = buffer_outputs(low, 0.0, 0.0, **FLOOR)
+    with pytest.raises(MeasurementError, match="distinct"):
+        fit_buffer([0.5, 0.5], [0.5, 0.5], low, outputs)
+    with pytest.raises(MeasurementError, match="six or more"):
+        fit_buffer([0.1, 0.5], [0.1, 0.5], low[:5], outputs[:5])
+    outputs[0] = 0.0
+    with pytest.raises(MeasurementError, match="not above ground"):
+        fit_buffer([0.1, 0.5], [0.1, 0.5], low, outputs)
 
 
 def test_unit_spread_of_known_draws():
@@ -65,17 +83,20 @@ def test_channel_parameters_from_block_tables():
         strings[f"v({name})"] = np.array([node * ideal_fraction(tap)])
     for tap, name in enumerate(TAPS2, 1):
         strings[f"v({name})"] = np.array([0.6 + 0.04 * tap / 32])
-    points = np.array(buffer_points(1.2) + [(0.0, 0.0, 0.0)])
+    points = np.array(buffer_points(1.2) + [(level, level, level) for level in LOW_INPUTS])
     buffers = {}
     for column, (name, offset) in enumerate((("a", 2e-4), ("b", -2e-4), ("o", 1e-4))):
         buffers[f"v(in{name})"] = points[:, column]
-        buffers[f"v(out{name})"] = np.append(points[:-1, column] + offset, max(offset, 1e-4))
+        buffers[f"v(out{name})"] = buffer_outputs(points[:, column], offset, 0.0, **FLOOR)
     params = channel_parameters(strings, buffers, 1.2)
     assert params["rstring"] == pytest.approx(150e3, rel=1e-12)
     assert params["taps1"][1] == pytest.approx(1.125 / 32.125, rel=1e-12)
     assert params["taps1"][32] == 1.0
     assert params["taps2"][16] == pytest.approx(0.5, rel=1e-12)
-    assert [params["buffers"][name]["offset"] for name in "abo"] == pytest.approx([2e-4, -2e-4, 1e-4], abs=1e-12)
+    assert [params["buffers"][name]["offset"] for name in "abo"] == pytest.approx([2e-4, -2e-4, 1e-4], abs=1e-9)
+    assert params["buffers"]["o"]["floor"] == pytest.approx(80e-6, rel=1e-3)
+    with pytest.raises(MeasurementError, match="expected"):
+        channel_parameters(strings, {key: value[:-1] for key, value in buffers.items()}, 1.2)
 
 
 def test_read_named_rows_and_refusals(tmp_path):

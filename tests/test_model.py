@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from ladder import model
+from ladder import characterise, model
 from ladder.linearity import analyse, transfer_errors
 from ladder.ngspice import run_ngspice
 from ladder.waveform import MeasurementError
@@ -29,7 +29,7 @@ def ideal_levels(top=TOP):
 
 
 def ideal():
-    return model.ideal_parameters(floor=0.0)
+    return model.ideal_parameters(knee=0.0)
 
 
 @pytest.fixture(scope="module")
@@ -127,16 +127,101 @@ def test_equal_fine_fractions_miss_a_code_in_both_parities(run):
     assert figures["dnl_min_lsb"] == pytest.approx(-1, abs=1e-9)
 
 
-def test_floor_holds_code_zero_above_ground_under_a_large_negative_offset(run):
+def test_knee_alone_keeps_code_zero_above_ground_under_a_large_negative_offset(run):
     floored, clipped = ideal(), ideal()
-    for params, floor in ((floored, 1e-3), (clipped, 0.0)):
-        params["buffers"]["a"].update(offset=-0.1, floor=floor)
+    for params, knee in ((floored, 1e-3), (clipped, 0.0)):
+        params["buffers"]["a"].update(offset=-0.1, knee=knee)
     levels = run(floored, clipped)
     lin = tap(0) - 0.1
     assert levels[0, 0] == pytest.approx(0.5 * (lin + math.sqrt(lin * lin + 4e-6)), abs=1e-12)
     assert levels[0, 0] == pytest.approx(1e-6 / 0.0953339, rel=1e-3)
     assert levels[1, 0] == pytest.approx(0.0, abs=1e-15)
     assert levels[1, 32] == pytest.approx(tap(1), abs=1e-12)
+
+
+FLOOR = {"floor": 80e-6, "knee": 50e-6, "tail": 18e-6, "tail_width": 20e-3}
+
+
+def test_floor_solves_its_equation_and_tends_to_its_level(run):
+    offsets = [-0.1, -8e-3, -4.6e-3, -4.5e-3, 0.0, 5e-3]
+    params_list = []
+    for offset in offsets:
+        params = ideal()
+        params["buffers"]["o"].update(offset=offset, **FLOOR)
+        params_list.append(params)
+    levels = run(*params_list)[:, 0]
+    lin = tap(0) + np.array(offsets)
+    assert characterise.linear_part(levels, **FLOOR) == pytest.approx(lin, abs=1e-10)
+    assert levels[0] == pytest.approx(80e-6, abs=0.03e-6)
+    assert np.all(np.diff(levels) > 0)
+
+
+def test_model_follower_matches_the_fit_s_own(run):
+    floored = ideal()
+    for name in model.BUFFERS:
+        floored["buffers"][name].update(FLOOR)
+    plain, levels = run(ideal(), floored)
+    for code, tap_level in ((0, tap(0)), (32, tap(1))):
+        expected = characterise.follower(characterise.follower(tap_level, **FLOOR), **FLOOR)
+        assert levels[code] == pytest.approx(float(expected), abs=1e-12)
+    assert np.max(np.abs(levels[64:] - plain[64:])) < 10e-6
+
+
+def test_tail_above_the_knee_is_refused():
+    params = ideal()
+    params["buffers"]["b"].update(FLOOR, tail=60e-6)
+    with pytest.raises(MeasurementError, match="tail above its knee"):
+        model.check_parameters(params)
+    params["buffers"]["b"].update(FLOOR, tail=-1e-6)
+    with pytest.raises(MeasurementError, match="negative tail"):
+        model.check_parameters(params)
+
+
+# code 0 against the transistors of the short model bench's samples (python3 -m ladder.floor)
+FLOOR_CASE = json.loads((CASES / "model_floor.json").read_text())
+FLOOR_TOLERANCE = 20e-6
+
+
+def code_zero(run, channel, entry):
+    """The model's code 0 and the transistors' at each offset sum from 0 down to -8 mV."""
+    sums = np.array(entry["offset_sum"])
+    chosen = (sums <= 1e-9) & (sums >= -8e-3 - 1e-9)
+    params_list = []
+    for offset_sum in sums[chosen]:
+        params = copy.deepcopy(channel)
+        buffer = params["buffers"]["o"]
+        buffer["offset"] += (1 + buffer["gain"]) * offset_sum
+        params_list.append(params)
+    return run(*params_list)[:, 0], np.array(entry["output_o"])[chosen]
+
+
+def old_shape(entry):
+    """The entry's channel with the old follower, its knee fitted from the zero-input output alone."""
+    channel = copy.deepcopy(entry["channel"])
+    for name, buffer in channel["buffers"].items():
+        zero = entry["zero_input_outputs"][name]
+        buffer.update(floor=0.0, knee=math.sqrt(zero * (zero - buffer["offset"])), tail=0.0, tail_width=0.0)
+    return channel
+
+
+@pytest.mark.parametrize("entry", FLOOR_CASE["entries"], ids=lambda entry: f"{entry['corner']}_{entry['sample']}")
+def test_code_zero_follows_the_transistors_down_to_a_sum_of_minus_8_mv(run, entry):
+    levels, transistors = code_zero(run, entry["channel"], entry)
+    assert transistors.size >= 80
+    assert np.max(np.abs(levels - transistors)) < FLOOR_TOLERANCE
+
+
+@pytest.mark.parametrize("entry", FLOOR_CASE["entries"], ids=lambda entry: f"{entry['corner']}_{entry['sample']}")
+def test_old_follower_misses_the_transistors_at_code_zero(run, entry):
+    levels, transistors = code_zero(run, old_shape(entry), entry)
+    assert np.max(np.abs(levels - transistors)) > 2 * FLOOR_TOLERANCE
+
+
+def test_floor_case_covers_typical_and_slow_corners():
+    assert "generated" in FLOOR_CASE
+    assert {"tt", "ss_cold", "ss_hot"} <= {entry["corner"] for entry in FLOOR_CASE["entries"]}
+    for entry in FLOOR_CASE["entries"]:
+        model.check_parameters(entry["channel"])
 
 
 def test_instances_in_one_deck_keep_their_own_parameters(run):
@@ -161,7 +246,7 @@ def test_model_card_carries_every_value_exactly():
     assert lines[0] == ".model channel0 ladder_model"
     assert all(line.startswith("+ ") for line in lines[1:])
     values = dict(word.split("=") for line in lines[1:] for word in line[2:].split())
-    assert len(values) == 3 + 32 + 31 + 9
+    assert len(values) == 3 + 32 + 31 + 18
     assert float(values["t7"]) == params["taps1"][7]
     assert "t32" not in values and "f0" not in values and "f32" not in values
     assert float(values["floor_o"]) == 0.0

@@ -149,7 +149,8 @@ seed in 400 million). No seed of this run came near either.
 The floor representation is therefore adequate for the million-seed figures above, but not
 conservative in the deep tail, and its `f` depends on which sample characterised the corner. A floor
 level and a knee taken from a swept zero-input region would describe the output stage itself. The
-model and `fit_buffer` were left as they are.
+model and `fit_buffer` were left as they are here, and were changed afterwards (see the note "Model
+floor near ground").
 
 A deck taken out of a sign-off run folder must be run with `SPICE_USERINIT_DIR` pointing at that run's
 `spice` folder. Without it ngspice does not load `ngbehavior=hsa`, the kit's mismatch parameters are
