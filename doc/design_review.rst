@@ -286,3 +286,33 @@ column names the bench or run that now covers the case.
      - The ngspice runner and the deck rendering sit in one module below them, and the model on
        probed parameters in another.
      - ``tests/test_ngspice.py``
+   * - E1
+     - With the wide input pair and its 12 pF Miller capacitor, buffer A kept 57.0 degrees of phase
+       margin at sf, 3.6 V, 85 C with low passives (62.9 before the offset change), B 57.1 and the
+       output buffer 59.6. No CI or crossing corner had a process skew.
+     - serious
+     - The crossings gain sf and fs at both temperature and supply ends. The two worst for phase
+       margin, sf at 85 C at 3.0 V and at 3.6 V with low passives, are corners of the channel's
+       configuration, where every row without its own corner list runs. The output stage carries
+       5 mirror units and the Miller capacitor is 14 pF, which hold every buffer above 62 degrees
+       at every CI corner on the schematic, with the offset unchanged.
+     - corners ``sf_hot_low`` and ``sf_hot_high``, rows ``pm_buffer_a_room``, ``pm_buffer_b_room``
+       and ``pm_output_room`` (60 degrees), ``doc/notes/buffer-phase-margin.md``
+   * - E2
+     - The budget of 100 CPU minutes could not be judged, because the same commits summed 110 and
+       219, then 196 and 143 CPU minutes on different hosts and days.
+     - serious
+     - The measure is a wall time under a fixed share of the machine: the clean-clone CI run pinned
+       to four cores ends within 50 minutes, so that a 2-core host finishes within its two hours.
+       The linearity bench reads the decoder without the kit buffers and drives the core's selects
+       from sources, at about 0.63 of its earlier cost.
+     - the pinned CI run in the README, ``doc/notes/linearity-select-drive.md``
+   * - E3
+     - A dc sweep looked like the way to a much cheaper linearity bench. With the sign-off's
+       start-up file, a sweep of an unconnected source on a CI core deck fell back to true gmin
+       stepping at every point (about 2,400 iterations a point against about 67 a code in the
+       transient), and so did ``ladder_buffer`` alone on a string tap.
+     - minor
+     - The dc route is closed. The cost comes from evaluating fewer devices at each Newton
+       iteration.
+     - ``doc/notes/linearity-select-drive.md``

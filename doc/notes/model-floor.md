@@ -166,3 +166,13 @@ All on 2026-12-21, in a clone of 56edf8a on the shared machine, each `signoff si
 
 The mismatch draws are the same before and after, because the decks keep every device in its place
 and only add sources and operating points.
+
+## With the buffer of the phase-margin change
+
+The figures above are for the buffer of the offset work. The phase-margin change (output stage of
+5 mirror units, 14 pF) came in afterwards, and its larger output current lifts the floor. `make
+floor-case` was run again on 2026-12-21 on the merged tree (commit 4b4f0b2 with the test case
+rewritten), and the test case now holds that buffer. At an offset sum of -8 mV the transistors give
+117, 87 and 186 uV at tt, ss_cold and ss_hot (first samples). The model on each sample's fitted
+parameters stays within 8.3, 9.9 and 12.4 uV of them from 0 to -8 mV, against 118, 106 and 149 uV
+for the old follower.
