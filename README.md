@@ -125,20 +125,24 @@ The other targets run outside CI.
 | `make model` | compiles `model/ladder.va` with OpenVAF into `build/model/ladder.osdi` |
 | `make yield` | the short model bench at each corner, then the model over 10,000 mismatch seeds a corner; `YIELD_SEEDS=`, `YIELD_CORNERS=` and `YIELD_PROCESSES=` set the seeds, corners and parallel ngspice runs, and `YIELD_VALUES=` a sign-off run's `spec/values.csv` sets the transistor samples beside it |
 | `make psrr-curve` | supply rejection against frequency at code 512, the core alone, at the four corners |
+| `make floor-case` | rewrites `tests/cases/model_floor.json`, the output buffer at code 0 on its transistors against the offset sum, from the short model bench at tt, ss_cold and ss_hot |
 
 `python3 doc/plots.py build/signoff/ladder build/psrr_ac` redraws the datasheet's plots from a sign-off
 run and a `make psrr-curve` run, and `python3 doc/plot_yield.py build/yield/results` the yield
-histogram. Both need matplotlib, which CI does not install.
+histogram. Both need matplotlib, which CI does not install. `python3 doc/run_time.py
+build/signoff/ladder` writes the run-time table below from a sign-off run folder.
 
-The linearity bench is a command, `python3 -m ladder.sweep`. It runs `ladder_logic` through all 1024
-codes with the decoder co-simulated, reads every select line at the end of its window (a level more
-than 10 % from a rail stops the run), and then runs `ladder_core` alone with its select pins driven
-through kit buffers at those levels, code after code. Each code is read at the settled end of its
-window, which is its operating point up to the drift that the bench prints. ngspice's dc sweep solves
-every point from a cold start here, so it is not used (`doc/notes/linearity-operating-point.md`).
-The select pins are driven by behavioural sources, which set no breakpoints, and one marker source
-puts a breakpoint at each sample and 300 ns before it. Breakpoints at every select edge made ngspice
-restart each code at 0.1 ns (`doc/notes/linearity-select-drive.md`).
+The linearity bench is a command, `python3 -m ladder.sweep`. It runs the decoder alone through all
+1024 codes in d_cosim and reads each select line from the bridge at the end of its window (a level more
+than 10 % from a rail, which is where an unknown output lands, stops the run). It then runs
+`ladder_core` alone with its select pins driven by behavioural sources at those levels, code after
+code. The kit buffers between the decoder and the trees only repeat a rail once they settle, so
+neither step simulates them, and the function bench runs them with the whole channel. Each code is
+read at the settled end of its window, which is its operating point up to the drift that the bench
+prints. ngspice's dc sweep solves every point from a cold start here, so it is not used
+(`doc/notes/linearity-operating-point.md`). The select sources set no breakpoints, and one marker
+source puts a breakpoint at each sample and 300 ns before it. Breakpoints at every select edge made
+ngspice restart each code at 0.1 ns (`doc/notes/linearity-select-drive.md`).
 After the sweep the bench runs the channel model on the taps and buffer levels that it probed and
 prints the largest INL difference, which a project row holds to 0.5 LSB at every typical sample.
 

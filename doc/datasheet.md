@@ -39,6 +39,12 @@ One LSB is 1.2 V / 1024 = 1.172 mV.
 | `ss_cold` | ss | 3.0 V | 1.62 V | -20 C | high |
 | `ss_hot` | ss | 3.0 V | 1.62 V | 85 C | high |
 | `ff_hot` | ff | 3.6 V | 1.98 V | 85 C | low |
+| `sf_hot_low` | sf | 3.0 V | 1.62 V | 85 C | low |
+| `sf_hot_high` | sf | 3.6 V | 1.98 V | 85 C | low |
+
+The first four are the specification's corners. The two process skews (slow NMOS, fast PMOS) are the
+project's own, because there the buffers keep the least phase margin of all the crossings. Every row
+without a corner list of its own runs at all six.
 
 ## Characteristics
 
@@ -107,7 +113,8 @@ are in the settling bench's figures only.
 The block benches run outside CI. The bias, tree and string figures below are from the `make blocks`
 run of 2026-12-21 on commit bf8a15c, one corner a call, with the first string drawn and extracted. The
 buffer rows are from `signoff sim signoff/ladder.toml BENCH --corner C` of `buffer_loop`,
-`buffer_step` and `buffer_psrr` on 2026-12-21 with the buffer of commit 8c3ee8e. The buffer benches feed
+`buffer_step` and `buffer_psrr` on 2026-12-21 on commit 8a36668, with the buffer of the phase-margin
+change. The buffer benches feed
 the buffer from an ideal 5 uA sink, so its corners differ from the channel's only in process, supply
 and temperature.
 
@@ -117,15 +124,15 @@ and temperature.
 | `ladder_bias` | own supply current (uA) | 21.7 | 15.7 | 21.7 | 31.2 |
 | `ladder_bias` | start-up after a 10 us ramp (us) | 6.79 | 7.90 | 7.37 | 5.83 |
 | `ladder_bias` | sink rejection of VDDA at 10 kHz (dB) | 78.0 | 76.0 | 76.8 | 78.6 |
-| `ladder_buffer` | supply current (uA) | 57.5 | 58.4 | 59.0 | 58.4 |
-| `ladder_buffer` | phase margin into 5 pF and 100 kohm (deg) | 83.2 | 87.8 | 86.8 | 78.2 |
-| `ladder_buffer` | unity-gain frequency (MHz) | 1.37 | 1.41 | 1.06 | 1.31 |
-| `ladder_buffer` | DC loop gain (dB) | 91.6 | 96.2 | 85.6 | 77.2 |
-| `ladder_buffer` | rising step to 0.59 mV, 5 pF (us) | 2.28 | 2.73 | 2.64 | 2.00 |
-| `ladder_buffer` | falling step to 4.67 mV, 5 pF (us) | 2.05 | 2.17 | 2.50 | 1.94 |
-| `ladder_buffer` | rising slew at 5 uA (V/us) | 0.92 | 0.79 | 0.76 | 1.11 |
-| `ladder_buffer` | output with the input at 0 V (mV) | 0.085 | 0.097 | 0.139 | 0.091 |
-| `ladder_buffer` | VDDA rejection at 10 kHz (dB) | 80.0 | 76.2 | 74.2 | 81.2 |
+| `ladder_buffer` | supply current (uA) | 65.3 | 66.5 | 67.2 | 66.3 |
+| `ladder_buffer` | phase margin into 5 pF and 100 kohm (deg) | 87.9 | 92.1 | 91.1 | 83.6 |
+| `ladder_buffer` | unity-gain frequency (MHz) | 1.19 | 1.22 | 0.92 | 1.13 |
+| `ladder_buffer` | DC loop gain (dB) | 93.3 | 97.3 | 87.7 | 80.7 |
+| `ladder_buffer` | rising step to 0.59 mV, 5 pF (us) | 2.55 | 2.94 | 3.07 | 2.30 |
+| `ladder_buffer` | falling step to 4.67 mV, 5 pF (us) | 2.45 | 2.58 | 2.98 | 2.33 |
+| `ladder_buffer` | rising slew at 5 uA (V/us) | 0.66 | 0.61 | 0.56 | 0.78 |
+| `ladder_buffer` | output with the input at 0 V (mV) | 0.118 | 0.128 | 0.194 | 0.128 |
+| `ladder_buffer` | VDDA rejection at 10 kHz (dB) | 79.8 | 75.9 | 73.6 | 81.0 |
 | `ladder_tree_f` | worst path resistance over 0 to 1.2 V (kohm) | 5.77 | 16.0 | 9.95 | 3.18 |
 | `ladder_tree_a` | worst path resistance over 0 to 1.2 V (kohm) | 4.81 | 13.4 | 8.30 | 2.65 |
 | `ladder_tree_f` | off leakage with the taps at 1.2 V (nA) | 0.11 | 0.03 | 0.47 | 6.82 |
@@ -136,10 +143,12 @@ The buffer's falling step to code 0 took 4.3 to 6.4 us with the first cut's comp
 capacitor now returns to the folding cascode's source, so at code 0 the first stage's node carries
 only the output gate (see `doc/notes/buffer-code-zero-tail.md`).
 
-The buffer has a 1000/4 input pair in weak inversion, folding sinks a fifth above the tail and a
-12 pF Miller capacitor, for an offset within the error budget's 0.5 mV rms (see Model below and
-`doc/notes/buffer-offset.md`). The first buffer, with a 120/10 pair and 8 pF, slewed at 1.04 V/us at
-ss_cold against 0.79 V/us now, and its steps settled 0.2 to 0.9 us sooner.
+The buffer has a 1000/4 input pair in weak inversion and folding sinks a fifth above the tail, for an
+offset within the error budget's 0.5 mV rms (see Model below and `doc/notes/buffer-offset.md`). Its
+output stage carries five mirror units and its Miller capacitor is 14 pF, which keep at least 62
+degrees of phase margin at every CI corner, the process skews included
+(`doc/notes/buffer-phase-margin.md`). The first buffer, with a 120/10 pair and 8 pF, slewed at
+1.04 V/us at ss_cold against 0.61 V/us now.
 
 ## First string layout
 
@@ -214,19 +223,51 @@ corners, the buffer's rejection at 10 kHz of 74.4 dB (`ss_hot_rclow`), the bias 
 process, the logic rail and the temperature alone, so their worst path stays at the 16.0 kohm of
 `ss_cold`, and their worst leakage of 6.88 nA (`ff_hot_low`) is within 1 % of that of `ff_hot`.
 
+### Process skews
+
+The skews sf and fs were run at both temperature ends and both supply ends, with low passives, where
+the MIM Miller capacitor is smallest and the phase margin least, and with high passives at the cold
+and low-supply end and the hot and high-supply end, where the strings and trees are slowest. These
+corners are in `crossings/ladder.toml`, except `sf_hot_low` and `sf_hot_high`, which CI runs (see
+Characteristics). Phase margin is the least over each buffer's three codes.
+
+| Corner | Process | VDDA | Temperature | Passives | PM A, B, output (deg) | Settling (us) | Function error (LSB) | Smallest step (LSB) |
+|---|---|---|---|---|---|---|---|---|
+| `sf_cold_low` | sf | 3.0 V | -20 C | low | 64.4, 64.6, 74.3 | 2.30 | 3.91 | 0.993 |
+| `sf_cold_high` | sf | 3.6 V | -20 C | low | 64.4, 64.5, 76.2 | 2.14 | 3.83 | 0.993 |
+| `fs_cold_low` | fs | 3.0 V | -20 C | low | 65.2, 65.5, 75.7 | 2.23 | 3.89 | 0.992 |
+| `fs_cold_high` | fs | 3.6 V | -20 C | low | 65.3, 65.6, 75.8 | 2.13 | 3.78 | 0.993 |
+| `fs_hot_low` | fs | 3.0 V | 85 C | low | 64.7, 65.0, 73.8 | 2.29 | 3.89 | 0.992 |
+| `fs_hot_high` | fs | 3.6 V | 85 C | low | 65.0, 65.1, 74.4 | 1.99 | 3.79 | 0.994 |
+| `sf_cold_low_rchigh` | sf | 3.0 V | -20 C | high | | 4.07 | 3.87 | 0.985 |
+| `sf_hot_high_rchigh` | sf | 3.6 V | 85 C | high | | 3.51 | 3.74 | 0.977 |
+| `fs_cold_low_rchigh` | fs | 3.0 V | -20 C | high | | 4.03 | 3.83 | 0.986 |
+| `fs_hot_high_rchigh` | fs | 3.6 V | 85 C | high | | 3.43 | 3.71 | 0.983 |
+
+VDDL is 1.62 V with VDDA at 3.0 V and 1.98 V with VDDA at 3.6 V. Every figure is from `signoff sim
+crossings/ladder.toml BENCH --corner C` on 2026-12-21 with the buffer of the phase-margin change: the
+stability and high-passive settling runs on the buffer's own commit b9a45cf, the low-passive settling
+runs (`--samples 0`) and the function runs on commit 2287a82. The stability bench was not run at the
+high-passive skews, where the Miller capacitor is largest. With the buffer of the offset work, sf at
+85 C with low passives had left buffer A 57.0 degrees at 3.6 V and the output buffer 56.7 degrees at
+3.0 V (`doc/notes/buffer-phase-margin.md`), and every fs corner and every cold sf corner kept at least
+60.8 degrees.
+
 ## Model
 
 `model/ladder.va` states the transfer function for OpenVAF: a table of the 33 first-string taps and
 the 33 second-string taps, each buffer's output as a function of its input (offset, gain error and a
 floor near ground), the decoder's tap mapping with the fine reversal, and the reference's source
-resistance. Nothing in it depends on time. Its parameters come from block runs at the corner of the
-bench that uses it (`ladder/characterise.py`):
+resistance. Nothing in it depends on time. Near ground each buffer's output tends to a floor level,
+where the output NMOS sits in deep triode, so the model follows the transistors at code 0 within
+20 uV for offset sums down to -8 mV (`doc/notes/model-floor.md`). Its parameters come from block
+runs at the corner of the bench that uses it (`ladder/characterise.py`):
 
 | Block run | What it gives |
 |---|---|
 | drawn first string on the 1.2 V reference through 100 ohm | tap fractions, string resistance |
 | second string between 0.6 V and 0.6375 V | fine-tap fractions |
-| bias block feeding the three buffers, A and B joined by a second string, at one input pair a segment and at 0 V | offset and gain error by a straight-line fit, floor from the 0 V point |
+| bias block feeding the three buffers, A and B joined by a second string, at one input pair a segment and at 20 inputs from -8 to 6 mV | offset, gain error and the floor near ground (floor level, knee and the output NMOS's triode tail), fitted together |
 | 64 buffers at mid-scale, 4 first strings and 8 second strings, each its own mismatch draw | spreads for the yield sweeps |
 
 The locked agreement row compares the model on these parameters with the bench's own operating-point
