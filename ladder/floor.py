@@ -9,10 +9,10 @@ import sys
 
 import numpy as np
 
-from ladder.characterise import CHARACTERISATION, LOW_INPUTS, SEGMENTS, blocks_circuit
-from ladder.model import check_parameters
+from ladder.characterise import LOW_INPUTS, SEGMENTS, blocks_circuit
 from ladder.ngspice import run_ngspice
 from ladder.waveform import MeasurementError, main_guard, read_named
+from ladder.yield_sweep import load_characterisation
 
 # offset sums in front of the output buffer: first, last and step (V)
 SUM_SWEEP = (-8e-3, 1e-3, 0.1e-3)
@@ -58,13 +58,7 @@ def zero_input_outputs(folder):
 
 def sweep_sample(folder, work):
     """Code 0 of one characterised sample against the offset sum, with the sample's own parameters."""
-    path = os.path.join(folder, CHARACTERISATION)
-    try:
-        with open(path) as handle:
-            record = json.load(handle)
-    except (OSError, ValueError) as error:
-        raise MeasurementError(f"cannot read {path}: {error}") from error
-    check_parameters(record["channel"])
+    record = load_characterisation(folder)
     name = os.path.basename(os.path.normpath(folder))
     match = re.fullmatch(r"(\w+?)_sample_(\d+)", name)
     if not match:
