@@ -323,28 +323,33 @@ test its tail.
 
 
 The table above was made with the first buffer, whose offset spread was 0.64 to 0.75 mV rms. A million
-seeds at tt and ss_cold were run before and after the buffer's offset was brought within its budget,
-with `make yield YIELD_CORNERS="tt ss_cold" YIELD_SEEDS=1000000`. Before is commit 2504ddc with only
-the sweep changed to hold a million seeds, after is commit 59502df (the work tree differed only in
-documents). Both took about 33 minutes with three ngspice runs at once.
+seeds at tt and ss_cold were run with `make yield YIELD_CORNERS="tt ss_cold" YIELD_SEEDS=1000000` on
+three buffers. The first is commit 2504ddc with only the sweep changed to hold a million seeds, the
+second is commit 59502df (the work tree differed only in documents), after the offset was brought
+within its budget, and the last is commit 9fbb3c0, with the buffer of the phase-margin change and the
+model's floor that follows the transistors near ground. The last run took 28 minutes with three
+ngspice runs at once, and 2372 and 2347 s of CPU time for the model at tt and ss_cold.
 
 | Buffer | Corner | Monotonic, DNL above -0.9 LSB | INL mean | INL sigma | INL 99.9 % | Worst DNL | Zero-code error | Full-scale error |
 |---|---|---|---|---|---|---|---|---|
-| first | tt | 100 % | 0.853 LSB | 0.485 LSB | 2.89 LSB | -0.467 LSB at code 1 | 0.09 to 7.56 LSB | -5.22 to 2.79 LSB |
-| first | ss_cold | 100 % | 0.892 LSB | 0.513 LSB | 3.05 LSB | -0.511 LSB at code 1 | 0.08 to 7.77 LSB | -5.17 to 3.09 LSB |
-| now | tt | 100 % | 0.606 LSB | 0.291 LSB | 1.86 LSB | -0.117 LSB at code 901 | 1.22 to 6.06 LSB | -3.51 to 1.31 LSB |
-| now | ss_cold | 100 % | 0.646 LSB | 0.321 LSB | 2.02 LSB | -0.122 LSB at code 586 | 1.12 to 6.31 LSB | -3.53 to 1.64 LSB |
+| first (2504ddc) | tt | 100 % | 0.853 LSB | 0.485 LSB | 2.89 LSB | -0.467 LSB at code 1 | 0.09 to 7.56 LSB | -5.22 to 2.79 LSB |
+| first (2504ddc) | ss_cold | 100 % | 0.892 LSB | 0.513 LSB | 3.05 LSB | -0.511 LSB at code 1 | 0.08 to 7.77 LSB | -5.17 to 3.09 LSB |
+| offset work (59502df) | tt | 100 % | 0.606 LSB | 0.291 LSB | 1.86 LSB | -0.117 LSB at code 901 | 1.22 to 6.06 LSB | -3.51 to 1.31 LSB |
+| offset work (59502df) | ss_cold | 100 % | 0.646 LSB | 0.321 LSB | 2.02 LSB | -0.122 LSB at code 586 | 1.12 to 6.31 LSB | -3.53 to 1.64 LSB |
+| now (9fbb3c0) | tt | 100 % | 0.608 LSB | 0.291 LSB | 1.86 LSB | -0.117 LSB at code 901 | 1.26 to 6.10 LSB | -3.48 to 1.33 LSB |
+| now (9fbb3c0) | ss_cold | 100 % | 0.646 LSB | 0.321 LSB | 2.02 LSB | -0.122 LSB at code 586 | 1.16 to 6.34 LSB | -3.51 to 1.66 LSB |
 
 With the first buffer the DNL tail sat at code 1. When the offsets of A and the output buffer sum to
 about -4.7 mV, the output buffer's code-0 level reaches its floor and the step to code 1 shrinks. The
 same sum sets the zero-code error, about `4.00 LSB + 0.85 (offset A + offset out) / mV`. With the
-offset now within 0.47 mV rms, no seed of either corner comes near that sum, and every seed holds its
-zero-code and full-scale errors within 8 LSB and its DNL above -0.9 LSB. The analysis is in
-`doc/notes/yield-million-seeds.md`.
+offset within 0.47 mV rms, no seed of either corner comes near that sum, and every seed holds its
+zero-code and full-scale errors within 8 LSB and its DNL above -0.9 LSB. The phase-margin change and
+the model's new floor moved the ranges of the zero-code and full-scale errors by at most 0.04 LSB
+and the INL and DNL figures by at most 0.002 LSB. The analysis is in `doc/notes/yield-million-seeds.md`.
 
 ![Model INL and worst DNL over 1,000,000 seeds at tt and ss_cold](img/yield.png)
 
-The plot is drawn by `doc/plot_yield.py` from the million-seed run of commit 59502df. The dashed
+The plot is drawn by `doc/plot_yield.py` from the million-seed run of commit 9fbb3c0. The dashed
 curves are the seeds whose worst step lies at codes 1 to 3, where the first buffer's tail was.
 
 ## Decoder timing

@@ -183,3 +183,19 @@ simulations shared the machine.
 
 The code-1 tail is gone. The worst step of either corner now lies inside the range, where the spread
 of the units and of the A and B offsets sets it.
+
+## A million seeds after the phase-margin change and the new floor
+
+The same command ran on commit 9fbb3c0 on 2026-12-21, in a clean clone with nothing else in its work
+tree, with the buffer of the phase-margin change (output stage of 5 mirror units, 14 pF) and the
+model's follower that tends to a floor level near ground (`doc/notes/model-floor.md`). It took
+28:26 in all while other simulations shared the machine.
+
+| Corner | Seeds | DNL above -0.9 LSB | Monotonic | INL mean | INL sigma | INL 99.9 % | Worst DNL | Zero-code error | Full-scale error | CPU | Wall |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 1,000,000 | 100 % (no failure) | 100 % | 0.608 LSB | 0.291 LSB | 1.86 LSB | -0.117 LSB at code 901, seed 226423 | 1.26 to 6.10 LSB | -3.48 to 1.33 LSB | 2372 s | 811 s |
+| ss_cold | 1,000,000 | 100 % (no failure) | 100 % | 0.646 LSB | 0.321 LSB | 2.02 LSB | -0.122 LSB at code 586, seed 738777 | 1.16 to 6.34 LSB | -3.51 to 1.66 LSB | 2347 s | 804 s |
+
+The worst seeds and codes are those of the run before. The zero-code and full-scale ranges moved by
+up to 0.04 LSB, mostly because the new floor carries the output buffer's triode tail at code 0. The
+model took about 12 % more CPU time a seed than in the run before, on a machine whose load differed.
