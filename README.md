@@ -29,40 +29,39 @@ end, so the decoder reverses the fine code there.
 
 ## Results
 
-All figures come from the CI run of commit 5112807 on 2026-12-21 (`.ci/run` in a clean clone with an
-empty HOME and `CI=true`, on this 8-core machine), in which `signoff run` ended SIGNOFF PASS on both
-configurations. Every channel bench simulates the drawn first string as Magic extracted it
-(capacitance only), and the other cells from their schematics with the kit's models. The model rows
-come from the Verilog-A model, on parameters from block runs in the same run or probed in the
-linearity bench's sweep. The CI run of commit c9f54a7, which changed only documents, the plots and
-`signoff/pending`, ended SIGNOFF PASS on both configurations with every figure equal. `signoff/pending`
-holds four rows of the project's own: the linearity
-bench's cost, CI's CPU time on this machine, the model's floor below ground and the text of the
-locked settling row. None of them is a row of the specification.
+All figures come from the CI run of commit 6fe71d7 on 2026-12-21: `.ci/run` in a clean clone with an
+empty HOME and `CI=true`, pinned to four cores of this 8-core machine (`taskset -c 0-3`), in which
+`signoff run` ended SIGNOFF PASS on both configurations and pytest passed 189 tests. Every channel
+bench simulates the drawn first string as Magic extracted it (capacitance only), and the other cells
+from their schematics with the kit's models. The model rows come from the Verilog-A model, on
+parameters from block runs in the same run or probed in the linearity bench's sweep. The rows run at
+six corners, the four of the specification and two process skews (slow NMOS, fast PMOS at 85 C with
+low passives, at 3.0 V and at 3.6 V), unless a row names its own. `signoff/pending` is empty.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
-| Function, worst settled error over the code sequence, typical | at most 14 LSB | 3.81 LSB | tt | schematic, extracted string |
+| Function, worst settled error over the code sequence, typical | at most 14 LSB | 3.82 LSB | tt | schematic, extracted string |
 | Function, worst settled error over the code sequence | at most 14 LSB | 3.87 LSB | ss_cold | schematic, extracted string |
-| Function, smallest step between adjacent codes (project row) | at least 0.1 LSB | 0.979 LSB | ss_cold | schematic, extracted string |
-| DNL, least over all 1024 codes | at least -0.9 LSB | -0.053 LSB | ff_hot, sample 5 | schematic, extracted string |
-| INL, endpoint fit | at most 6 LSB | 0.80 LSB | ss_cold, sample 4 | schematic, extracted string |
-| Zero-code error | within 8 LSB | 4.31 LSB | ss_cold, sample 4 | schematic, extracted string |
-| Full-scale error | within 8 LSB | -2.11 LSB | ff_hot, sample 2 | schematic, extracted string |
-| INL, stretch | at most 3 LSB | 0.80 LSB | ss_cold, sample 4 | schematic, extracted string |
-| Settling to 0.5 LSB into 5 pF, worst of the full-scale rise and fall and five jumps across the scale | at most 10 us | 3.41 us | ss_cold, full-scale rise | schematic, extracted string |
-| The same under six mismatch samples (project row) | at most 10 us | 2.99 us | ss_hot, sample 6, jump 239 to 784 | schematic, extracted string |
-| VDDA rejection at 10 kHz, code 512 | at least 50 dB | 66.1 dB | ss_hot | schematic, extracted string |
-| VDDA rejection at 1 MHz, code 512, stretch | at least 25 dB | 29.9 dB | ss_hot | schematic, extracted string |
-| Phase margin, buffer A, least of codes 0, 512 and 1023 | at least 55 deg | 60.8 deg | ff_hot | schematic, extracted string |
-| Phase margin, buffer B, least of codes 32, 544 and 992 | at least 55 deg | 60.9 deg | ff_hot | schematic, extracted string |
-| Phase margin, output buffer into 5 pF, least of codes 0, 512 and 1023 | at least 55 deg | 67.0 deg | ff_hot | schematic, extracted string |
-| Bias start-up after a 10 us rail ramp | at most 20 us | 7.96 us | ss_cold | schematic, extracted string |
-| VDDA current, reference excluded, largest of codes 0, 512 and 1023 | at most 300 uA | 208 uA | tt | schematic, extracted string |
-| Model INL against transistors, block-run parameters, no mismatch | at most 0.5 LSB | 0.035 LSB | tt | model against schematic, extracted string |
-| The same on parameters probed in the linearity sweep (project row) | at most 0.5 LSB | 0.051 LSB | tt, sample 2 | model against schematic, extracted string |
+| Function, smallest step between adjacent codes (project row) | at least 0.1 LSB | 0.982 LSB | ss_hot | schematic, extracted string |
+| DNL, least over all 1024 codes | at least -0.9 LSB | -0.085 LSB | ss_cold, sample 4 | schematic, extracted string |
+| INL, endpoint fit | at most 6 LSB | 1.74 LSB | ss_cold, sample 4 | schematic, extracted string |
+| Zero-code error | within 8 LSB | 4.05 LSB | ss_hot, sample 2 | schematic, extracted string |
+| Full-scale error | within 8 LSB | -1.91 LSB | ff_hot, sample 6 | schematic, extracted string |
+| INL, stretch | at most 3 LSB | 1.74 LSB | ss_cold, sample 4 | schematic, extracted string |
+| Settling to 0.5 LSB into 5 pF, worst of the full-scale rise and fall and five jumps across the scale | at most 10 us | 4.01 us | ss_cold, full-scale rise | schematic, extracted string |
+| The same under six mismatch samples (project row) | at most 10 us | 3.40 us | ss_hot, sample 6, fall to code 0 | schematic, extracted string |
+| VDDA rejection at 10 kHz, code 512 | at least 50 dB | 65.7 dB | ss_hot | schematic, extracted string |
+| VDDA rejection at 1 MHz, code 512, stretch | at least 25 dB | 30.4 dB | ss_hot | schematic, extracted string |
+| Phase margin, buffer A, least of codes 0, 512 and 1023 | at least 55 deg | 62.2 deg | sf_hot_high, code 512 | schematic, extracted string |
+| Phase margin, buffer B, least of codes 32, 544 and 992 | at least 55 deg | 62.3 deg | sf_hot_high, code 544 | schematic, extracted string |
+| Phase margin, output buffer into 5 pF, least of codes 0, 512 and 1023 | at least 55 deg | 67.8 deg | sf_hot_low | schematic, extracted string |
+| The three phase margins again, room for the drawn buffer (project rows) | at least 60 deg | 62.2 deg | sf_hot_high, buffer A | schematic, extracted string |
+| Bias start-up after a 10 us rail ramp | at most 20 us | 7.97 us | ss_cold | schematic, extracted string |
+| VDDA current, reference excluded, largest of codes 0, 512 and 1023 | at most 300 uA | 234 uA | tt, code 0 | schematic, extracted string |
+| Model INL against transistors, block-run parameters, no mismatch | at most 0.5 LSB | 0.0036 LSB | tt | model against schematic, extracted string |
+| The same on parameters probed in the linearity sweep (project row) | at most 0.5 LSB | 0.051 LSB | tt, sample 6 | model against schematic, extracted string |
 | Model DNL on block-run parameters (project rows) | at least -0.9 LSB | -0.056 LSB | ss_cold, sample 1 | model |
-| Model INL on block-run parameters (project row) | at most 6 LSB | 0.65 LSB | tt, sample 2 | model |
+| Model INL on block-run parameters (project row) | at most 6 LSB | 0.63 LSB | tt, sample 2 | model |
 | Buffer offset, sigma over 64 copies (project row) | at most 0.5 mV | 0.473 mV | ss_cold, sample 1 | schematic |
 | First string alone, largest tap error against its endpoint fit, every corner | at most 6 LSB | 0.276 LSB | ss_hot, sample 5 | extracted layout |
 | Decoder bench mismatches | 0 | 0 | Icarus | RTL |
@@ -71,18 +70,25 @@ locked settling row. None of them is a row of the specification.
 | Routed decoder, worst hold slack | at least 0 ns | 5.77 ns | slow | routed layout, the flow's own extraction |
 | Routed decoder, detailed-route violations | 0 | 0 | | routed layout |
 
-Every linearity row holds over six fixed-seed mismatch samples at each of the four corners, and the
-model rows over two at each corner. The linearity bench's largest end-of-window drift was 0.0095 LSB
-(ss_cold, sample 3), and the function bench's largest drift in the windows that its step row reads
-was 0.078 LSB (ss_cold, code 800). All five planted faults fail their rows: a tap swap in
-`ladder_tree_b` (`function_typical`, 66.7 LSB), swapped SF3 and SF4 select buffers
-(`function_step_typical`, -14.9 LSB), two adjacent units of `ladder_string2` on one tap
-(`model_dnl_typical`, -1 LSB), a decoder without the fine reversal (`decoder_failures`) and a metal
-short across one unit of the drawn string (LVS). Over 1,000,000 model seeds at tt and at ss_cold no
-seed lost monotonicity or came within 1.6 LSB of the zero-code or full-scale limit, and the worst DNL
-was -0.122 LSB (`make yield`, see the datasheet). The datasheet, `doc/datasheet.md`, has the ranges
-over corners, the model and yield figures, the block figures, the crossing corners and the main
-curves.
+Every linearity row holds over six fixed-seed mismatch samples at each of the four specification
+corners, and the model rows over two at each of them. The linearity core deck no longer holds the kit
+buffers, which came ahead of the core in the netlist, so each sample now draws the core's mismatch
+differently and the samples are not the draws of earlier runs. Sample 4 puts buffer A 1.66 mV below
+B at ss_cold (probed in the sweep), the largest difference of the six and about 2.5 times the rms of
+a difference, so its INL is 1.3 to 1.7 LSB at every corner. The model on that sample's probed
+parameters lies within 0.035 LSB of it at ss_cold. The linearity bench's largest end-of-window
+drift was 0.014 LSB (ss_cold, sample 2), and the function bench's largest drift in the windows that
+its step row reads was 0.095 LSB (ss_hot, code 511). All five planted faults fail their rows: a tap
+swap in `ladder_tree_b` (`function_typical`), swapped SF3 and SF4 select buffers
+(`function_step_typical`), two adjacent units of `ladder_string2` on one tap (`model_dnl_typical`), a
+decoder without the fine reversal (`decoder_failures`) and a metal short across one unit of the drawn
+string (LVS). The two circuit faults that the function bench catches stay on it, because it is the
+shortest bench whose row they fail: the settling, rejection and stability benches read no level
+against its code, and the linearity bench no longer runs the kit's select buffers. Over 1,000,000
+model seeds at tt and at ss_cold no seed lost monotonicity or came within 1.6 LSB of the zero-code or
+full-scale limit, and the worst DNL was -0.122 LSB (`make yield` on commit 9fbb3c0, see the
+datasheet). The datasheet, `doc/datasheet.md`, has the ranges over corners, the model and yield
+figures, the block figures, the crossing corners and skews, and the main curves.
 
 ## Blocks
 
@@ -164,45 +170,52 @@ signed off. SIGNOFF OPEN means that everything that failed is on the pending lis
 
 ## Run time
 
-The CI run of commit 5112807 took 30 minutes 33 seconds on this 8-core machine. All its processes
-together used 196.4 minutes of CPU time (user and system), which includes the package installs,
-pytest, Magic, the decoder's flow and the sign-off command's own work besides the simulations. The
-table gives each bench's runs from the first to the last file written in each run folder, with eight
-runs side by side. The simulations sum to about 196 minutes, far over the budget of 100 CPU minutes,
-and a 2-core machine would need about 100 minutes for them, close to CI's two hours. The CPU time
-over budget is listed in `signoff/pending`. The CI run of commit c9f54a7 took 30 minutes 31 seconds
-and 193.5 CPU minutes for all its processes. Its linearity runs averaged 285 s, and its simulations
-summed about 195 minutes.
+CI has two hours, and a later host may have only 2 cores, so the measure is a wall time under a
+fixed share of this machine: the CI run in a clean clone, pinned to four cores (`taskset -c 0-3 bash
+.ci/run`, empty HOME, `CI=true`, nothing else running), must end within 50 minutes, which leaves a
+2-core host about 100 of its 120. The CI run of commit 6fe71d7 on 2026-12-21 ended in 18 minutes
+0 seconds. All its processes together used 66.6 minutes of CPU time (user and system), which includes
+the package installs, pytest, Magic, the decoder's flow and the sign-off command's own work besides
+the simulations.
 
-This machine ran slower on this day than on the day of the CI run of commit 5db615f. The benches that
-did not change ran 1.7 to 2.2 times as long (`psrr` 69 s then, 115 s now, `startup` 23 s and 45 s,
-`supply` 13 s and 29 s, `stability` 63 s and 123 s a corner). The linearity bench took 299 s a run
-against 179 s then, which at the same speed would be about 160 s. Run side by side with the bench it
-replaced, on the same tree and corner, a linearity run now takes 281 s of CPU time against 316 s, a
-ratio of 1.12 where 2 was the aim (`doc/notes/linearity-select-drive.md`).
+The table gives each bench's runs from the first to the last file written in each run folder
+(`python3 doc/run_time.py build/signoff/ladder` on that run), with four runs side by side. A run is
+one ngspice process at a time, so its span is close to its CPU time, and the share is of the sum of
+all spans. The drawn string's own configuration added 24 runs of about 0.5 s.
 
-| Bench | Runs | Seconds a run | Minutes in all |
-|---|---|---|---|
-| `linearity` | 24 | 250 to 359, 299 on average | 119.5 |
-| `function` | 4, and 2 faults | 282 on average, 277 for a fault | 28.0 |
-| `settling` | 10 | 96 on average | 16.1 |
-| `stability` | 4, one deck a code | 123 a corner on average | 8.2 |
-| `psrr` | 4 | 115 on average | 7.7 |
-| `model_short` | 8, and 2 for a fault | 36 on average, 40 for a fault | 6.2 |
-| `model` | 1 | 282 | 4.7 |
-| `startup` | 4 | 45 on average | 3.0 |
-| `flow` | 1 | 100 on two threads | 1.7 |
-| `supply` | 1 | 29 | 0.5 |
-| `string1` | 24 | 1.1 on average | 0.4 |
+| Bench | Runs | Seconds a run | Minutes in all | Share |
+|---|---|---|---|---|
+| `linearity` | 24 | 40 to 82, 62 on average | 24.7 | 37.0 % |
+| `function` | 6 | 145 to 197, 172 on average | 17.2 | 25.7 % |
+| `settling` | 12 | 26 to 30, 28 on average | 5.5 | 8.3 % |
+| `stability` | 6, one deck a code | 44 to 49, 46 on average | 4.6 | 6.9 % |
+| `psrr` | 6 | 31 to 34, 33 on average | 3.3 | 4.9 % |
+| `model_short` | 8 | 23 to 26, 24 on average | 3.2 | 4.8 % |
+| `function`, fault `tree_b_tap_swap` | 1 | 95 | 1.6 | 2.4 % |
+| `function`, fault `select_sf_swap` | 1 | 90 | 1.5 | 2.2 % |
+| `startup` | 6 | 12 to 17, 14 on average | 1.4 | 2.1 % |
+| `model` | 1 | 76 | 1.3 | 1.9 % |
+| `model_short`, fault `string2_repeat` | 2 | 24 to 49, 36 on average | 1.2 | 1.8 % |
+| `flow` | 1 | 69 on two threads | 1.1 | 1.7 % |
+| `supply` | 1 | 8 | 0.1 | 0.2 % |
+| `decoder` and fault `decoder_no_reversal` | 2 | below 1 | 0.0 | 0.0 % |
+| all | 77 | | 66.7 | 100 % |
 
-A linearity run is about 40 s of logic step and 230 s of the core's transient, which takes about
-13,000 time points for its 1024 codes. The `model` bench repeats that sweep at typical and adds its
-block runs. The settling bench doubled its cost with the five jumps, and the function bench gained
-about a tenth from Gear integration. Every command bench's time-out is at least three times its
-slowest run here: `linearity` and `model` 20 minutes, `stability` 10, `model_short` 5 and `flow` 30.
+The function runs of the configuration took 145 to 197 s, and the same bench's two fault runs 90 and
+95 s later in the run, so the pinned cores did not run at one speed throughout. The
+two process skews added two runs each of the function, settling, rejection, stability and start-up
+benches, about 10 minutes of the sum. The linearity bench reads the decoder without the kit buffers
+and drives the core's select pins from sources (`doc/notes/linearity-select-drive.md`). Run side by
+side at tt without mismatch in two clean clones, it took 78.5 s of CPU time against 125.6 s for the
+bench of commit 56edf8a, a ratio of 0.63, with every code within 0.0002 LSB of that bench at tt and at
+ss_cold. Every command bench's time-out is at least three times its slowest run here: `linearity` and
+`model` 20 minutes, `stability` 10, `model_short` 5 and `flow` 30.
 
-`make linearity-transient` ran on 2026-12-21 on commit 59502df, with the behavioural select drive,
-its marks and the 2 us windows in both decks. The whole channel's transient and the linearity bench
-agreed within 0.0038 LSB at every code (code 941), against 0.02 LSB allowed. The transient's own
-end-of-window drift was 0.014 LSB and the bench's 0.0028 LSB. With 3 us windows and the earlier
-select drive (commit 6a0d070) they had agreed within 0.0010 LSB.
+This machine's speed varies from day to day and with its load. The CI run of commit 5112807 took
+30 minutes 33 seconds on all eight cores and 196.4 CPU minutes, and a review host ran the same tree in
+143, so the figures above hold for this host on this day only.
+
+`make linearity-transient` ran on 2026-12-21 on commit c22d26e, with the bench's new select drive.
+The whole channel's transient and the linearity bench agreed within 0.0038 LSB at every code (code
+941), against 0.02 LSB allowed. The transient's own end-of-window drift was 0.014 LSB and the
+bench's 0.0033 LSB.

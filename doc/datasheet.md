@@ -48,65 +48,71 @@ without a corner list of its own runs at all six.
 
 ## Characteristics
 
-The figures come from the CI run of commit 5112807 on 2026-12-21, which ended SIGNOFF PASS. Every
-channel bench simulates the drawn first string as Magic extracted it (capacitance only) and the other
-cells from their schematics with the kit's models, so each figure below is from the schematic with the
-extracted first string. Linearity rows hold over six fixed-seed mismatch samples at each corner.
+The figures come from the CI run of commit 6fe71d7 on 2026-12-21, pinned to four cores, which ended
+SIGNOFF PASS. Every channel bench simulates the drawn first string as Magic extracted it (capacitance
+only) and the other cells from their schematics with the kit's models, so each figure below is from
+the schematic with the extracted first string. Linearity rows hold over six fixed-seed mismatch
+samples at each of the four specification corners, and the other rows run at all six corners.
 
 | Parameter | Limit | Worst | Where | Range over corners and samples |
 |---|---|---|---|---|
-| DNL, least over 1024 codes | at least -0.9 LSB | -0.053 LSB | ff_hot, sample 5 | -0.053 to -0.028 LSB |
-| INL, endpoint fit | within 6 LSB | 0.80 LSB | ss_cold, sample 4 | 0.30 to 0.80 LSB |
-| Zero-code error | within 8 LSB | 4.31 LSB | ss_cold, sample 4 | 3.04 to 4.31 LSB |
-| Full-scale error | within 8 LSB | -2.11 LSB | ff_hot, sample 2 | -2.11 to -0.33 LSB |
-| Settling into 5 pF to 0.5 LSB, worst of seven steps | at most 10 us | 3.41 us | ss_cold, full-scale rise | 2.17 to 3.41 us |
-| The same under six mismatch samples at ss_hot | at most 10 us | 2.99 us | sample 6, jump 239 to 784 | 2.87 to 2.99 us |
-| Rejection of VDDA at 10 kHz, code 512 | at least 50 dB | 66.1 dB | ss_hot | 66.1 to 75.1 dB |
-| Rejection of VDDA at 1 MHz, code 512 (stretch) | at least 25 dB | 29.9 dB | ss_hot | 29.9 to 32.6 dB |
-| Phase margin of buffer A, codes 0, 512 and 1023 | at least 55 deg | 60.8 deg | ff_hot, code 512 | 60.8 to 87.8 deg |
-| Phase margin of buffer B, codes 32, 544 and 992 | at least 55 deg | 60.9 deg | ff_hot, code 544 | 60.9 to 80.9 deg |
-| Phase margin of the output buffer, 5 pF, codes 0, 512 and 1023 | at least 55 deg | 67.0 deg | ff_hot, code 1023 | 67.0 to 85.6 deg |
-| Bias start-up after a 10 us rail ramp | at most 20 us | 7.96 us | ss_cold | 5.80 to 7.96 us |
-| VDDA current, reference excluded, codes 0, 512 and 1023 | at most 300 uA | 208 uA | tt, code 0 | 206 to 208 uA |
-| Worst settled error over the function sequence | at most 14 LSB | 3.87 LSB | ss_cold | 3.76 to 3.87 LSB |
-| Smallest step between adjacent codes of the function sequence | at least 0.1 LSB | 0.979 LSB | ss_cold | 0.979 to 0.989 LSB |
+| DNL, least over 1024 codes | at least -0.9 LSB | -0.085 LSB | ss_cold, sample 4 | -0.085 to -0.041 LSB |
+| INL, endpoint fit | within 6 LSB | 1.74 LSB | ss_cold, sample 4 | 0.35 to 1.74 LSB |
+| Zero-code error | within 8 LSB | 4.05 LSB | ss_hot, sample 2 | 2.96 to 4.05 LSB |
+| Full-scale error | within 8 LSB | -1.91 LSB | ff_hot, sample 6 | -1.91 to -0.61 LSB |
+| Settling into 5 pF to 0.5 LSB, worst of seven steps | at most 10 us | 4.01 us | ss_cold, full-scale rise | 2.02 to 4.01 us |
+| The same under six mismatch samples at ss_hot | at most 10 us | 3.40 us | sample 6, fall to code 0 | 3.13 to 3.40 us |
+| Rejection of VDDA at 10 kHz, code 512 | at least 50 dB | 65.7 dB | ss_hot | 65.7 to 74.9 dB |
+| Rejection of VDDA at 1 MHz, code 512 (stretch) | at least 25 dB | 30.4 dB | ss_hot | 30.4 to 32.7 dB |
+| Phase margin of buffer A, codes 0, 512 and 1023 | at least 55 deg (60 on the schematic) | 62.2 deg | sf_hot_high, code 512 | 62.2 to 71.5 deg |
+| Phase margin of buffer B, codes 32, 544 and 992 | at least 55 deg (60 on the schematic) | 62.3 deg | sf_hot_high, code 544 | 62.3 to 71.7 deg |
+| Phase margin of the output buffer, 5 pF, codes 0, 512 and 1023 | at least 55 deg (60 on the schematic) | 67.8 deg | sf_hot_low, code 1023 | 67.8 to 80.7 deg |
+| Bias start-up after a 10 us rail ramp | at most 20 us | 7.97 us | ss_cold | 5.81 to 7.97 us |
+| VDDA current, reference excluded, codes 0, 512 and 1023 | at most 300 uA | 234 uA | tt, code 0 | 230 to 234 uA |
+| Worst settled error over the function sequence | at most 14 LSB | 3.87 LSB | ss_cold | 3.78 to 3.87 LSB |
+| Smallest step between adjacent codes of the function sequence | at least 0.1 LSB | 0.982 LSB | ss_hot | 0.982 to 0.994 LSB |
 | First string alone, largest tap error against its endpoint fit | at most 6 LSB | 0.276 LSB | ss_hot, sample 5 | 0.142 to 0.276 LSB |
 
 The last row is the drawn string on its own, from `signoff/string1.toml`, at every corner under six
 samples. Each buffer's phase margin is the least over three codes, with its real load: A with the
 output buffer's gate on F0, and B with it on F32. The function sequence holds an adjacent pair at every
 carry of the fine code, in an even and an odd segment and in both directions, so a swapped select line
-shows as a negative step. The windows that this step reads drifted by at most 0.078 LSB at their ends
-(ss_cold, code 800). The settling row is the slowest of seven steps: the full-scale rise, the fall to
+shows as a negative step. The windows that this step reads drifted by at most 0.095 LSB at their ends
+(ss_hot, code 511). The project holds each phase margin at 60 degrees on the schematic, so that the
+drawn buffer's parasitics can take some of it and still leave the specification's 55. The settling row is the slowest of seven steps: the full-scale rise, the fall to
 code 0, and five jumps across the scale (0 to 192, 192 to 800, 800 to 239, 239 to 784 and 784 to 192)
 in which both coarse buffers move, in both directions and both parities. The fall's final value is the
 run's operating point at code 0, and every other step must have stopped moving by the end of its
-window or the bench gives no figure. With the wider input pair the full-scale rise at ss_cold is now
-the slowest step (3.41 us), ahead of the fall (3.21 us) and the jump from 239 to 784 (3.23 us).
+window or the bench gives no figure. The full-scale rise at ss_cold is the slowest step (4.01 us),
+ahead of the fall (3.82 us) and the slowest jump (3.11 us). The 14 pF Miller capacitor that restored
+the phase margin at the process skews slowed it from 3.41 us.
 
 The linearity figures are read at the settled end of each code's window in a transient of the analog
 core, with the select levels that a co-simulation of the decoder's logic gave at that code. The first
 point of that transient is an operating point at code 0, and it agreed with the code-0 sample within
-0.000005 LSB in every run. The largest end-of-window drift over the 24 runs was 0.0095 LSB (ss_cold,
-sample 3).
+0.000005 LSB in every run. The largest end-of-window drift over the 24 runs was 0.014 LSB (ss_cold,
+sample 2). The select levels come from the decoder co-simulated alone, and the core's select pins are
+driven from sources at those levels, because the kit buffers between them settle at a rail.
 
 ![INL and DNL at the worst of 24 runs, with the model on that run's probed parameters](img/linearity.png)
 
-The worst INL of the 24 linearity runs is at ss_cold, sample 4 (0.80 LSB). The model, run on the taps
-and buffer levels probed in the same sweep, lies on the transistors' curve to within 0.031 LSB there.
+The worst INL of the 24 linearity runs is at ss_cold, sample 4 (1.74 LSB), where the sweep probed
+buffer A 1.66 mV below B. The segments tilt in alternate directions, as the leapfrog intends, and the
+DNL stays above -0.09 LSB. The model, run on the taps and buffer levels probed in the same sweep, lies
+on the transistors' curve to within 0.035 LSB there.
 
 ![Full-scale rise and fall at the four corners](img/settling.png)
 
 ![Supply rejection at code 512](img/psrr.png)
 
 The rejection curves are small-signal runs of the core alone at code 512, its selects held by kit
-buffers (`make psrr-curve`, on commit 5112807 with only documents changed), and the dots are the
-channel's transient bench with a 50 mV tone on VDDA. They agree within 0.02 dB at ss_hot, the worst
-corner, where the curve gives 66.15 dB at 10 kHz and 29.94 dB at 1 MHz.
+buffers (`make psrr-curve`, on commit 8a36668 with only documents changed), and the dots are the
+channel's transient bench with a 50 mV tone on VDDA. They agree within 0.01 dB at ss_hot, the worst
+corner, where the curve gives 65.69 dB at 10 kHz and 30.43 dB at 1 MHz.
 
 The linearity, settling and dots of the rejection plot are drawn by `doc/plots.py` from the run folders
-of the CI run of commit 5112807. The settling plot shows the full-scale rise and fall. The five jumps
-are in the settling bench's figures only.
+of the CI run of commit 6fe71d7. The settling plot shows the full-scale rise and fall at the four
+specification corners. The five jumps and the process skews are in the settling bench's figures only.
 
 ## Block figures
 
@@ -277,23 +283,24 @@ terms that the locked row cannot see.
 
 | Figure | Limit | Worst | Where | Range |
 |---|---|---|---|---|
-| Model INL against transistors, block-run parameters | at most 0.5 LSB | 0.035 LSB | tt | |
-| Model INL against transistors, probed parameters, typical (project row) | at most 0.5 LSB | 0.051 LSB | tt, sample 2 | 0.040 to 0.051 LSB |
-| The same at the other corners, printed | | 0.144 LSB | ff_hot, sample 2 | 0.029 to 0.144 LSB |
+| Model INL against transistors, block-run parameters | at most 0.5 LSB | 0.0036 LSB | tt | |
+| Model INL against transistors, probed parameters, typical (project row) | at most 0.5 LSB | 0.051 LSB | tt, sample 6 | 0.038 to 0.051 LSB |
+| The same at the other corners, printed | | 0.122 LSB | ff_hot, sample 6 | 0.030 to 0.122 LSB |
 | Model DNL, block-run parameters (project rows) | at least -0.9 LSB | -0.056 LSB | ss_cold, sample 1 | -0.056 to -0.048 LSB |
-| Model INL, block-run parameters (project row) | at most 6 LSB | 0.65 LSB | tt, sample 2 | 0.23 to 0.65 LSB |
-| Buffer offset, sigma over 64 copies (project row) | at most 0.5 mV | 0.473 mV | ss_cold, sample 1 | 0.362 to 0.473 mV |
+| Model INL, block-run parameters (project row) | at most 6 LSB | 0.63 LSB | tt, sample 2 | 0.31 to 0.63 LSB |
+| Buffer offset, sigma over 64 copies (project row) | at most 0.5 mV | 0.473 mV | ss_cold, sample 1 | 0.363 to 0.473 mV |
 
-These are from the CI run of commit 5112807. The probed difference is largest in the first segment,
-where buffer A's offset at 4.7 mV input departs from the straight line fitted over the whole range.
+These are from the CI run of commit 6fe71d7. The model's floor now follows the transistors near
+ground, which brought the locked agreement from 0.035 to 0.0036 LSB. The probed difference is largest
+in the first segment, where the probed parameters fit each buffer with a straight line alone.
 The short model bench measured these spreads under two fixed-seed samples at each corner:
 
 | Spread | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
 | first-string unit, sigma (%) | 0.223, 0.203 | 0.223, 0.204 | 0.221, 0.202 | 0.222, 0.203 |
 | second-string unit, sigma (%) | 1.41, 1.34 | 1.41, 1.34 | 1.39, 1.31 | 1.40, 1.33 |
-| buffer offset, sigma (mV) | 0.429, 0.388 | 0.473, 0.426 | 0.440, 0.398 | 0.398, 0.362 |
-| buffer offset, mean (mV) | -0.14, -0.19 | -0.10, -0.17 | -0.16, -0.22 | -0.29, -0.34 |
+| buffer offset, sigma (mV) | 0.429, 0.388 | 0.473, 0.426 | 0.439, 0.398 | 0.397, 0.363 |
+| buffer offset, mean (mV) | -0.13, -0.19 | -0.10, -0.16 | -0.15, -0.20 | -0.25, -0.30 |
 
 The buffer offset's sigma is within the 0.5 mV that the error budget assumed at every corner and
 sample. The first buffer gave 0.64 to 0.75 mV, because its folding sinks carried 1.7 times the input
