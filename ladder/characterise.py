@@ -152,17 +152,21 @@ def spreads_deck(tokens, vref, sink):
     return "\n".join(lines) + "\n"
 
 
+def hyperbola(x, knee):
+    """Positive root of u - knee**2 / u = x."""
+    return 0.5 * (x + np.sqrt(x ** 2 + 4 * knee ** 2))
+
+
 def follower(lin, floor, knee, tail, tail_width):
     """The model's follower at its linear output `lin`, as model/ladder.va solves it."""
     lin = np.asarray(lin, dtype=float)
-    rise = 0.5 * (lin - floor + np.sqrt((lin - floor) ** 2 + 4 * knee ** 2))
+    rise = hyperbola(lin - floor, knee)
     last = 2 * rise
     for _ in range(FLOOR_PASSES):
         if not (tail > 0 and knee > 0 and np.any(np.abs(rise - last) > 1e-9 * rise)):
             break
         last = rise
-        shifted = lin - floor + tail * np.log1p(tail_width / rise)
-        rise = 0.5 * (shifted + np.sqrt(shifted ** 2 + 4 * knee ** 2))
+        rise = hyperbola(lin - floor + tail * np.log1p(tail_width / rise), knee)
     return floor + rise
 
 
