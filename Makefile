@@ -39,7 +39,7 @@ decoder-bench:
 	vvp -n build/tb/ladder_decoder_tb.vvp
 
 # Block benches, one corner a call, outside CI. Results land in build/blocks/.
-BLOCK_BENCHES := bias bias_psrr buffer_loop buffer_step buffer_psrr tree string
+BLOCK_BENCHES := bias enable bias_psrr buffer_loop buffer_step buffer_psrr tree string
 CORNERS := tt ss_cold ss_hot ff_hot
 
 blocks:
