@@ -26,7 +26,7 @@ xmnf VDDA runb x VSSA sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 as=0.5 ad=0.5 ps=3 pd
 
 * Power-up with VDDL missing
 * Only the displacement current of this capacitor holds x up while a slow ramp is still below the
-* stack's thresholds. 35 fF covers a 10 ms ramp at ff_hot, 18 fF leaves PDB at 9 mV and none at 1.1 V.
+* stack's thresholds. On a 10 ms ramp at ff_hot PDB peaks at 2 mV with 35 fF, 9 mV with 18 fF, 1.1 V without.
 xcx x VDDA sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 
 * Keeper
