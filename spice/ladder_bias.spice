@@ -1,6 +1,6 @@
-* ladder_bias: constant-gm bias with start-up and cascoded sinks
+* ladder_bias: constant-gm bias with start-up, cascoded sinks and power-down
 
-.subckt ladder_bias VDDA VSSA IBA IBB IBO
+.subckt ladder_bias VDDA VSSA IBA IBB IBO PD PDB
 
 * PMOS mirror of the core
 xmp1 p1 vbp VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=16 l=4 as=8 ad=8 ps=33 pd=33 $ 1:1 with xmp2, L=4 for ro and matching
@@ -37,10 +37,21 @@ xmbp vcp vcp VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=5 as=1 ad=1 ps=5 pd=5 
 * Start-up
 xms1a s1 vcn VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 as=0.25 ad=0.25 ps=2 pd=2 $ trickle, three in series as L=60
 xms1b s2 vcn s1 VDDA sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 as=0.25 ad=0.25 ps=2 pd=2
-xms1c s vcn s2 VDDA sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 as=0.25 ad=0.25 ps=2 pd=2
+xms1c s3 vcn s2 VDDA sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 as=0.25 ad=0.25 ps=2 pd=2
+xms0 s PD s3 VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 as=0.5 ad=0.5 ps=3 pd=3 $ cuts the trickle, below it so that the chain's nodes sit at VDDA; far stronger than the chain
 xms2 s vbn VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=16 l=2 as=8 ad=8 ps=33 pd=33 $ sinks far more than the trickle when the core runs
 xms3 vbp s VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 as=0.5 ad=0.5 ps=3 pd=3 $ pulls vbp down while the core is off
 xms4 vcp s VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 as=0.5 ad=0.5 ps=3 pd=3 $ opens the PMOS cascodes while the core is off
+
+* Power-down
+* Every bias line goes to the rail that turns its devices off and s is held low, which is the
+* zero-current state, so releasing PD restarts the core through the start-up circuit.
+xmdbp vbp PDB VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 as=0.5 ad=0.5 ps=3 pd=3 $ PMOS mirrors off, small to load vbp little
+xmdcp vcp PDB VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 as=0.5 ad=0.5 ps=3 pd=3 $ PMOS cascodes off, same size
+xmdbn vbn PD VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 as=0.5 ad=0.5 ps=3 pd=3 $ NMOS pair off, same size
+xmdcn vcn PD VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 as=0.5 ad=0.5 ps=3 pd=3 $ NMOS cascodes off, which turns the trickle fully on
+xmdbs vbs PD VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 as=0.5 ad=0.5 ps=3 pd=3 $ sinks off
+xmds s PD VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 as=0.21 ad=0.21 ps=1.84 pd=1.84 $ smallest, to add little to the trickle's load on s
 
 * Sink reference
 xmp5 p5 vbp VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=16 l=4 as=8 ad=8 ps=33 pd=33 $ 1:1 copy of the core current
