@@ -8,7 +8,7 @@ vdd vdda 0 {vdd}
 ibn biasn 0 5u
 vinn inn_src 0 0.6
 rinn inn_src inpn 1k
-xdutn inpn fbn outn biasn vdda 0 ladder_buffer
+xdutn inpn fbn outn biasn vdda 0 0 vdda ladder_buffer
 vprobn fbn outn dc 0 ac 0
 iprobn 0 fbn dc 0 ac 0
 xcln outn 0 sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
@@ -18,7 +18,7 @@ xrln outn mid 0 sky130_fd_pr__res_high_po_0p69 l=211
 ibh biash 0 5u
 vinh inh_src 0 0.6
 rinh inh_src inph 1k
-xduth inph fbh outh biash vdda 0 ladder_buffer
+xduth inph fbh outh biash vdda 0 0 vdda ladder_buffer
 vprobh fbh outh dc 0 ac 0
 iprobh 0 fbh dc 0 ac 0
 xclh outh 0 sky130_fd_pr__cap_mim_m3_1 w=86.45 l=86.45
@@ -28,7 +28,7 @@ xrlh outh mid 0 sky130_fd_pr__res_high_po_0p69 l=211
 ibl biasl 0 5u
 vinl inl_src 0 0.6
 rinl inl_src inpl 1k
-xdutl inpl fbl outl biasl vdda 0 ladder_buffer
+xdutl inpl fbl outl biasl vdda 0 0 vdda ladder_buffer
 vprobl fbl outl dc 0 ac 0
 iprobl 0 fbl dc 0 ac 0
 xcll outl 0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
@@ -38,7 +38,7 @@ xrll outl mid 0 sky130_fd_pr__res_high_po_0p69 l=211
 ibt biast 0 5u
 vint int_src 0 0.6
 rint int_src inpt 1k
-xdutt inpt fbt outt biast vdda 0 ladder_buffer
+xdutt inpt fbt outt biast vdda 0 0 vdda ladder_buffer
 vprobt fbt outt dc 0 ac 0
 iprobt 0 fbt dc 0 ac 0
 xclt outt 0 sky130_fd_pr__cap_mim_m3_1 w=38.58 l=38.58

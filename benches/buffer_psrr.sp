@@ -3,7 +3,7 @@ vdd vdda 0 dc {vdd} ac 1
 ib bias 0 5u
 vin in_src 0 0.6
 rin in_src inp 1k
-xdut inp out out bias vdda 0 ladder_buffer
+xdut inp out out bias vdda 0 0 vdda ladder_buffer
 xcl out 0 sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
 
 .control

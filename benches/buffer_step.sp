@@ -5,7 +5,7 @@ vdds vdds 0 {vdd}
 ibs biass 0 5u
 vins ins_src 0 pwl(0 4.67m 2u 4.67m 2.01u 1.2 32u 1.2 32.01u 4.67m)
 rins ins_src inps 1k
-xduts inps outs outs biass vdds 0 ladder_buffer
+xduts inps outs outs biass vdds 0 0 vdds ladder_buffer
 xcls outs 0 sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
 
 * mid-scale copy
@@ -13,7 +13,7 @@ vddm vddm 0 {vdd}
 ibm biasm 0 5u
 vinm inm_src 0 0.6
 rinm inm_src inpm 1k
-xdutm inpm outm outm biasm vddm 0 ladder_buffer
+xdutm inpm outm outm biasm vddm 0 0 vddm ladder_buffer
 xclm outm 0 sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
 
 * zero-input copy
@@ -21,7 +21,7 @@ vddz vddz 0 {vdd}
 ibz biasz 0 5u
 vinz inz_src 0 0
 rinz inz_src inpz 1k
-xdutz inpz outz outz biasz vddz 0 ladder_buffer
+xdutz inpz outz outz biasz vddz 0 0 vddz ladder_buffer
 xclz outz 0 sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
 
 .control

@@ -1,16 +1,8 @@
-* channel with its bench drivers, reference and load
-.include $ROOT/spice/ladder_core.spice
-.include $ROOT/spice/ladder_logic.spice
-.include $ROOT/spice/ladder_channel.spice
-
-* logic rail and reference through 100 ohm
+* channel with its bench drivers, reference and load, enabled throughout
 vddl vddl 0 {vddl}
 vreference reference 0 {vref}
-rreference reference vref 100
 .csparam vref_ideal = {vref}
+ven en_s 0 {vddl}
 
 .include $ROOT/benches/logic_drive.inc
-
-xchannel vdda 0 vddl vref code9 code8 code7 code6 code5 code4 code3 code2 code1 code0
-+ clk rst_n out ladder_channel
-cload out 0 5p
+.include $ROOT/benches/channel.inc

@@ -24,7 +24,7 @@ vreference vref_s 0 {vref}
 viref vref_s vref 0
 rstring top 0 151k
 
-xdut run vddl_cell vdda_cell 0 pd pdb vref top ladder_enable
+xdut run vddl_cell vdda_cell 0 pd pdb vref top out ladder_enable
 cpd pd 0 300f
 cpdb pdb 0 300f
 

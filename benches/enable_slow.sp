@@ -13,7 +13,7 @@ rsource_run run_s run 1k
 vreference vref 0 {vref}
 rstring top 0 151k
 
-xdut run vddl vdda 0 pd pdb vref top ladder_enable
+xdut run vddl vdda 0 pd pdb vref top out ladder_enable
 cpd pd 0 300f
 cpdb pdb 0 300f
 

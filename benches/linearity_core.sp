@@ -12,7 +12,7 @@ rreference reference vref 100
 * select pins at the first step's levels
 .include $SIGNOFF_DIR/selects.inc
 
-xcore vdda 0 vddl vref sa4 sa3 sa2 sa1 sa0 sb3 sb2 sb1 sb0 sf5 sf4 sf3 sf2 sf1 sf0 out ladder_core
+xcore vdda 0 vddl vref vddl sa4 sa3 sa2 sa1 sa0 sb3 sb2 sb1 sb0 sf5 sf4 sf3 sf2 sf1 sf0 out ladder_core
 cload out 0 5p
 
 * Backward Euler settles without ringing, and its settled end of a window is the operating point

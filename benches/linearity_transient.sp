@@ -14,11 +14,7 @@ save v(out) v.xchannel.xcore.vsense_a#branch v.xchannel.xcore.vsense_b#branch v.
 tran 100n 2937u 0 500n
 set wr_singlescale
 wrdata linearity.data v(out)
-
-* The first point is the operating point, where the decoder still shows code 0.
-let zero_op = v(out)[0]
 echo "vref $&vref_ideal" > linearity.params
-echo "zero_op $&zero_op" >> linearity.params
 let last = length(time) - 1
 let iba_ua = 1e6 * v.xchannel.xcore.vsense_a#branch[last]
 let ibb_ua = 1e6 * v.xchannel.xcore.vsense_b#branch[last]

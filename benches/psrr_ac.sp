@@ -21,7 +21,7 @@ xdrive_sf1 0 0 0 vddl vddl sf1 sky130_fd_sc_hd__buf_2
 xdrive_sf0 0 0 0 vddl vddl sf0 sky130_fd_sc_hd__buf_2
 vreference reference 0 {vref}
 rreference reference vref 100
-xcore vdda 0 vddl vref sa4 sa3 sa2 sa1 sa0 sb3 sb2 sb1 sb0 sf5 sf4 sf3 sf2 sf1 sf0 out ladder_core
+xcore vdda 0 vddl vref vddl sa4 sa3 sa2 sa1 sa0 sb3 sb2 sb1 sb0 sf5 sf4 sf3 sf2 sf1 sf0 out ladder_core
 cload out 0 5p
 
 .options reltol=1e-4 vntol=1e-7 abstol=1e-12 klu

@@ -10,14 +10,10 @@ astimulus [rst_n_d clk_d code9_d code8_d code7_d code6_d code5_d code4_d code3_d
 .options reltol=1e-4 vntol=1e-7 abstol=1e-12 klu
 .control
 save v(out) v.xchannel.xcore.vsense_a#branch v.xchannel.xcore.vsense_b#branch v.xchannel.xcore.vsense_o#branch
-tran 10n 82u 0 20n
+tran 10n 97u 0 20n
 set wr_singlescale
 wrdata settling.data v(out)
-
-* The first point is the operating point, where the decoder still shows code 0.
-let zero_op = v(out)[0]
 echo "vref $&vref_ideal" > settling.params
-echo "zero_op $&zero_op" >> settling.params
 let last = length(time) - 1
 let iba_ua = 1e6 * v.xchannel.xcore.vsense_a#branch[last]
 let ibb_ua = 1e6 * v.xchannel.xcore.vsense_b#branch[last]

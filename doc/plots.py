@@ -20,7 +20,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from ladder import stimulus  # noqa: E402
 from ladder.linearity import analyse, load_levels, transfer_errors  # noqa: E402
-from ladder.waveform import read_columns, read_params, require  # noqa: E402
+from ladder.waveform import read_columns  # noqa: E402
 
 LSB = 1.2 / 1024
 OUT = Path(__file__).resolve().parent / "img"
@@ -56,11 +56,11 @@ def settling(run):
     for corner in ("tt", "ss_cold", "ss_hot", "ff_hot"):
         folder = run / "spec" / "settling" / corner
         table = read_columns(folder / "settling.data", 2)
-        (zero_op,) = require(read_params(folder / "settling.params"), "zero_op")
         time, value = table[:, 0], table[:, 1]
         rise_final = np.interp(edges[2] - 10e-9, time, value)
+        fall_final = np.interp(edges[3] - 10e-9, time, value)
         for axis, start, end, final in ((axes[0], edges[1], edges[2], rise_final),
-                                        (axes[1], edges[2], edges[3], zero_op)):
+                                        (axes[1], edges[2], edges[3], fall_final)):
             inside = (time >= start) & (time <= end)
             axis.plot((time[inside] - start) * 1e6, (value[inside] - final) / LSB, linewidth=0.8, label=corner)
     for axis, label in zip(axes, ("rise, code 0 to 1023", "fall, code 1023 to 0")):

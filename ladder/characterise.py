@@ -76,10 +76,12 @@ def blocks_circuit(tokens, title, references=("0", "0", "0")):
     return [title] + header_lines(tokens) + [
         "vdda vdda 0 {vdd}",
         "",
-        "* first string on the reference source",
+        "* first string on the reference source through the closed reference switch",
         "vreference reference 0 {vref}",
         f"rreference reference vref {REFERENCE_SOURCE:g}",
-        f"xstring1 vref {taps1} 0 ladder_string1",
+        "vddl vddl 0 {vddl}",
+        "xenable vddl vddl vdda 0 pd pdb vref top 0 ladder_enable",
+        f"xstring1 top {taps1} 0 ladder_string1",
         "",
         "* second string between two levels one coarse step apart",
         f"vfa f0 0 {STRING2_ENDS[0]}",
@@ -87,17 +89,17 @@ def blocks_circuit(tokens, title, references=("0", "0", "0")):
         f"xstring2 f0 {taps2} f32 0 ladder_string2",
         "",
         "* bias and the three buffers in unity gain, A and B joined by a second string as in the core",
-        "xbias vdda 0 sink_a sink_b sink_o ladder_bias",
+        "xbias vdda 0 sink_a sink_b sink_o 0 vdda ladder_bias",
         "vsense_a ib_a sink_a dc 0",
         "vsense_b ib_b sink_b dc 0",
         "vsense_o ib_o sink_o dc 0",
         f"vina ina {reference_a} dc 0",
         f"vinb inb {reference_b} dc 0",
         f"vino ino {reference_o} dc 0",
-        "xbuffer_a ina outa outa ib_a vdda 0 ladder_buffer",
-        "xbuffer_b inb outb outb ib_b vdda 0 ladder_buffer",
+        "xbuffer_a ina outa outa ib_a vdda 0 0 vdda ladder_buffer",
+        "xbuffer_b inb outb outb ib_b vdda 0 0 vdda ladder_buffer",
         f"xload outa {loads} outb 0 ladder_string2",
-        "xbuffer_o ino outo outo ib_o vdda 0 ladder_buffer",
+        "xbuffer_o ino outo outo ib_o vdda 0 0 vdda ladder_buffer",
         "cload outo 0 5p",
         OPTIONS,
     ]
@@ -110,7 +112,7 @@ def blocks_deck(tokens, vref):
         "set wr_vecnames",
         "set appendwrite",
         "op",
-        "wrdata strings.data v(vref) i(vreference) " + " ".join(f"v({tap})" for tap in TAPS1)
+        "wrdata strings.data v(top) i(vreference) " + " ".join(f"v({tap})" for tap in TAPS1)
         + " v(f0) " + " ".join(f"v({tap})" for tap in TAPS2) + " v(f32)",
     ]
     # the points near ground come last
@@ -134,7 +136,7 @@ def spreads_deck(tokens, vref, sink):
         "* buffers at mid-scale, each on a sink equal to the bias block's",
     ]
     for copy in range(BUFFER_COPIES):
-        lines += [f"xbuffer{copy} mid out{copy} out{copy} bias{copy} vdda 0 ladder_buffer",
+        lines += [f"xbuffer{copy} mid out{copy} out{copy} bias{copy} vdda 0 0 vdda ladder_buffer",
                   f"ibias{copy} bias{copy} 0 {sink:.6g}"]
     lines += ["", "* whole first strings on an ideal reference"]
     for copy in range(STRING1_COPIES):
@@ -244,10 +246,12 @@ def fit_buffer(inputs, outputs, low_inputs, low_outputs):
 
 def channel_parameters(strings, buffers, vref):
     """Model parameters from the first deck's strings and buffer points (the points near ground last)."""
-    node = float(strings["v(vref)"][0])
+    node = float(strings["v(top)"][0])
     current = -float(strings["i(vreference)"][0])
     if node <= 0 or current <= 0:
         raise MeasurementError("the first string draws no current from the reference")
+    if node >= vref:
+        raise MeasurementError("the first string's top is not below the reference")
     taps1 = [float(strings[f"v({tap})"][0]) / node for tap in TAPS1] + [1.0]
     low, high = float(strings["v(f0)"][0]), float(strings["v(f32)"][0])
     taps2 = [0.0] + [(float(strings[f"v({tap})"][0]) - low) / (high - low) for tap in TAPS2] + [1.0]
@@ -258,7 +262,8 @@ def channel_parameters(strings, buffers, vref):
     for name in "abo":
         inputs, outputs = buffers[f"v(in{name})"], buffers[f"v(out{name})"]
         fits[name] = fit_buffer(inputs[:SEGMENTS], outputs[:SEGMENTS], inputs[SEGMENTS:], outputs[SEGMENTS:])
-    return {"vref": float(vref), "rsource": REFERENCE_SOURCE, "rstring": node / current,
+    # The source's resistance and the reference switch's are one series resistance in the model.
+    return {"vref": float(vref), "rsource": (vref - node) / current, "rstring": node / current,
             "taps1": taps1, "taps2": taps2, "buffers": fits}
 
 

@@ -87,12 +87,11 @@ def analyse(levels, vref, bits=10):
 def main():
     folder = run_dir()
     params = read_params(os.path.join(folder, "linearity.params"))
-    vref, zero_op = require(params, "vref", "zero_op")
+    (vref,) = require(params, "vref")
     levels, drift = run_levels(folder)
     save_levels(folder, levels)
     figures = analyse(levels, vref)
     figures["drift_max_lsb"] = float(np.max(drift) / (vref / 1024))
-    figures["zero_op_diff_lsb"] = float((levels[0] - zero_op) / (vref / 1024))
     print_figures(figures)
 
 

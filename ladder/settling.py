@@ -56,7 +56,7 @@ def end_drift(time, value, edge, end):
 
 def figures(folder, stimulus_path="benches/stimuli/settling.stim"):
     params = read_params(os.path.join(folder, "settling.params"))
-    vref, zero_op = require(params, "vref", "zero_op")
+    (vref,) = require(params, "vref")
     edges, codes = stimulus.read(stimulus_path)
     codes = [int(code) for code in codes]
     if codes[:3] != [0, 1023, 0] or len(codes) < 4:
@@ -69,21 +69,18 @@ def figures(folder, stimulus_path="benches/stimuli/settling.stim"):
     # windows end 10 ns before the next clock edge, ahead of any response to it
     ends = sample_times(edges)
 
-    # The fall ends at code 0, where the loop is slowest and a tail can outlast the window. Its final
-    # value is the operating point at the start of the run, where reset holds the decoder at code 0.
-    fall = settle_time(time, value, edges[2], ends[2], band, final=zero_op)
-    residual = float(np.interp(ends[2], time, value)) - zero_op
-
-    # every other step: the output at the window's end, once its tail has died
+    # Each step's final value is the output at its window's end, once its tail has died. The reset at
+    # the start of the run holds the channel powered down, so the operating point is no code's level.
     steps = {}
     drifts = []
-    for index in [1] + list(range(3, len(codes))):
+    for index in range(1, len(codes)):
         drift = end_drift(time, value, edges[index], ends[index])
         if drift > END_DRIFT_LSB * lsb:
             raise MeasurementError(f"the step from code {codes[index - 1]} to {codes[index]} still moves by "
                                    f"{drift / lsb:.4f} LSB over the second half of its window")
         drifts.append(drift)
         steps[index] = settle_time(time, value, edges[index], ends[index], band)
+    fall = steps.pop(2)
 
     jumps = {}
     for index in range(3, len(codes)):
@@ -96,7 +93,6 @@ def figures(folder, stimulus_path="benches/stimuli/settling.stim"):
         "settle_jump_us": max(jumps.values()),
         **jumps,
         "end_drift_max_lsb": max(drifts) / lsb,
-        "fall_residual_lsb": residual / lsb,
     }
 
 

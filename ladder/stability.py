@@ -71,7 +71,7 @@ def code_deck(tokens, code):
              "* selects held by kit buffers"] + drives + [
              "vreference reference 0 {vref}",
              "rreference reference vref 100",
-             "xcore vdda 0 vddl vref " + " ".join(SELECTS) + " out ladder_core",
+             "xcore vdda 0 vddl vref vddl " + " ".join(SELECTS) + " out ladder_core",
              "cload out 0 5p",
              "",
              ".options reltol=1e-4 vntol=1e-7 abstol=1e-12 klu",

@@ -1,5 +1,5 @@
 * ladder_buffer
-.subckt ladder_buffer INP INN OUT IBIAS VDDA VSSA
+.subckt ladder_buffer INP INN OUT IBIAS VDDA VSSA PD PDB
 
 * bias from the sink current at IBIAS
 xmpb IBIAS IBIAS VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 as=2.9 ad=2.9 ps=20.6 pd=20.6 $ mirror unit, Vdsat near 0.2 V for tail headroom
@@ -46,4 +46,18 @@ xmo OUT stage1 VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=600 l=0.5 as=174 ad=174 
 * ss_cold overshot by 42 mV and rang for several microseconds.
 xrc fold_right miller VSSA sky130_fd_pr__res_high_po_0p69 l=3 $ about 1.5 kohm (1.75 kohm overshot by 17 to 26 mV at ss_cold)
 xcc miller OUT sky130_fd_pr__cap_mim_m3_1 w=83.5 l=83.5 $ 14 pF against the wide pair's gm, 62 deg for buffer A at sf_hot
+
+* power-down
+* The mirror gate goes to VDDA, so the tail, the mirror branches and the output load all stop. The
+* output stage's gate goes to VDDA as well, so the output device holds OUT at VSSA. With that gate
+* pulled to VSSA instead, the load came back within 0.3 us of a wake while the folding sinks were
+* still off, and OUT overshot to 2.3 V at code 0 (ss_cold).
+* OUT's own switch holds it while VDDA ramps up with the channel powered down. PD follows VDDA from
+* below 1 V, before the stage's gate can rise and kick OUT through the output device's overlap.
+* bias_n is pulled down. Left to its diode it decays only logarithmically, and the folding sinks copy
+* that discharge from VDDA through the mirror load, about 200 nA after 25 us at typical.
+xpdm IBIAS PDB VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 as=0.58 ad=0.58 ps=4.6 pd=4.6
+xpds stage1 PDB VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.6 pd=2.6
+xpdo OUT PD VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 as=1.16 ad=1.16 ps=8.6 pd=8.6
+xpdn bias_n PD VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.6 pd=2.6
 .ends

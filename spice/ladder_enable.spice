@@ -1,6 +1,6 @@
 * ladder_enable: fail-safe power-down shifter and reference switch
 
-.subckt ladder_enable RUN VDDL VDDA VSSA PD PDB VREF TOP
+.subckt ladder_enable RUN VDDL VDDA VSSA PD PDB VREF TOP OUT
 
 * Fail-safe pull-up of x
 * With RUN and VDDL high at most 1.98 V falls across the diode and the gated PMOS, two thresholds with
@@ -23,6 +23,11 @@ xmnl r VDDL VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 as=0.5 ad=0.5 ps=3 pd
 xmpb runb RUN VDDL VDDL sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 as=0.5 ad=0.5 ps=3 pd=3
 xmnb runb RUN VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 as=0.25 ad=0.25 ps=2 pd=2
 xmnf VDDA runb x VSSA sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 as=0.5 ad=0.5 ps=3 pd=3 $ L=1 keeps its leak into x at pA
+
+* Output clamp on the logic rail
+* It holds OUT at VSSA while RUN is low, even before VDDA rises. The buffers' own power-down switches
+* act only once VDDA is near a threshold, and until then OUT rose with VDDA by about 1 %.
+xmnc OUT runb VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 as=2.9 ad=2.9 ps=20.6 pd=20.6 $ about 2 kohm at 1.62 V, ss_cold
 
 * Power-up with VDDL missing
 * Only the displacement current of this capacitor holds x up while a slow ramp is still below the

@@ -1,6 +1,6 @@
 * kastel-ladder logic: kit buffers around the segment decoder, co-simulated in Icarus
-.subckt ladder_logic VDDL VSSA CODE9 CODE8 CODE7 CODE6 CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 CLK RST_N
-+ SA4 SA3 SA2 SA1 SA0 SB3 SB2 SB1 SB0 SF5 SF4 SF3 SF2 SF1 SF0
+.subckt ladder_logic VDDL VSSA CODE9 CODE8 CODE7 CODE6 CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 CLK RST_N EN
++ SA4 SA3 SA2 SA1 SA0 SB3 SB2 SB1 SB0 SF5 SF4 SF3 SF2 SF1 SF0 RUN
 
 * logic inputs, kit buffers on the logic rail
 xenter_clk CLK VSSA VSSA VDDL VDDL clk_buf sky130_fd_sc_hd__buf_2
@@ -15,6 +15,9 @@ xenter_code3 CODE3 VSSA VSSA VDDL VDDL code3_buf sky130_fd_sc_hd__buf_2
 xenter_code2 CODE2 VSSA VSSA VDDL VDDL code2_buf sky130_fd_sc_hd__buf_2
 xenter_code1 CODE1 VSSA VSSA VDDL VDDL code1_buf sky130_fd_sc_hd__buf_2
 xenter_code0 CODE0 VSSA VSSA VDDL VDDL code0_buf sky130_fd_sc_hd__buf_2
+
+* run while enabled and out of reset
+xrun EN rst_n_buf VSSA VSSA VDDL VDDL RUN sky130_fd_sc_hd__and2_1
 
 * decoder
 aenter [clk_buf rst_n_buf code9_buf code8_buf code7_buf code6_buf code5_buf code4_buf code3_buf code2_buf code1_buf code0_buf]

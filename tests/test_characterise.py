@@ -77,7 +77,7 @@ def test_unit_spread_counts_two_taps_wired_together():
 
 def test_channel_parameters_from_block_tables():
     node, current = 1.19, 1.19 / 150e3
-    strings = {"v(vref)": np.array([node]), "i(vreference)": np.array([-current]),
+    strings = {"v(top)": np.array([node]), "i(vreference)": np.array([-current]),
                "v(f0)": np.array([0.6]), "v(f32)": np.array([0.64])}
     for tap, name in enumerate(TAPS1):
         strings[f"v({name})"] = np.array([node * ideal_fraction(tap)])
@@ -90,6 +90,7 @@ def test_channel_parameters_from_block_tables():
         buffers[f"v(out{name})"] = buffer_outputs(points[:, column], offset, 0.0, **FLOOR)
     params = channel_parameters(strings, buffers, 1.2)
     assert params["rstring"] == pytest.approx(150e3, rel=1e-12)
+    assert params["rsource"] == pytest.approx(0.01 * 150e3 / 1.19, rel=1e-9)
     assert params["taps1"][1] == pytest.approx(1.125 / 32.125, rel=1e-12)
     assert params["taps1"][32] == 1.0
     assert params["taps2"][16] == pytest.approx(0.5, rel=1e-12)
@@ -97,6 +98,8 @@ def test_channel_parameters_from_block_tables():
     assert params["buffers"]["o"]["floor"] == pytest.approx(80e-6, rel=1e-3)
     with pytest.raises(MeasurementError, match="expected"):
         channel_parameters(strings, {key: value[:-1] for key, value in buffers.items()}, 1.2)
+    with pytest.raises(MeasurementError, match="not below"):
+        channel_parameters(strings, buffers, 1.1)
 
 
 def test_read_named_rows_and_refusals(tmp_path):

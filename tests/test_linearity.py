@@ -123,7 +123,7 @@ def test_post_script_on_a_synthetic_run(tmp_path):
     value = (code + 4.0) * LSB
     value[1 + 2 * 300:] -= LSB  # code 300 repeats code 299
     np.savetxt(tmp_path / "linearity.data", np.column_stack([time, value]))
-    (tmp_path / "linearity.params").write_text(f"vref {VREF}\nzero_op {4.0 * LSB}\n")
+    (tmp_path / "linearity.params").write_text(f"vref {VREF}\n")
     result = subprocess.run([sys.executable, "-m", "ladder.linearity"], cwd=ROOT,
                             env={**os.environ, "SIGNOFF_DIR": str(tmp_path)}, capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
@@ -131,14 +131,13 @@ def test_post_script_on_a_synthetic_run(tmp_path):
     assert float(figures["zero_error_lsb"]) == pytest.approx(4.0, abs=1e-6)
     assert float(figures["dnl_min_lsb"]) == pytest.approx(-1.0, abs=1e-3)
     assert int(figures["dnl_min_code"]) == 300
-    assert float(figures["zero_op_diff_lsb"]) == pytest.approx(0.0, abs=1e-6)
 
 
 def test_post_script_fails_on_a_truncated_run(tmp_path):
     edges, _ = stimulus.read(ROOT / "benches/stimuli/linearity.stim")
     time = np.linspace(0, edges[-2], 5000)
     np.savetxt(tmp_path / "linearity.data", np.column_stack([time, time * 0.3]))
-    (tmp_path / "linearity.params").write_text(f"vref {VREF}\nzero_op 0\n")
+    (tmp_path / "linearity.params").write_text(f"vref {VREF}\n")
     result = subprocess.run([sys.executable, "-m", "ladder.linearity"], cwd=ROOT,
                             env={**os.environ, "SIGNOFF_DIR": str(tmp_path)}, capture_output=True, text=True)
     assert result.returncode == 1

@@ -131,14 +131,20 @@ def expected(codes, index, tau):
 
 
 def test_figures_from_a_run_folder(tmp_path):
-    edges, codes = write_run(tmp_path, "vref 1.2\nzero_op 4.67e-3\n")
+    edges, codes = write_run(tmp_path, "vref 1.2\n", fall_tau=0.7e-6)
     figures = settling_figures(str(tmp_path), STIMULUS)
-    assert figures["settle_fall_us"] == pytest.approx(3.2 * math.log(10e-3 / BAND), rel=2e-3)
+    # the fast part and the tail of the fall together cross the band
+    fast = level(1023) - ZERO - 10e-3
+    low, high = 0.0, 10e-6
+    for _ in range(60):
+        middle = 0.5 * (low + high)
+        if fast * math.exp(-middle / 0.3e-6) + 10e-3 * math.exp(-middle / 0.7e-6) > BAND:
+            low = middle
+        else:
+            high = middle
+    assert figures["settle_fall_us"] == pytest.approx(1e6 * low, rel=2e-3)
     assert figures["settle_rise_us"] == pytest.approx(expected(codes, 1, 0.25e-6), rel=2e-3)
     assert figures["settle_us"] == figures["settle_fall_us"]
-    # the tail is still 0.17 LSB high when the fall's window closes
-    end = edges[3] - edges[2] - 10e-9
-    assert figures["fall_residual_lsb"] == pytest.approx(10e-3 * math.exp(-end / 3.2e-6) / LSB, rel=1e-2)
     for index in range(3, len(codes)):
         name = f"settle_jump_{codes[index - 1]}_{codes[index]}_us"
         assert figures[name] == pytest.approx(expected(codes, index, 0.25e-6), rel=2e-3)
@@ -146,7 +152,7 @@ def test_figures_from_a_run_folder(tmp_path):
 
 
 def test_slow_rise_sets_the_figure(tmp_path):
-    _, codes = write_run(tmp_path, "vref 1.2\nzero_op 4.67e-3\n", taus={1: 0.45e-6}, fall_tau=0.4e-6)
+    _, codes = write_run(tmp_path, "vref 1.2\n", taus={1: 0.45e-6}, fall_tau=0.4e-6)
     figures = settling_figures(str(tmp_path), STIMULUS)
     assert figures["settle_us"] == figures["settle_rise_us"]
     assert figures["settle_rise_us"] == pytest.approx(expected(codes, 1, 0.45e-6), rel=2e-3)
@@ -155,7 +161,7 @@ def test_slow_rise_sets_the_figure(tmp_path):
 
 @pytest.mark.parametrize("slow", [3, 6])
 def test_slowest_jump_sets_the_figure_wherever_it_lies(tmp_path, slow):
-    _, codes = write_run(tmp_path, "vref 1.2\nzero_op 4.67e-3\n", taus={slow: 0.42e-6}, fall_tau=0.3e-6)
+    _, codes = write_run(tmp_path, "vref 1.2\n", taus={slow: 0.42e-6}, fall_tau=0.3e-6)
     figures = settling_figures(str(tmp_path), STIMULUS)
     name = f"settle_jump_{codes[slow - 1]}_{codes[slow]}_us"
     assert figures[name] == pytest.approx(expected(codes, slow, 0.42e-6), rel=2e-3)
@@ -165,7 +171,7 @@ def test_slowest_jump_sets_the_figure_wherever_it_lies(tmp_path, slow):
 
 def test_jump_cut_off_by_its_window_fails(tmp_path):
     # a 2 us tail still moves by several LSB over the second half of its window
-    write_run(tmp_path, "vref 1.2\nzero_op 4.67e-3\n", taus={5: 2e-6})
+    write_run(tmp_path, "vref 1.2\n", taus={5: 2e-6})
     with pytest.raises(MeasurementError, match="still moves"):
         settling_figures(str(tmp_path), STIMULUS)
 
@@ -173,19 +179,20 @@ def test_jump_cut_off_by_its_window_fails(tmp_path):
 def test_stimulus_without_jumps_fails(tmp_path):
     path = tmp_path / "short.stim"
     stimulus.write(path, [(0, 5e-6), (1023, 12.5e-6), (0, 12.5e-6)], "no jumps")
-    write_run(tmp_path, "vref 1.2\nzero_op 4.67e-3\n", stimulus_path=path)
+    write_run(tmp_path, "vref 1.2\n", stimulus_path=path)
     with pytest.raises(MeasurementError):
         settling_figures(str(tmp_path), path)
 
 
-def test_run_without_its_operating_point_fails(tmp_path):
-    write_run(tmp_path, "vref 1.2\n")
-    with pytest.raises(MeasurementError):
+def test_fall_tail_cut_off_by_its_window_fails(tmp_path):
+    # a 3.2 us tail towards code 0 is still 0.17 LSB high when the window closes
+    write_run(tmp_path, "vref 1.2\n", fall_tau=3.2e-6)
+    with pytest.raises(MeasurementError, match="from code 1023 to 0 still moves"):
         settling_figures(str(tmp_path), STIMULUS)
 
 
 def test_garbled_run_fails(tmp_path):
-    write_run(tmp_path, "vref 1.2\nzero_op 4.67e-3\n")
+    write_run(tmp_path, "vref 1.2\n")
     (tmp_path / "settling.data").write_text((CASES / "garbled.data").read_text())
     with pytest.raises(MeasurementError):
         settling_figures(str(tmp_path), STIMULUS)
