@@ -28,9 +28,13 @@ xdut run vddl_cell vdda_cell 0 pd pdb vref top out ladder_enable
 cpd pd 0 300f
 cpdb pdb 0 300f
 
+* OUT's clamp, 10 uA in power-down from 17 to 19.5 us
+cout out 0 5p
+iclamp 0 out pwl(0 0 17u 0 17.01u 10u 19.5u 10u 19.51u 0)
+
 .option method=gear
 .control
-save vidda#branch vvddl#branch vrun#branch viref#branch v(pd) v(pdb) v(vdda) v(vddl_s) v(run) v(vref) v(top)
+save vidda#branch vvddl#branch vrun#branch viref#branch v(pd) v(pdb) v(vdda) v(vddl_s) v(run) v(vref) v(top) v(out)
 tran 5n 104u 0 20n
 
 meas tran vdd_level find v(vdda) at=19.9u
@@ -51,6 +55,8 @@ meas tran iref_pd find viref#branch at=19.9u
 let idda_pd_na = 1e9 * idda_pd
 let iddl_pd_na = 1e9 * (iddl_cell_pd + irun_pd)
 let iref_pd_na = 1e9 * iref_pd
+meas tran out_clamp find v(out) at=19.4u
+let clamp_ohm = out_clamp / 10u
 
 * wake and run, end of window
 meas tran wake trig v(run) val=$&half_l rise=1 targ v(pdb) val=$&half_a rise=1 td=19u
@@ -87,7 +93,7 @@ meas tran pd_slow_v find v(pd) at=65.9u
 meas tran pdb_ramp_run_v find v(pdb) at=87.9u
 meas tran pdb_ramp_vddl_missing_peak_v max v(pdb) from=91u to=104u
 
-print pdb_ramp_peak_v pd_pd_v pdb_pd_v idda_pd_na iddl_pd_na iref_pd_na
+print pdb_ramp_peak_v pd_pd_v pdb_pd_v idda_pd_na iddl_pd_na iref_pd_na clamp_ohm
 print wake_ns pd_run_v pdb_run_v idda_run_na iddl_run_na ron_ohm
 print sleep_ns vddl_loss_ns pd_off_v pdb_off_v idda_off_na iref_off_na
 print pdb_return_v pd_slow_v pdb_ramp_run_v pdb_ramp_vddl_missing_peak_v

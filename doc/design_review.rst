@@ -10,8 +10,10 @@ were repaired. M1 to M5 were found while the model, its benches and the yield sw
 N1 to N9 were found while the linearity bench's cost, the buffer's offset and the settling over
 large steps were worked on, in a reading of the CI runs and of a million-seed yield sweep. E1 to E3
 come from the review of that work, which repeated its CI run on a clean clone, ran the channel at
-corners outside the CI and crossing sets, and tried the dc route on the CI run's own decks. The last
-column names the bench or run that now covers the case.
+corners outside the CI and crossing sets, and tried the dc route on the CI run's own decks. D1 to D4
+come from the third review of the plan, on power-down and power-on, worked by hand from the model
+cards with nothing simulated. W1 to W4 were found while the power-down was built. The last column
+names the bench or run that now covers the case.
 
 .. list-table::
    :header-rows: 1
@@ -316,3 +318,74 @@ column names the bench or run that now covers the case.
      - The dc route is closed. The cost comes from evaluating fewer devices at each Newton
        iteration.
      - ``doc/notes/linearity-select-drive.md``
+   * - D1
+     - VDDL absent while VREF is present. With a switch at the foot, every tap of the first string
+       floats up to 1.2 V in power-down, and each tap is a p+ drain of a tree PMOS whose n-well is
+       VDDL. The junction at T32 alone would draw about 2 mA from VREF and back-drive VDDL.
+     - serious
+     - The reference switch is an NMOS from the VREF pin to the string's top, its gate on PDB, and
+       the foot holds every tap at 0 V in power-down. ``ladder_string1`` keeps its ports. The switch
+       is 14 to 32 ohm, about 0.2 LSB at full scale.
+     - ``poweron`` rows ``poweron_unpowered_logic`` and ``poweron_unpowered_reference``,
+       ``powerdown`` row ``pd_reference``
+   * - D2
+     - The controller browns out and VDDL returns with EN high and RST_N not asserted. The decoder's
+       flip-flops power up at an arbitrary code and the channel would wake at full drive. The
+       co-simulated decoder hides it, because with VDDL at 0 the bridge reads a reset.
+     - serious
+     - RUN is EN and RST_N, formed by a kit and2 gate, so the channel is down while RST_N is low.
+       The datasheet asks for RST_N low until VDDL reaches 1.62 V and says that the power-up state
+       of the flip-flops is argued, not simulated. Since OUT stays low in the co-simulation either
+       way, the bench also reads VDDA's current at the end of the reset, which a running channel
+       cannot pass.
+     - ``poweron`` rows ``poweron_return`` and ``poweron_return_supply``
+   * - D3
+     - The wake row could not fail on a dead bias. With the beta multiplier left at zero current, OUT
+       stays at the 0 V that the pull-down left, which is also its value at the end of the window.
+     - serious
+     - The wake's target is OUT's level at code 1023 in the same run before EN fell, and the three
+       sink currents must be within 10 % of their earlier values 20 us after EN rises.
+     - ``powerdown`` rows ``wake`` and ``wake_sinks``, ``tests/test_power.py`` (a dead bias and a
+       wake that settles after the window both fail)
+   * - D4
+     - Each buffer's bias_n node carries about 18 pF of sink gate, charged by about 2 uA at ss_cold.
+       Lowering the sinks' offset by area alone would push the wake past 20 us.
+     - serious
+     - The offset came from sink length and a larger pair in the earlier work. The wake budget as
+       simulated at ss_cold is the sinks back in 0.4 us, bias_n within 1 mV in 11 us and OUT within
+       0.5 LSB in 10.9 us, against 20 us.
+     - ``powerdown`` row ``wake`` (``wake_sinks_us``, ``wake_bias_n_us`` printed beside it),
+       ``model_short`` row ``buffer_offset``
+   * - W1
+     - With the output stage's gate pulled to VSSA in power-down, the output load came back within
+       0.3 us of a wake while the folding sinks were still off, and OUT overshot to 2.3 V at code 0
+       (ss_cold) and by 527 mV at code 1023 (tt). The wake row passed, because OUT came back in time.
+     - serious
+     - The stage's gate goes to VDDA in power-down, so the output device holds OUT at VSSA until the
+       first stage is biased. A project row holds the overshoot.
+     - ``powerdown`` row ``wake_overshoot``, ``doc/notes/buffer-power-down.md``
+   * - W2
+     - During a 10 us VDDA ramp with EN low, OUT followed VDDA by about 1 % until a power-down switch
+       could conduct, and the discharge of buffers A and B, which float to about 0.48 V while only
+       VDDL is up, dragged it below ground through the output buffer's input pair. The peaks were
+       30.5 mV at tt and 37.7 mV at ss_cold.
+     - serious
+     - ``ladder_enable`` clamps OUT to VSSA from the logic rail while RUN is low, before VDDA rises.
+     - ``poweron`` row ``poweron_ramp``, ``poweron_slow`` row ``poweron_slow``,
+       ``doc/notes/buffer-power-down.md``
+   * - W3
+     - The plan asks for power-down once VDDL falls below about 1 V. Referred to VDDA, 1.98 V between
+       VDDA and RUN in the run state (3.6 V against 1.62 V) cannot be told from 2.0 V with VDDL at
+       1.0 V and VDDA at 3.0 V, so the shifter asserts power-down at 0.52 to 0.84 V of VDDL.
+     - minor
+     - Accepted and stated in the datasheet. Between about 0.5 and 1 V of VDDL on a slow brown-out
+       the tree junctions can conduct, though not once VDDL has gone.
+     - ``benches/enable_slow.sp`` (outside CI), ``doc/notes/enable-vddl-trip.md``
+   * - W4
+     - Since the reset powers the channel down, every channel bench starts from power-down. The
+       settling bench took the fall's final value from the operating point, now 0 V, and its first
+       rise started while the channel was still waking at ss_cold.
+     - minor
+     - The fall's final value is the output at the end of its window under the drift check, and
+       the first window is 20 us, the wake's limit.
+     - ``tests/test_settling.py``, ``doc/notes/settling-final-value.md``

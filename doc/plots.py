@@ -2,7 +2,7 @@
 
 Usage: python3 doc/plots.py RUN_FOLDER [PSRR_FOLDER], where RUN_FOLDER is build/signoff/ladder of that
 run and PSRR_FOLDER is build/psrr_ac from `make psrr-curve`. Writes doc/img/linearity.png,
-doc/img/settling.png and, with PSRR_FOLDER, doc/img/psrr.png.
+doc/img/settling.png, doc/img/wake.png and, with PSRR_FOLDER, doc/img/psrr.png.
 """
 
 import csv
@@ -20,7 +20,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from ladder import stimulus  # noqa: E402
 from ladder.linearity import analyse, load_levels, transfer_errors  # noqa: E402
-from ladder.waveform import read_columns  # noqa: E402
+from ladder.waveform import read_columns, read_params, require  # noqa: E402
 
 LSB = 1.2 / 1024
 OUT = Path(__file__).resolve().parent / "img"
@@ -76,6 +76,25 @@ def settling(run):
     figure.savefig(OUT / "settling.png", dpi=90)
 
 
+def wake(run):
+    figure, (level, sinks) = plt.subplots(2, 1, figsize=(6, 4), sharex=True)
+    for corner in ("tt", "ss_cold", "ss_hot", "ff_hot"):
+        folder = run / "spec" / "powerdown" / corner
+        table = read_columns(folder / "powerdown.data", 10)
+        (en_rise,) = require(read_params(folder / "powerdown.params"), "en_rise")
+        time = (table[:, 0] - en_rise) * 1e6
+        inside = time >= -2
+        level.plot(time[inside], table[inside, 1], linewidth=0.8, label=corner)
+        sinks.plot(time[inside], table[inside, 6] * 1e6, linewidth=0.8, label=corner)
+    level.set_ylabel("OUT (V)")
+    level.set_title("Wake at code 1023: EN rises at 0 us", fontsize=9)
+    level.legend(fontsize=7)
+    sinks.set_ylabel("output buffer's sink (uA)")
+    sinks.set_xlabel("time after EN rises (us)")
+    figure.tight_layout()
+    figure.savefig(OUT / "wake.png", dpi=90)
+
+
 def transient_rejection(run):
     """The transient bench's rejection at 10 kHz and 1 MHz, by corner, from the run's values."""
     points = {}
@@ -110,6 +129,7 @@ def main():
     OUT.mkdir(exist_ok=True)
     linearity(run)
     settling(run)
+    wake(run)
     if len(sys.argv) > 2:
         psrr(run, Path(sys.argv[2]))
 

@@ -67,6 +67,8 @@ def figures(time, waves, params):
         "rout_pd_ohm": (average(time, waves["out"], 0.5 * (test_from + test_to), test_to) - idle_out)
         / test_current,
     }
+    woken = time >= en_rise
+    result["wake_overshoot_mv"] = 1e3 * max(0.0, float(np.max(waves["out"][woken])) - before["out"])
     after = {name: float(np.interp(en_rise + SINK_DELAY, time, waves[name])) for name in ("sink_a", "sink_b", "sink_o")}
     result["sink_change_pct"] = max(100 * abs(after[name] / before[name] - 1) for name in after)
 

@@ -53,6 +53,17 @@ def test_figures_of_a_good_wake():
     assert result["sink_change_pct"] < 1e-6
     assert result["wake_sinks_us"] == pytest.approx(0.3 + 0.05 * np.log(50), rel=1e-2)
     assert result["wake_bias_n_us"] < result["wake_us"]
+    assert result["wake_overshoot_mv"] == pytest.approx(0, abs=1e-6)
+
+
+def test_wake_overshoot_above_the_level_before_power_down():
+    # the output load back before the first stage, as with the stage's gate pulled to VSSA
+    time, waves = run()
+    bump = (time > EN_RISE + 0.5e-6) & (time < EN_RISE + 3e-6)
+    waves["out"][bump] = 2.3
+    result, errors = figures(time, waves, PARAMS)
+    assert errors == []
+    assert result["wake_overshoot_mv"] == pytest.approx(2300 - 1197, rel=1e-9)
 
 
 def test_idle_current_comes_from_the_end_of_the_window():

@@ -94,13 +94,14 @@ figures, the block figures, the crossing corners and skews, and the main curves.
 
 | Cell | File | Contents |
 |---|---|---|
-| `ladder_bias` | `spice/ladder_bias.spice` | beta multiplier on res_high_po, start-up, three cascoded NMOS sinks |
+| `ladder_enable` | `spice/ladder_enable.spice` | fail-safe level shifter from RUN to PD and PDB, the reference switch from VREF to the first string's top, and OUT's clamp on the logic rail |
+| `ladder_bias` | `spice/ladder_bias.spice` | beta multiplier on res_high_po, start-up, three cascoded NMOS sinks, power-down switches |
 | `ladder_string1` | `spice/ladder_string1.spice`, `layout/string1.tcl` | 32 res_high_po_2p85 units and a foot of eight parallel units, drawn as a diagonal-shuffle array with dummies |
 | `ladder_tree_a`, `ladder_tree_b`, `ladder_tree_f` | `spice/ladder_tree_*.spice` | binary trees of low-threshold 1.8 V transmission gates |
-| `ladder_buffer` | `spice/ladder_buffer.spice` | folded-cascode PMOS input, common-source NMOS output, MIM Miller capacitor to the cascode source |
+| `ladder_buffer` | `spice/ladder_buffer.spice` | folded-cascode PMOS input, common-source NMOS output, MIM Miller capacitor to the cascode source, power-down switches |
 | `ladder_string2` | `spice/ladder_string2.spice` | 32 res_high_po_0p69 units between the coarse buffers |
 | `ladder_core` | `spice/ladder_core.spice` | the analog cells above, with loop-gain probes and bias ammeters |
-| `ladder_logic` | `spice/ladder_logic.spice` | kit `sky130_fd_sc_hd__buf_2` input buffers, bridges, the decoder in d_cosim, kit select buffers |
+| `ladder_logic` | `spice/ladder_logic.spice` | kit `sky130_fd_sc_hd__buf_2` input buffers, the kit `sky130_fd_sc_hd__and2_1` that forms RUN from EN and RST_N, bridges, the decoder in d_cosim, kit select buffers |
 | `ladder_channel` | `spice/ladder_channel.spice` | `ladder_logic` and `ladder_core`, joined by the select nets |
 | `ladder_decoder` | `rtl/ladder_decoder.sv`, `flow/` | code register, tap selection and fine-code reversal, placed and routed by the kit's stock OpenROAD flow |
 | `ladder_model` | `model/ladder.va` | Verilog-A model of the channel's transfer for OpenVAF, on parameters from block runs |
@@ -123,7 +124,7 @@ The other targets run outside CI.
 | Command | What it does |
 |---|---|
 | `make layout` | draws the first string and prints its placement's gradient figures |
-| `make blocks` | the block benches (bias, buffer, trees, strings) at the four corners, one corner a call |
+| `make blocks` | the block benches (bias, enable, buffer, trees, strings) at the four corners, one corner a call |
 | `make crossings` | each block's shortest bench at the seven crossing corners of `crossings/ladder.toml` |
 | `make linearity-transient` | the whole channel's linearity transient and the linearity bench at typical, and the largest difference of any code |
 | `make stimuli` | rewrites the code sequences in `benches/stimuli/` from `ladder/stimulus.py` |

@@ -24,3 +24,15 @@ the 20 us window was kept.
 
 Both rows are `signoff sim signoff/ladder.toml settling --corner ss_hot` of 2026-12-21 on commit
 0461cc5 with the new measurement in the work tree. The 0.10 us difference matches the fitted figure.
+
+## Power-down at reset
+
+Since RUN includes RST_N, the reset at the start of every channel bench holds the channel powered
+down, and the operating point shows OUT at 0 V instead of the code-0 level. The fall then read "not
+settled" at ss_cold, against a final value of 0 V. The fall's final value is now the output at the
+end of its window, under the same drift check as the other steps. With today's buffer the residual
+there was at most 4e-6 LSB at every corner and sample in the CI run of 6fe71d7, so nothing is lost.
+The first window of the stimulus also grew from 5 to 20 us, because the rise at ss_cold otherwise
+started while the channel was still waking from the reset and did not settle in its window. The
+settling figure at ss_cold is 4.014 us on the new stimulus, as before (`signoff sim
+signoff/ladder.toml settling --corner ss_cold --samples 0`, work tree of 2026-12-21).

@@ -1,0 +1,45 @@
+# Buffer: power-down, wake and the output at power-on
+
+In power-down each buffer has four switches: the mirror gate (IBIAS) and the output stage's gate
+(stage1) go to VDDA, bias_n goes to VSSA, and a small NMOS pulls OUT to VSSA. A fifth device, in
+`ladder_enable`, clamps the channel's OUT to VSSA from the logic rail while RUN is low. Three first
+cuts failed before this arrangement.
+
+## Idle current from bias_n
+
+The first cut left bias_n to its diode. The node then decays only logarithmically, and the folding
+sinks copy that discharge from VDDA through the mirror load, so the channel drew 204 nA at tt 25 us
+into power-down (`idd_pd_na`, `signoff sim signoff/ladder.toml powerdown --corner tt` on the work tree
+of 2026-12-21). With bias_n pulled down it drew 21 nA, nearly all of it the buffers' nodes relaxing.
+
+## Overshoot on wake
+
+The plan pulls the output stage's gate to VSSA. On a wake from reset at ss_cold, OUT then rose to
+2.3 V at code 0 and came back after about 5 us (settling bench, same day). The sinks are back within
+0.4 us of PD falling, so the output load returns at once, but bias_n needs several microseconds to
+charge its 18 pF of sink gate. Until then nothing pulls stage1 up, the output NMOS stays off and the
+load charges OUT towards VDDA. With stage1 held at VDDA instead, the output NMOS holds OUT at VSSA
+(3.4 ohm at ss_cold) until the first stage is biased, and OUT then rises to its code like any step.
+The wake at code 1023 and ss_cold became 10.9 us, with no overshoot.
+
+## OUT while VDDA ramps
+
+With EN low and code 1023 registered, a 10 us VDDA ramp lifted OUT by 30.5 mV at tt, then by
+37.7 mV (negative) at ss_cold once OUT's own switch was back (`poweron` bench, same day). Two causes
+stack up.
+
+- Below about 1 V of VDDA no power-down switch conducts, and OUT follows VDDA by about 1 % through the
+  output load's drain junction and overlap. When stage1 finally rises, the output NMOS's gate overlap
+  kicks OUT by another 20 to 30 mV.
+- With VDDA at 0 and VDDL present, the outputs of buffers A and B float to about 0.48 V by leakage, and
+  the second string and the fine tree carry that level to the output buffer's input. When PD comes up,
+  the switches discharge them, and the input pair's 4000 um2 gate drags the floating tail and its
+  n-well, and OUT with them, below ground.
+
+A switch on the tail and a capacitor that makes PD follow VDDA from 0 V cut the peak to 12 mV at
+ss_cold, but any switch on VDDA's side acts only near a threshold of VDDA. The clamp in
+`ladder_enable` sits on the logic rail instead: an NMOS from OUT to VSSA with its gate on the
+inverted RUN, which is at VDDL whenever RUN is low and VDDL is present. It holds OUT from the start of
+the ramp, and the peaks fell to 3.7 mV at ss_cold, 1.3 mV at tt and 0.37 mV at ff_hot, and to 0.27 mV
+on the 1 ms ramp at ss_cold. The tail switch and the PD capacitor were then left out. With VDDL
+missing the clamp is off, and the buffers' switches hold OUT on a VDDA that is already up.
