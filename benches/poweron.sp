@@ -5,26 +5,11 @@ vdda vdda 0 pwl(0 0 1u 0 11u {vdd})
 vddl vddl 0 pwl(0 {vddl} 16u {vddl} 17u 0 30u 0 35u {vddl})
 vreference reference 0 {vref}
 
-* The controller's pins follow the logic rail.
+* pin shapes: reset released at 0.2 us, code 1023 registered at 0.5 us, EN high from 29 us
 vshape_rst_n shape_rst_n 0 pwl(0 0 0.2u 0 0.202u 1 29u 1 29.002u 0)
 vshape_clk shape_clk 0 pwl(0 0 0.5u 0 0.502u 1 0.8u 1 0.802u 0)
 vshape_en shape_en 0 pwl(0 0 29u 0 29.002u 1)
-brst_n rst_n_s 0 v = v(vddl) * v(shape_rst_n)
-bclk clk_s 0 v = v(vddl) * v(shape_clk)
-ben en_s 0 v = v(vddl) * v(shape_en)
-bcode code_s 0 v = v(vddl)
-rsource_rst_n rst_n_s rst_n 1k
-rsource_clk clk_s clk 1k
-rsource_code9 code_s code9 1k
-rsource_code8 code_s code8 1k
-rsource_code7 code_s code7 1k
-rsource_code6 code_s code6 1k
-rsource_code5 code_s code5 1k
-rsource_code4 code_s code4 1k
-rsource_code3 code_s code3 1k
-rsource_code2 code_s code2 1k
-rsource_code1 code_s code1 1k
-rsource_code0 code_s code0 1k
+.include $ROOT/benches/rail_drive.inc
 
 .include $ROOT/benches/channel.inc
 
