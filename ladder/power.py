@@ -13,6 +13,7 @@ SINK_DELAY = 20e-6
 SINK_BAND = 0.02
 BIAS_N_BAND = 1e-3
 BEFORE_SPAN = 2e-6
+BEFORE_DRIFT_LSB = 0.05
 
 
 def average(time, value, start, end):
@@ -53,6 +54,9 @@ def figures(time, waves, params):
         raise MeasurementError("the test current must be positive")
 
     before = {name: average(time, waves[name], en_fall - BEFORE_SPAN, en_fall) for name in COLUMNS}
+    drift = abs(float(np.interp(en_fall, time, waves["out"]) - np.interp(en_fall - BEFORE_SPAN, time, waves["out"])))
+    if drift > BEFORE_DRIFT_LSB * vref / 1024:
+        raise MeasurementError(f"OUT still moves by {drift * 1024 / vref:.3f} LSB before EN falls, so it gives no target")
     for name in ("sink_a", "sink_b", "sink_o"):
         if abs(before[name]) < 1e-9:
             raise MeasurementError(f"{name} is below 1 nA before power-down, so the channel was not running")

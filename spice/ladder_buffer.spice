@@ -5,11 +5,13 @@
 xmpb IBIAS IBIAS VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 as=2.9 ad=2.9 ps=20.6 pd=20.6 $ mirror unit, Vdsat near 0.2 V for tail headroom
 xmpt tail IBIAS VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=20 l=2 as=5.8 ad=5.8 ps=40.6 pd=40.6 $ two units, 10 uA tail
 xmpl OUT IBIAS VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=50 l=2 as=14.5 ad=14.5 ps=100.6 pd=100.6 $ 5 units, margin at sf_hot and no rising overshoot with 14 pF
-xmpn bias_n IBIAS VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=6 l=2 as=1.74 ad=1.74 ps=12.6 pd=12.6 $ 0.6 unit, sinks 20 % above the tail
+xmpn bias_n IBIAS VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=18 l=2 as=5.22 ad=5.22 ps=36.6 pd=36.6 $ 1.8 units, charges the sink gates within the wake
 xmpnc bias_ncasc IBIAS VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=5 l=2 as=1.45 ad=1.45 ps=10.6 pd=10.6 $ half unit
-xmnb bias_n bias_n VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=30 l=20 as=8.7 ad=8.7 ps=60.6 pd=60.6 $ quarter of a folding sink
+xmnb bias_n bias_n nb VSSA sky130_fd_pr__nfet_g5v0d10v5 w=90 l=20 as=26.1 ad=26.1 ps=180.6 pd=180.6 $ three quarters of a folding sink, sinks 20 % above the tail
+xmnbs nb bias_n VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=90 l=20 as=26.1 ad=26.1 ps=180.6 pd=180.6
 xmnbc bias_ncasc bias_ncasc VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=3 l=8 as=0.87 ad=0.87 ps=6.6 pd=6.6 $ long diode, folding nodes at 0.22 to 0.32 V
-xmnpc bias_pcasc bias_n VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=30 l=20 as=8.7 ad=8.7 ps=60.6 pd=60.6 $ quarter of a folding sink
+xmnpc bias_pcasc bias_n npc VSSA sky130_fd_pr__nfet_g5v0d10v5 w=30 l=20 as=8.7 ad=8.7 ps=60.6 pd=60.6 $ quarter of a folding sink
+xmnpcs npc bias_n VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=30 l=20 as=8.7 ad=8.7 ps=60.6 pd=60.6
 xmpbc bias_pcasc bias_pcasc VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=10 as=0.58 ad=0.58 ps=4.6 pd=4.6 $ long diode, loads 0.15 V above Vdsat
 
 * input pair
@@ -22,10 +24,14 @@ xm1 fold_left INN tail tail sky130_fd_pr__pfet_g5v0d10v5 w=1000 l=4 as=290 ad=29
 xm2 fold_right INP tail tail sky130_fd_pr__pfet_g5v0d10v5 w=1000 l=4 as=290 ad=290 ps=2000.6 pd=2000.6 $ 4000 um2, 0.27 mV rms for the pair
 
 * folding sinks and cascodes
+* Each sink is two L=20 devices in series, the kit's longest, which halves its share of the offset at
+* the same current. A single wider device gains nothing, since its gm rises as its mismatch falls.
 * The sinks carry 20 % more than the tail. With equal currents a full-scale rising step left the
 * slewing side's folding node at the tail for about 0.8 us, and the wide pair then overshot by 40 mV.
-xmn1 fold_left bias_n VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=120 l=20 as=34.8 ad=34.8 ps=240.6 pd=240.6 $ 2400 um2, sink gm near the pair gm
-xmn2 fold_right bias_n VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=120 l=20 as=34.8 ad=34.8 ps=240.6 pd=240.6 $ 2400 um2, sink gm near the pair gm
+xmn1 fold_left bias_n n1 VSSA sky130_fd_pr__nfet_g5v0d10v5 w=120 l=20 as=34.8 ad=34.8 ps=240.6 pd=240.6 $ two in series, half the pair gm
+xmn1s n1 bias_n VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=120 l=20 as=34.8 ad=34.8 ps=240.6 pd=240.6
+xmn2 fold_right bias_n n2 VSSA sky130_fd_pr__nfet_g5v0d10v5 w=120 l=20 as=34.8 ad=34.8 ps=240.6 pd=240.6 $ two in series, half the pair gm
+xmn2s n2 bias_n VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=120 l=20 as=34.8 ad=34.8 ps=240.6 pd=240.6
 xmnc1 mirror bias_ncasc fold_left VSSA sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 as=5.8 ad=5.8 ps=40.6 pd=40.6 $ weak inversion, fits under the 0.51 V output gate at ff_hot
 xmnc2 stage1 bias_ncasc fold_right VSSA sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 as=5.8 ad=5.8 ps=40.6 pd=40.6 $ weak inversion, fits under the 0.51 V output gate at ff_hot
 

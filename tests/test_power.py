@@ -99,6 +99,14 @@ def test_slow_wake_is_measured_to_its_entry_into_the_band():
     assert result["wake_us"] == pytest.approx(1e6 * expected, rel=1e-3)
 
 
+def test_output_still_moving_before_power_down_fails():
+    time, waves = run()
+    early = time < EN_FALL
+    waves["out"][early] -= 1e-3 * (EN_FALL - time[early]) / EN_FALL * 10
+    with pytest.raises(MeasurementError, match="still moves"):
+        figures(time, waves, PARAMS)
+
+
 def test_channel_not_running_before_power_down_fails():
     time, waves = run()
     waves["sink_b"][time < EN_FALL] = 0.0

@@ -23,10 +23,11 @@ output stage can still follow.
 |---|---|---|---|
 | `VDDA`, `VSSA` | supply | 3.0 to 3.6 V | analog rail and ground |
 | `VDDL` | supply | 1.62 to 1.98 V | logic rail, switch trees and decoder |
-| `VREF` | input | 1.2 V | draws about 8 uA into the first string |
+| `VREF` | input | 1.2 V | draws about 8 uA into the first string through the reference switch, open in power-down |
 | `CODE[9:0]` | input | VDDL logic | registered on the rising edge of `CLK` |
 | `CLK` | input | VDDL logic | one edge updates all three trees |
-| `RST_N` | input | VDDL logic | asynchronous, active low, selects code 0 |
+| `RST_N` | input | VDDL logic | asynchronous, active low, selects code 0 and powers the channel down, held low until VDDL reaches 1.62 V |
+| `EN` | input | VDDL logic | active high, low powers the channel down and the code is kept |
 | `OUT` | output | 0 to 1.2 V | drives 5 pF |
 
 One LSB is 1.2 V / 1024 = 1.172 mV.
@@ -113,6 +114,54 @@ corner, where the curve gives 65.69 dB at 10 kHz and 30.43 dB at 1 MHz.
 The linearity, settling and dots of the rejection plot are drawn by `doc/plots.py` from the run folders
 of the CI run of commit 6fe71d7. The settling plot shows the full-scale rise and fall at the four
 specification corners. The five jumps and the process skews are in the settling bench's figures only.
+
+## Power-down
+
+The channel runs while `EN` and `RST_N` are both high and VDDL is present. A kit and2 gate on the
+logic rail forms RUN from `EN` and `RST_N`, and `ladder_enable` shifts it to the analog rail as PD and
+PDB. In power-down the reference switch opens, so the foot holds every tap of the first string at 0 V
+and no tree junction is forward-biased whatever VDDL does. The bias core, its start-up trickle, the
+three sinks and the buffers stop, and OUT is held at VSSA by the output buffer's own output device and
+by a clamp on the logic rail. The decoder keeps its code through an `EN`-low power-down, and the
+output returns to it on wake.
+
+| State | `EN` | `RST_N` | VDDL | Channel | OUT |
+|---|---|---|---|---|---|
+| run | high | high | present | running | the code's level |
+| standby | low | high | present | powered down, code kept | VSSA |
+| reset | any | low | present | powered down, code 0 | VSSA |
+| logic rail missing | any | any | below 0.52 to 0.84 V | powered down | VSSA |
+
+`RST_N` must be held low until VDDL has reached 1.62 V. The decoder's flip-flops power up at an
+arbitrary code, and a channel released at once could wake at full scale. The co-simulation cannot
+show that state, because its bridge reads a reset while VDDL is at 0, so this rule rests on the
+argument and is not simulated. The level shifter asserts power-down when VDDL falls below 0.52 to
+0.84 V, depending on the corner, rather than near 1 V (see `doc/notes/enable-vddl-trip.md`). During a
+slow brown-out the tree junctions can therefore conduct between about 0.5 and 1 V of VDDL.
+
+| Parameter | Limit | Worst | Where |
+|---|---|---|---|
+| VDDA current in power-down | at most 100 nA at tt, 1 uA elsewhere | 4.51 nA (3.17 nA at tt) | ss_cold |
+| VREF current in power-down | at most 100 nA | 9.91 nA | sf_hot_high |
+| OUT's resistance to VSSA in power-down | at most 2 kohm | 4.70 ohm | ss_hot |
+| Wake at code 1023, EN rising to OUT within 0.5 LSB of its level before power-down | at most 20 us | 10.9 us | ss_cold |
+| OUT's overshoot on wake above that level | at most 10 mV | 0 mV | every corner |
+| Largest change of the three sink currents 20 us after EN rises | at most 10 % | 4e-9 % | ss_cold |
+| OUT's peak during a 10 us VDDA ramp, `EN` low, code 1023 registered | at most 10 mV | 3.73 mV | ss_cold |
+| OUT's peak with VDDL at 0 and VREF present | at most 10 mV | 0.0084 mV | sf_hot_high |
+| VREF current with VDDL at 0 | at most 100 nA | 9.43 nA | sf_hot_high |
+| OUT's peak while VDDL returns with `EN` high and `RST_N` low for 10 us | at most 10 mV | 0.0004 mV | sf_hot_high |
+| VDDA current at the end of that reset | at most 1 uA | 47.0 nA | ss_cold |
+| OUT's peak during a 1 ms VDDA ramp, `EN` low | at most 10 mV | 0.27 mV | ss_cold, its only corner |
+
+These rows are the project's own. The idle currents are averages over the last 2 us of a 25 us
+window with `EN` low, so the slowest nodes are still relaxing. The wake at ss_cold is made of the
+sinks back within 2 % in 0.38 us, each buffer's bias_n within 1 mV of its level in 11.1 us (18 pF of
+sink gate charged from about 2 uA) and OUT within 0.5 LSB in 10.9 us, because the loop closes before
+bias_n has quite finished. The reference switch adds 14 to 32 ohm to the top of the first string,
+about 0.2 LSB at full scale, and the zero code is unchanged.
+
+![A wake at code 1023 at the four specification corners](img/wake.png)
 
 ## Block figures
 
