@@ -12,7 +12,7 @@ large steps were worked on, in a reading of the CI runs and of a million-seed yi
 come from the review of that work, which repeated its CI run on a clean clone, ran the channel at
 corners outside the CI and crossing sets, and tried the dc route on the CI run's own decks. D1 to D4
 come from the third review of the plan, on power-down and power-on, worked by hand from the model
-cards with nothing simulated. W1 to W4 were found while the power-down was built. The last column
+cards with nothing simulated. W1 to W5 were found while the power-down was built. The last column
 names the bench or run that now covers the case.
 
 .. list-table::
@@ -389,3 +389,13 @@ names the bench or run that now covers the case.
      - The fall's final value is the output at the end of its window under the drift check, and
        the first window is 20 us, the wake's limit.
      - ``tests/test_settling.py``, ``doc/notes/settling-final-value.md``
+   * - W5
+     - The power-down switches moved the short model bench's buffer copies onto other mismatch
+       draws, and the offset row failed at ss_cold, sample 2 (0.525 mV). The design's sigma there
+       was about 0.46 mV, so the row had passed on a lucky draw, and with 64 copies an estimate
+       scatters by about 9 %.
+     - serious
+     - Each folding sink is two L=20 devices in series, the kit's longest, which halves its share.
+       A stronger bias_n branch (1.8 mirror units) keeps the wake within budget. Eight estimates
+       now lie at 0.29 to 0.405 mV.
+     - ``model_short`` row ``buffer_offset``, ``doc/notes/buffer-offset.md``

@@ -27,7 +27,7 @@ xmnf VDDA runb x VSSA sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 as=0.5 ad=0.5 ps=3 pd
 * Output clamp on the logic rail
 * It holds OUT at VSSA while RUN is low, even before VDDA rises. The buffers' own power-down switches
 * act only once VDDA is near a threshold, and until then OUT rose with VDDA by about 1 %.
-xmnc OUT runb VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 as=2.9 ad=2.9 ps=20.6 pd=20.6 $ 0.42 kohm at 1.62 V, ss_cold
+xmnc OUT runb VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 as=2.9 ad=2.9 ps=20.6 pd=20.6 $ 0.58 kohm at 1.62 V, ss_hot
 
 * Power-up with VDDL missing
 * Only the displacement current of this capacitor holds x up while a slow ramp is still below the

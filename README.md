@@ -9,10 +9,12 @@ small foot gives taps T0 to T32. Buffer A follows the even taps and buffer B the
 second string hangs between their outputs. At each coarse step only one buffer moves, two taps up,
 while the other holds, so the top code of one segment and the bottom code of the next sit on the same
 buffer and an offset difference between A and B can only tilt a segment. On odd segments B is the lower
-end, so the decoder reverses the fine code there.
+end, so the decoder reverses the fine code there. While EN or RST_N is low, or VDDL is missing, the
+channel is powered down: the reference switch opens, the bias and buffers stop, and OUT is held at
+VSSA.
 
 ```
- VREF --+-- ladder_string1 (32 x res_high_po, foot R/8, drawn) --+-- VSSA
+ TOP ---+-- ladder_string1 (32 x res_high_po, foot R/8, drawn) --+-- VSSA
         |  T0 T2 .. T32             T1 T3 .. T31
         |   |                         |
         |  ladder_tree_a 17:1       ladder_tree_b 16:1
@@ -24,6 +26,7 @@ end, so the decoder reverses the fine code there.
         |          ladder_tree_f 33:1 --> output buffer --> OUT (5 pF)
         |
  CODE[9:0], CLK, RST_N --> ladder_logic: kit buffers, ladder_decoder (SystemVerilog, d_cosim), kit buffers --> trees
+ EN, RST_N --> kit and2 --> RUN --> ladder_enable: level shifter to PD and PDB, reference switch VREF to TOP, OUT clamp
  ladder_bias: beta multiplier, start-up, three cascoded 5 uA sinks, one for each buffer
 ```
 

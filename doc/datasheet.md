@@ -82,9 +82,10 @@ shows as a negative step. The windows that this step reads drifted by at most 0.
 (ss_hot, code 511). The project holds each phase margin at 60 degrees on the schematic, so that the
 drawn buffer's parasitics can take some of it and still leave the specification's 55. The settling row is the slowest of seven steps: the full-scale rise, the fall to
 code 0, and five jumps across the scale (0 to 192, 192 to 800, 800 to 239, 239 to 784 and 784 to 192)
-in which both coarse buffers move, in both directions and both parities. The fall's final value is the
-run's operating point at code 0, and every other step must have stopped moving by the end of its
-window or the bench gives no figure. The full-scale rise at ss_cold is the slowest step (4.01 us),
+in which both coarse buffers move, in both directions and both parities. Each step's final value is
+the output at the end of its window, and every step must have stopped moving by then or the bench
+gives no figure. The run starts in reset, which powers the channel down, so the first window holds
+code 0 for 20 us while the channel wakes. The full-scale rise at ss_cold is the slowest step (4.01 us),
 ahead of the fall (3.82 us) and the slowest jump (3.11 us). The 14 pF Miller capacitor that restored
 the phase margin at the process skews slowed it from 3.41 us.
 
@@ -194,12 +195,26 @@ and temperature.
 | `ladder_string1` | unit resistance (kohm) | 4.70 | 5.22 | 5.50 | 4.15 |
 | `ladder_string1` | T0 with 1.2 V on the string (mV) | 4.669 | 4.669 | 4.669 | 4.669 |
 
+The enable cell's figures below are from `signoff sim signoff/ladder.toml enable --corner C` on
+commit 00481f2 (2026-12-21), with RUN from a bench source through 1 kohm and 300 fF on PD and PDB.
+
+| Block | Figure | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|---|
+| `ladder_enable` | reference switch, closed (ohm) | 18.8 | 22.9 | 32.2 | 18.0 |
+| `ladder_enable` | VREF leakage, switch open (nA) | 0.056 | 0.003 | 0.88 | 3.76 |
+| `ladder_enable` | OUT clamp (ohm) | 378 | 416 | 577 | 375 |
+| `ladder_enable` | VDDA current, run and power-down (nA) | 0.063, 0.021 | 0.053, 0.015 | 0.126, 0.058 | 1.05, 0.33 |
+| `ladder_enable` | RUN rising to PDB at half rail (ns) | 8.8 | 13.1 | 15.0 | 6.8 |
+| `ladder_enable` | RUN falling to PD at half rail (ns) | 301 | 932 | 550 | 157 |
+| `ladder_enable` | VDDL falling through 1 V to PD at half rail (ns) | 492 | 1271 | 844 | 294 |
+| `ladder_enable` | PDB's peak on a 10 us VDDA ramp, RUN low (mV) | 16.0 | 20.8 | 14.3 | 11.3 |
+
 The buffer's falling step to code 0 took 4.3 to 6.4 us with the first cut's compensation. The Miller
 capacitor now returns to the folding cascode's source, so at code 0 the first stage's node carries
 only the output gate (see `doc/notes/buffer-code-zero-tail.md`).
 
-The buffer has a 1000/4 input pair in weak inversion and folding sinks a fifth above the tail, for an
-offset within the error budget's 0.5 mV rms (see Model below and `doc/notes/buffer-offset.md`). Its
+The buffer has a 1000/4 input pair in weak inversion and folding sinks a fifth above the tail, each
+sink two 120/20 devices in series, for an offset within the error budget's 0.5 mV rms (see Model below and `doc/notes/buffer-offset.md`). Its
 output stage carries five mirror units and its Miller capacitor is 14 pF, which keep at least 62
 degrees of phase margin at every CI corner, the process skews included
 (`doc/notes/buffer-phase-margin.md`). The first buffer, with a 120/10 pair and 8 pF, slewed at

@@ -191,3 +191,40 @@ capacitor. The first cell
 leaves a residue of 0.06 LSB that has not decayed between 2 and 3 us, which the final cell does not
 show. The one large-signal effect we did find is the rising overshoot with equal sink and tail
 currents described above, which the sink margin brings down to 4.2 mV.
+
+## The power-down switches and a fresh draw
+
+Adding the power-down switches (all off in the run state) moved every later buffer copy of the short
+model bench onto other mismatch draws. The trial sign-off run of commit 4d9ef2b then gave 0.417 to
+0.525 mV over the eight estimates, and ss_cold sample 2 failed the 0.5 mV row. The same netlist with
+the previous buffer (ports added, no switches) gave 0.442 and 0.471 mV at ss_cold, where the CI run of
+6fe71d7 had shown 0.473 and 0.426, so the design's sigma at ss_cold was about 0.46 mV and the row had
+passed on a lucky draw. An estimate over 64 copies scatters by about 9 %, so every one of eight passes
+reliably only below about 0.42 mV.
+
+We split the offset at ss_cold from 64 separately instanced copies of each device, biased at its
+operating current (seed 1), and the gm ratios of one buffer's operating point.
+
+| Device | sigma of Vgs (mV) | gm against the pair | Share at the input (mV) |
+|---|---|---|---|
+| input pair, 1000/4 | 0.195 | 1 | 0.276 |
+| folding sink, 120/20 | 0.154 | 1.18 | 0.257 |
+| mirror load, 20/20 | 0.648 | 0.22 | 0.204 |
+| sum | | | 0.428 |
+
+The kit's g5v0d10v5 models stop at L = 20 um, so a longer sink is two devices in series. A wider
+single sink gains nothing (a 240/20 device showed 0.108 mV, but its gm rises by the same factor).
+
+| Attempt | Offset, eight estimates (mV) | Phase margin A at sf_hot (deg) | Wake at ss_cold (us) | Outcome |
+|---|---|---|---|---|
+| previous buffer, fresh draw | 0.417 to 0.525 | 62.2 | 10.9 | row failed |
+| stacked mirror load and stacked sinks, bias_n branch 1.8 units | 0.38 to 0.48 | 46.0 | | rejected, the mirror's pole fell onto the crossing |
+| stacked sinks, bias_n branch 1.2 units | 0.29 to 0.41 | 61.2 | about 13 | the wake slowed |
+| stacked sinks, bias_n branch 1.8 units | 0.29 to 0.405 | 61.2 | 9.9 | kept |
+
+With the sinks stacked, the composite needs a higher gate voltage, so it came on later in the bias_n
+ramp, and the tail meanwhile charged the folding nodes up to 1.6 V. A bias_n branch of 1.8 mirror units
+(the diode three quarters of a sink, so the sinks stay 20 % above the tail) charges the larger gate
+area faster. It costs about 5 uA a buffer, and the channel draws 249 uA at tt against 234 uA before.
+Every figure in the table is from `signoff sim` on the work tree of 2026-12-21 (`model_short` at the
+four corners under two samples, `stability` at sf_hot_high, `powerdown` at ss_cold).

@@ -43,3 +43,6 @@ inverted RUN, which is at VDDL whenever RUN is low and VDDL is present. It holds
 the ramp, and the peaks fell to 3.7 mV at ss_cold, 1.3 mV at tt and 0.37 mV at ff_hot, and to 0.27 mV
 on the 1 ms ramp at ss_cold. The tail switch and the PD capacitor were then left out. With VDDL
 missing the clamp is off, and the buffers' switches hold OUT on a VDDA that is already up.
+
+The folding sinks were later stacked for the offset, with a stronger bias_n branch (see
+`doc/notes/buffer-offset.md`). The wake at code 1023 and ss_cold is then 9.9 us.
