@@ -12,7 +12,7 @@ astimulus [rst_n_d clk_d code9_d code8_d code7_d code6_d code5_d code4_d code3_d
 .options reltol=1e-4 vntol=1e-6 abstol=1e-12 chgtol=1e-12 method=gear klu
 .control
 save v(out) v.xchannel.xcore.vsense_a#branch v.xchannel.xcore.vsense_b#branch v.xchannel.xcore.vsense_o#branch
-tran 100n 871u 0 500n
+tran 100n 884u 0 500n
 set wr_singlescale
 wrdata function.data v(out)
 echo "vref $&vref_ideal" > function.params

@@ -100,8 +100,8 @@ def sequences():
         upward = [32 * coarse + fine for fine in FINE_CARRY_CODES]
         function += upward + upward[::-1]
 
-    # The reset at the start holds the channel powered down, so the first window gives it the 20 us
-    # that a wake may take. The fall's window can show a settling time up to the 10 us limit. The other
+    # The reset at the start holds the channel powered down, so the first window of the settling and
+    # function sequences gives it the 20 us that a wake may take. The fall's window can show a settling time up to the 10 us limit. The other
     # windows only need to end on their final value, which the post script checks.
     settle = [(0, 20e-6), (1023, 12.5e-6), (0, 12.5e-6)] + [(code, 10e-6) for code in SETTLING_JUMPS]
     mid = [(0, 2e-6), (512, 248e-6)]
@@ -110,8 +110,8 @@ def sequences():
     return [
         ("linearity", ramp, "every code once, upward, 2 us a code, 12 us for a segment's first code and 20 us for codes 0 to 31"),
         ("logic", [(code, 200e-9) for code in range(1024)], "every code once, upward, 200 ns a code"),
-        ("function", [(code, 12e-6 if index < 3 else 5e-6) for index, code in enumerate(function)],
-         "full scale, all bits, every segment boundary and fine carry both ways, 5 us a code after the full-scale steps"),
+        ("function", [(code, 25e-6 if index == 0 else 12e-6 if index < 3 else 5e-6) for index, code in enumerate(function)],
+         "code 0 for 25 us, full scale, all bits, every segment boundary and fine carry both ways, 5 us a code after the full-scale steps"),
         ("settling", settle, "code 0 for 20 us, full-scale rise and fall, 12.5 us each, then jumps across the scale, 10 us each"),
         ("midscale", mid, "code 512 held"),
         ("supply", supply, "codes 0, 512 and 1023, 20 us each"),
