@@ -9,18 +9,18 @@ vreference reference 0 {vref}
 astimulus [rst_n_d clk_d code9_d code8_d code7_d code6_d code5_d code4_d code3_d code2_d code1_d code0_d] stimulus
 .model stimulus d_source input_file="$ROOT/benches/stimuli/powerdown.stim"
 
-* EN low from 15 to 45 us, 2 ns edges
-.param en_fall = 15u
-.param en_rise = 45u
+* EN low from 25 to 55 us, 2 ns edges
+.param en_fall = 25u
+.param en_rise = 55u
 .csparam en_fall_time = {en_fall}
 .csparam en_rise_time = {en_rise}
 ven en_s 0 pwl(0 {vddl} {en_fall} {vddl} {en_fall + 2n} 0 {en_rise} 0 {en_rise + 2n} {vddl})
 
-* 10 uA into OUT from 40 to 44 us, for its resistance to VSSA in power-down
+* 10 uA into OUT from 50 to 54 us, for its resistance to VSSA in power-down
 .param test_current = 10u
-.param idle_from = 38u
-.param idle_to = 40u
-.param test_to = 44u
+.param idle_from = 48u
+.param idle_to = 50u
+.param test_to = 54u
 .csparam test_level = {test_current}
 .csparam idle_start = {idle_from}
 .csparam idle_end = {idle_to}
@@ -36,7 +36,7 @@ itest 0 out pwl(0 0 {idle_to} 0 {idle_to + 10n} {test_current} {test_to} {test_c
 save v(out) i(vdda) i(vreference)
 + v.xchannel.xcore.vsense_a#branch v.xchannel.xcore.vsense_b#branch v.xchannel.xcore.vsense_o#branch
 + v(xchannel.xcore.xbuffer_a.bias_n) v(xchannel.xcore.xbuffer_b.bias_n) v(xchannel.xcore.xbuffer_o.bias_n)
-tran 20n 70u 0 50n
+tran 20n 80u 0 50n
 set wr_singlescale
 wrdata powerdown.data v(out) i(vdda) i(vreference)
 + v.xchannel.xcore.vsense_a#branch v.xchannel.xcore.vsense_b#branch v.xchannel.xcore.vsense_o#branch

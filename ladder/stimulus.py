@@ -106,7 +106,7 @@ def sequences():
     settle = [(0, 20e-6), (1023, 12.5e-6), (0, 12.5e-6)] + [(code, 10e-6) for code in SETTLING_JUMPS]
     mid = [(0, 2e-6), (512, 248e-6)]
     supply = [(0, 20e-6), (512, 20e-6), (1023, 20e-6)]
-    powerdown = [(1023, 69e-6)]
+    powerdown = [(1023, 79e-6)]
     return [
         ("linearity", ramp, "every code once, upward, 2 us a code, 12 us for a segment's first code and 20 us for codes 0 to 31"),
         ("logic", [(code, 200e-9) for code in range(1024)], "every code once, upward, 200 ns a code"),

@@ -58,12 +58,18 @@ xcc miller OUT sky130_fd_pr__cap_mim_m3_1 w=83.5 l=83.5 $ 14 pF against the wide
 * output stage's gate goes to VDDA as well, so the output device holds OUT at VSSA. With that gate
 * pulled to VSSA instead, the load came back within 0.3 us of a wake while the folding sinks were
 * still off, and OUT overshot to 2.3 V at code 0 (ss_cold).
+* The folding nodes go to VDDA. Left low, they took the output stage's gate charge through the
+* cascodes as soon as PD fell, the output device turned off while the load came back, and OUT jumped
+* by up to 258 mV on a wake at code 0 (ss_hot). High, they keep the cascodes off until the sinks are
+* biased.
 * OUT's own switch holds it while VDDA ramps up with the channel powered down. PD follows VDDA from
 * below 1 V, before the stage's gate can rise and kick OUT through the output device's overlap.
 * bias_n is pulled down. Left to its diode it decays only logarithmically, and the folding sinks copy
 * that discharge from VDDA through the mirror load, about 200 nA after 25 us at typical.
 xpdm IBIAS PDB VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 as=0.58 ad=0.58 ps=4.6 pd=4.6
 xpds stage1 PDB VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.6 pd=2.6
+xpdfl fold_left PDB VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.6 pd=2.6
+xpdfr fold_right PDB VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.6 pd=2.6
 xpdo OUT PD VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 as=1.16 ad=1.16 ps=8.6 pd=8.6
 xpdn bias_n PD VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.6 pd=2.6
 .ends

@@ -45,4 +45,20 @@ on the 1 ms ramp at ss_cold. The tail switch and the PD capacitor were then left
 missing the clamp is off, and the buffers' switches hold OUT on a VDDA that is already up.
 
 The folding sinks were later stacked for the offset, with a stronger bias_n branch (see
-`doc/notes/buffer-offset.md`). The wake at code 1023 and ss_cold is then 9.9 us.
+`doc/notes/buffer-offset.md`). The wake at code 1023 and ss_cold was then 9.9 us.
+
+## A second glitch on wake
+
+The wake plot of the CI run of commit 21cbcd6 showed OUT jumping to 0.25 to 0.75 V in the first
+microsecond of a wake at code 1023 before it fell back and rose to its level. The settling bench's
+wake from reset showed the same at code 0: 258 mV at ss_hot, 142 mV at sf_hot_low, 60 mV at
+sf_hot_high and 43 mV at ff_hot. Neither row saw it, because the wake's overshoot row compares with
+the level at code 1023. As PD falls, the cascode bias comes up within nanoseconds and the output
+stage's gate, held at VDDA, shares its charge with the folding nodes, which sit at 0 V with the
+Miller capacitor on one of them. The gate collapses, the output device turns off, and the load, back
+at full current, lifts OUT until the sinks are biased. With the folding nodes pulled to VDDA in
+power-down, the cascodes stay off until the sinks pull the nodes down, and OUT stays within 0.2 mV of
+VSSA until the loop takes over (settling bench at ss_hot and sf_hot_low, powerdown bench at ss_cold
+and ss_hot, work tree of 2026-12-21). The sinks must now discharge the Miller capacitor from VDDA, so
+the wake at code 1023 grew to 15.4 us at ss_cold and 11.5 us at tt. The power-down bench's EN now
+falls at 25 us, so that the wake from the reset at the start of the run has settled before it.
