@@ -93,6 +93,8 @@ def figures(folder, stimulus_path="benches/stimuli/settling.stim"):
         "settle_jump_us": max(jumps.values()),
         **jumps,
         "end_drift_max_lsb": max(drifts) / lsb,
+        # the reset at the start powers the channel down, so the first window is a wake at code 0
+        "reset_wake_peak_mv": 1e3 * float(np.max(value[time <= edges[1]])),
     }
 
 

@@ -151,6 +151,16 @@ def test_figures_from_a_run_folder(tmp_path):
     assert figures["settle_jump_192_800_us"] > figures["settle_jump_0_192_us"] + 0.2
 
 
+def test_glitch_during_the_wake_from_reset_shows(tmp_path):
+    edges, _ = write_run(tmp_path, "vref 1.2\n", fall_tau=0.7e-6)
+    table = np.loadtxt(tmp_path / "settling.data")
+    assert settling_figures(str(tmp_path), STIMULUS)["reset_wake_peak_mv"] == pytest.approx(1e3 * ZERO, rel=1e-9)
+    glitch = (table[:, 0] > 1e-6) & (table[:, 0] < 2e-6)
+    table[glitch, 1] = 0.258
+    np.savetxt(tmp_path / "settling.data", table)
+    assert settling_figures(str(tmp_path), STIMULUS)["reset_wake_peak_mv"] == pytest.approx(258, rel=1e-9)
+
+
 def test_slow_rise_sets_the_figure(tmp_path):
     _, codes = write_run(tmp_path, "vref 1.2\n", taus={1: 0.45e-6}, fall_tau=0.4e-6)
     figures = settling_figures(str(tmp_path), STIMULUS)
