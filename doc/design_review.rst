@@ -12,7 +12,7 @@ large steps were worked on, in a reading of the CI runs and of a million-seed yi
 come from the review of that work, which repeated its CI run on a clean clone, ran the channel at
 corners outside the CI and crossing sets, and tried the dc route on the CI run's own decks. D1 to D4
 come from the third review of the plan, on power-down and power-on, worked by hand from the model
-cards with nothing simulated. W1 to W5 were found while the power-down was built. The last column
+cards with nothing simulated. W1 to W6 were found while the power-down was built. The last column
 names the bench or run that now covers the case.
 
 .. list-table::
@@ -325,7 +325,7 @@ names the bench or run that now covers the case.
      - serious
      - The reference switch is an NMOS from the VREF pin to the string's top, its gate on PDB, and
        the foot holds every tap at 0 V in power-down. ``ladder_string1`` keeps its ports. The switch
-       is 14 to 32 ohm, about 0.2 LSB at full scale.
+       is 18 to 32 ohm at the four specification corners, about 0.2 LSB at full scale.
      - ``poweron`` rows ``poweron_unpowered_logic`` and ``poweron_unpowered_reference``,
        ``powerdown`` row ``pd_reference``
    * - D2
@@ -351,9 +351,12 @@ names the bench or run that now covers the case.
      - Each buffer's bias_n node carries about 18 pF of sink gate, charged by about 2 uA at ss_cold.
        Lowering the sinks' offset by area alone would push the wake past 20 us.
      - serious
-     - The offset came from sink length and a larger pair in the earlier work. The wake budget as
-       simulated at ss_cold is the sinks back in 0.4 us, bias_n within 1 mV in 11 us and OUT within
-       0.5 LSB in 10.9 us, against 20 us.
+     - The earlier offset work kept the sink area and enlarged the pair. When the offset row needed
+       more (W5), the sinks became two L=20 devices in series and the bias_n branch grew to 1.8
+       mirror units, so that bias_n still charges within the budget. In the CI run of commit
+       56fd7cf the wake at ss_cold is the sinks back in 0.39 us, bias_n within 1 mV in 15.4 us and
+       OUT within 0.5 LSB in 15.4 us, against 20 us, with the folding nodes discharged from VDDA
+       (W6).
      - ``powerdown`` row ``wake`` (``wake_sinks_us``, ``wake_bias_n_us`` printed beside it),
        ``model_short`` row ``buffer_offset``
    * - W1
@@ -396,6 +399,19 @@ names the bench or run that now covers the case.
        scatters by about 9 %.
      - serious
      - Each folding sink is two L=20 devices in series, the kit's longest, which halves its share.
-       A stronger bias_n branch (1.8 mirror units) keeps the wake within budget. Eight estimates
-       now lie at 0.29 to 0.405 mV.
+       A stronger bias_n branch (1.8 mirror units) keeps the wake within budget. In the CI run of
+       commit 56fd7cf the eight estimates lie at 0.36 to 0.44 mV.
      - ``model_short`` row ``buffer_offset``, ``doc/notes/buffer-offset.md``
+   * - W6
+     - On a wake the cascode bias came up within nanoseconds, and the output stage's gate, held at
+       VDDA, shared its charge with the folding nodes at 0 V and the Miller capacitor. The output
+       device turned off while the load was back, and OUT jumped by 258 mV on the wake from reset
+       at code 0 (ss_hot). The wake's overshoot row, at code 1023, could not see it.
+     - serious
+     - The folding nodes go to VDDA in power-down, so the cascodes stay off until the sinks pull
+       them down. The sinks must then discharge the Miller capacitor from VDDA, so the wake at code
+       1023 takes about 15 us at ss_cold, and a wake at code 0 at ss_cold has not reached the code's
+       level 25 us after the reset (OUT stays below it). A project row holds OUT's peak during the
+       wake from reset.
+     - ``settling`` row ``reset_wake_peak``, ``powerdown`` row ``wake``,
+       ``doc/notes/buffer-power-down.md``

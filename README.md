@@ -32,40 +32,54 @@ VSSA.
 
 ## Results
 
-All figures come from the CI run of commit 6fe71d7 on 2026-12-21: `.ci/run` in a clean clone with an
+All figures come from the CI run of commit 56fd7cf on 2026-12-21: `.ci/run` in a clean clone with an
 empty HOME and `CI=true`, pinned to four cores of this 8-core machine (`taskset -c 0-3`), in which
-`signoff run` ended SIGNOFF PASS on both configurations and pytest passed 189 tests. Every channel
+`signoff run` ended SIGNOFF PASS on both configurations and pytest passed 203 tests. Every channel
 bench simulates the drawn first string as Magic extracted it (capacitance only), and the other cells
 from their schematics with the kit's models. The model rows come from the Verilog-A model, on
 parameters from block runs in the same run or probed in the linearity bench's sweep. The rows run at
-six corners, the four of the specification and two process skews (slow NMOS, fast PMOS at 85 C with
+six corners, the four of the specification and two process skews (the kit's sf corner at 85 C with
 low passives, at 3.0 V and at 3.6 V), unless a row names its own. `signoff/pending` is empty.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
-| Function, worst settled error over the code sequence, typical | at most 14 LSB | 3.82 LSB | tt | schematic, extracted string |
-| Function, worst settled error over the code sequence | at most 14 LSB | 3.87 LSB | ss_cold | schematic, extracted string |
-| Function, smallest step between adjacent codes (project row) | at least 0.1 LSB | 0.982 LSB | ss_hot | schematic, extracted string |
-| DNL, least over all 1024 codes | at least -0.9 LSB | -0.085 LSB | ss_cold, sample 4 | schematic, extracted string |
-| INL, endpoint fit | at most 6 LSB | 1.74 LSB | ss_cold, sample 4 | schematic, extracted string |
-| Zero-code error | within 8 LSB | 4.05 LSB | ss_hot, sample 2 | schematic, extracted string |
-| Full-scale error | within 8 LSB | -1.91 LSB | ff_hot, sample 6 | schematic, extracted string |
-| INL, stretch | at most 3 LSB | 1.74 LSB | ss_cold, sample 4 | schematic, extracted string |
-| Settling to 0.5 LSB into 5 pF, worst of the full-scale rise and fall and five jumps across the scale | at most 10 us | 4.01 us | ss_cold, full-scale rise | schematic, extracted string |
-| The same under six mismatch samples (project row) | at most 10 us | 3.40 us | ss_hot, sample 6, fall to code 0 | schematic, extracted string |
+| Function, worst settled error over the code sequence, typical | at most 14 LSB | 3.75 LSB | tt | schematic, extracted string |
+| Function, worst settled error over the code sequence | at most 14 LSB | 3.84 LSB | ss_cold | schematic, extracted string |
+| Function, smallest step between adjacent codes (project row) | at least 0.1 LSB | 0.983 LSB | ss_hot | schematic, extracted string |
+| DNL, least over all 1024 codes | at least -0.9 LSB | -0.046 LSB | ss_cold, sample 2 | schematic, extracted string |
+| INL, endpoint fit | at most 6 LSB | 0.90 LSB | ss_cold, sample 2 | schematic, extracted string |
+| Zero-code error | within 8 LSB | 4.91 LSB | ss_cold, sample 5 | schematic, extracted string |
+| Full-scale error | within 8 LSB | -2.39 LSB | ff_hot, sample 6 | schematic, extracted string |
+| INL, stretch | at most 3 LSB | 0.90 LSB | ss_cold, sample 2 | schematic, extracted string |
+| Settling to 0.5 LSB into 5 pF, worst of the full-scale rise and fall and five jumps across the scale | at most 10 us | 4.04 us | ss_cold, full-scale rise | schematic, extracted string |
+| The same under six mismatch samples (project row) | at most 10 us | 3.59 us | ss_hot, sample 3, fall to code 0 | schematic, extracted string |
 | VDDA rejection at 10 kHz, code 512 | at least 50 dB | 65.7 dB | ss_hot | schematic, extracted string |
 | VDDA rejection at 1 MHz, code 512, stretch | at least 25 dB | 30.4 dB | ss_hot | schematic, extracted string |
-| Phase margin, buffer A, least of codes 0, 512 and 1023 | at least 55 deg | 62.2 deg | sf_hot_high, code 512 | schematic, extracted string |
-| Phase margin, buffer B, least of codes 32, 544 and 992 | at least 55 deg | 62.3 deg | sf_hot_high, code 544 | schematic, extracted string |
-| Phase margin, output buffer into 5 pF, least of codes 0, 512 and 1023 | at least 55 deg | 67.8 deg | sf_hot_low | schematic, extracted string |
-| The three phase margins again, room for the drawn buffer (project rows) | at least 60 deg | 62.2 deg | sf_hot_high, buffer A | schematic, extracted string |
-| Bias start-up after a 10 us rail ramp | at most 20 us | 7.97 us | ss_cold | schematic, extracted string |
-| VDDA current, reference excluded, largest of codes 0, 512 and 1023 | at most 300 uA | 234 uA | tt, code 0 | schematic, extracted string |
-| Model INL against transistors, block-run parameters, no mismatch | at most 0.5 LSB | 0.0036 LSB | tt | model against schematic, extracted string |
-| The same on parameters probed in the linearity sweep (project row) | at most 0.5 LSB | 0.051 LSB | tt, sample 6 | model against schematic, extracted string |
-| Model DNL on block-run parameters (project rows) | at least -0.9 LSB | -0.056 LSB | ss_cold, sample 1 | model |
-| Model INL on block-run parameters (project row) | at most 6 LSB | 0.63 LSB | tt, sample 2 | model |
-| Buffer offset, sigma over 64 copies (project row) | at most 0.5 mV | 0.473 mV | ss_cold, sample 1 | schematic |
+| Phase margin, buffer A, least of codes 0, 512 and 1023 | at least 55 deg | 61.2 deg | sf_hot_high, code 512 | schematic, extracted string |
+| Phase margin, buffer B, least of codes 32, 544 and 992 | at least 55 deg | 61.3 deg | sf_hot_high, code 544 | schematic, extracted string |
+| Phase margin, output buffer into 5 pF, least of codes 0, 512 and 1023 | at least 55 deg | 65.7 deg | sf_hot_low, code 1023 | schematic, extracted string |
+| The three phase margins again, room for the drawn buffer (project rows) | at least 60 deg | 61.2 deg | sf_hot_high, buffer A | schematic, extracted string |
+| Bias start-up after a 10 us rail ramp | at most 20 us | 7.98 us | ss_cold | schematic, extracted string |
+| VDDA current, reference excluded, largest of codes 0, 512 and 1023 | at most 300 uA | 249 uA | tt, code 0 | schematic, extracted string |
+| VDDA current in power-down, typical (project row) | at most 100 nA | 59.3 nA | tt | schematic, extracted string |
+| VDDA current in power-down (project row) | at most 1 uA | 85.5 nA | ss_cold | schematic, extracted string |
+| VREF current in power-down (project row) | at most 100 nA | 9.42 nA | sf_hot_low | schematic, extracted string |
+| OUT's resistance to VSSA in power-down (project row) | at most 2 kohm | 4.70 ohm | ss_hot | schematic, extracted string |
+| Wake, EN rising to OUT within 0.5 LSB of its level at code 1023 before EN fell (project row) | at most 20 us | 15.4 us | ss_cold | schematic, extracted string |
+| OUT's overshoot on that wake (project row) | at most 10 mV | 4.45 mV | sf_hot_low | schematic, extracted string |
+| OUT's peak during the wake from reset at code 0 (project row) | at most 10 mV | 4.44 mV | sf_hot_low | schematic, extracted string |
+| Sink currents 20 us after EN rises, largest change (project row) | at most 10 % | 2e-9 % | sf_hot_high | schematic, extracted string |
+| OUT's peak during a 10 us VDDA ramp with EN low (project row) | at most 10 mV | 3.52 mV | ss_cold | schematic, extracted string |
+| OUT's peak with VDDL at 0 and VREF present (project row) | at most 10 mV | 0.0083 mV | sf_hot_high | schematic, extracted string |
+| VREF current with VDDL at 0 (project row) | at most 100 nA | 9.38 nA | sf_hot_high | schematic, extracted string |
+| OUT's peak while VDDL returns with EN high and RST_N low for 10 us (project row) | at most 10 mV | 0.0003 mV | ss_cold | schematic, extracted string |
+| VDDA current at the end of that reset (project row) | at most 1 uA | 1.35 nA | sf_hot_high | schematic, extracted string |
+| OUT's peak during a 1 ms VDDA ramp with EN low (project row) | at most 10 mV | 0.26 mV | ss_cold, its only corner | schematic, extracted string |
+| Model INL against transistors, block-run parameters, no mismatch | at most 0.5 LSB | 0.0050 LSB | tt | model against schematic, extracted string |
+| The same on parameters probed in the linearity sweep (project row) | at most 0.5 LSB | 0.063 LSB | tt, sample 4 | model against schematic, extracted string |
+| Model DNL on block-run parameters (project rows) | at least -0.9 LSB | -0.081 LSB | ss_cold, sample 1 | model |
+| Model INL on block-run parameters (project row) | at most 6 LSB | 1.21 LSB | ss_cold, sample 1 | model |
+| Buffer offset, sigma over 64 copies (project row) | at most 0.5 mV | 0.440 mV | ss_cold, sample 2 | schematic |
 | First string alone, largest tap error against its endpoint fit, every corner | at most 6 LSB | 0.276 LSB | ss_hot, sample 5 | extracted layout |
 | Decoder bench mismatches | 0 | 0 | Icarus | RTL |
 | Decoder outputs unknown after reset | 0 | 0 | Icarus | RTL |
@@ -74,24 +88,25 @@ low passives, at 3.0 V and at 3.6 V), unless a row names its own. `signoff/pendi
 | Routed decoder, detailed-route violations | 0 | 0 | | routed layout |
 
 Every linearity row holds over six fixed-seed mismatch samples at each of the four specification
-corners, and the model rows over two at each of them. The linearity core deck no longer holds the kit
-buffers, which came ahead of the core in the netlist, so each sample now draws the core's mismatch
-differently and the samples are not the draws of earlier runs. Sample 4 puts buffer A 1.66 mV below
-B at ss_cold (probed in the sweep), the largest difference of the six and about 2.5 times the rms of
-a difference, so its INL is 1.3 to 1.7 LSB at every corner. The model on that sample's probed
-parameters lies within 0.035 LSB of it at ss_cold. The linearity bench's largest end-of-window
-drift was 0.014 LSB (ss_cold, sample 2), and the function bench's largest drift in the windows that
-its step row reads was 0.095 LSB (ss_hot, code 511). All five planted faults fail their rows: a tap
-swap in `ladder_tree_b` (`function_typical`), swapped SF3 and SF4 select buffers
-(`function_step_typical`), two adjacent units of `ladder_string2` on one tap (`model_dnl_typical`), a
-decoder without the fine reversal (`decoder_failures`) and a metal short across one unit of the drawn
-string (LVS). The two circuit faults that the function bench catches stay on it, because it is the
-shortest bench whose row they fail: the settling, rejection and stability benches read no level
-against its code, and the linearity bench no longer runs the kit's select buffers. Over 1,000,000
-model seeds at tt and at ss_cold no seed lost monotonicity or came within 1.6 LSB of the zero-code or
-full-scale limit, and the worst DNL was -0.122 LSB (`make yield` on commit 9fbb3c0, see the
-datasheet). The datasheet, `doc/datasheet.md`, has the ranges over corners, the model and yield
-figures, the block figures, the crossing corners and skews, and the main curves.
+corners, and the model rows over two at each of them. The power-down cells and the stacked sinks added
+devices ahead of others in the netlists, so every sample draws differently from earlier runs. Sample 2
+puts buffer A 0.69 mV below B at ss_cold (probed in the sweep), the largest difference of the six, and
+its INL is 0.90 LSB. The model on that sample's probed parameters lies within 0.042 LSB of it. The
+linearity bench's largest end-of-window drift was 0.013 LSB (ss_cold, sample 5), and the function
+bench's largest drift in the windows that its step row reads was 0.087 LSB (ss_hot, code 511). The
+function bench's first window, code 0 while the channel wakes from the reset at the start of the run,
+was still rising by 3.7 LSB at its end at ss_cold, below the code's level (see the datasheet's
+power-down section). All five planted faults fail their rows: a tap swap in `ladder_tree_b`
+(`function_typical`), swapped SF3 and SF4 select buffers (`function_step_typical`), two adjacent units
+of `ladder_string2` on one tap (`model_dnl_typical`), a decoder without the fine reversal
+(`decoder_failures`) and a metal short across one unit of the drawn string (LVS). The two circuit
+faults that the function bench catches stay on it, because it is the shortest bench whose row they
+fail: the settling, rejection and stability benches read no level against its code, and the linearity
+bench no longer runs the kit's select buffers. Over 1,000,000 model seeds at tt and at ss_cold no seed
+lost monotonicity or came within 1.6 LSB of the zero-code or full-scale limit, and the worst DNL was
+-0.122 LSB (`make yield` on commit 9fbb3c0, with the buffer before the power-down work, see the
+datasheet). The datasheet, `doc/datasheet.md`, has the ranges over corners, the power-down figures,
+the model and yield figures, the block figures, the crossing corners and skews, and the main curves.
 
 ## Blocks
 
@@ -177,10 +192,10 @@ signed off. SIGNOFF OPEN means that everything that failed is on the pending lis
 CI has two hours, and a later host may have only 2 cores, so the measure is a wall time under a
 fixed share of this machine: the CI run in a clean clone, pinned to four cores (`taskset -c 0-3 bash
 .ci/run`, empty HOME, `CI=true`, nothing else running), must end within 50 minutes, which leaves a
-2-core host about 100 of its 120. The CI run of commit 6fe71d7 on 2026-12-21 ended in 18 minutes
-0 seconds. All its processes together used 66.6 minutes of CPU time (user and system), which includes
-the package installs, pytest, Magic, the decoder's flow and the sign-off command's own work besides
-the simulations.
+2-core host about 100 of its 120. The CI run of commit 56fd7cf on 2026-12-21 ended in 19 minutes
+58 seconds. All its processes together used 75.0 minutes of CPU time (user and system), which
+includes the package installs, pytest, Magic, the decoder's flow and the sign-off command's own work
+besides the simulations.
 
 The table gives each bench's runs from the first to the last file written in each run folder
 (`python3 doc/run_time.py build/signoff/ladder` on that run), with four runs side by side. A run is
@@ -189,35 +204,33 @@ all spans. The drawn string's own configuration added 24 runs of about 0.5 s.
 
 | Bench | Runs | Seconds a run | Minutes in all | Share |
 |---|---|---|---|---|
-| `linearity` | 24 | 40 to 82, 62 on average | 24.7 | 37.0 % |
-| `function` | 6 | 145 to 197, 172 on average | 17.2 | 25.7 % |
-| `settling` | 12 | 26 to 30, 28 on average | 5.5 | 8.3 % |
-| `stability` | 6, one deck a code | 44 to 49, 46 on average | 4.6 | 6.9 % |
-| `psrr` | 6 | 31 to 34, 33 on average | 3.3 | 4.9 % |
-| `model_short` | 8 | 23 to 26, 24 on average | 3.2 | 4.8 % |
-| `function`, fault `tree_b_tap_swap` | 1 | 95 | 1.6 | 2.4 % |
-| `function`, fault `select_sf_swap` | 1 | 90 | 1.5 | 2.2 % |
-| `startup` | 6 | 12 to 17, 14 on average | 1.4 | 2.1 % |
-| `model` | 1 | 76 | 1.3 | 1.9 % |
-| `model_short`, fault `string2_repeat` | 2 | 24 to 49, 36 on average | 1.2 | 1.8 % |
-| `flow` | 1 | 69 on two threads | 1.1 | 1.7 % |
-| `supply` | 1 | 8 | 0.1 | 0.2 % |
-| `decoder` and fault `decoder_no_reversal` | 2 | below 1 | 0.0 | 0.0 % |
-| all | 77 | | 66.7 | 100 % |
+| `linearity` | 24 | 48 to 71, 61 on average | 24.4 | 32.6 % |
+| `function` | 6 | 109 to 120, 116 on average | 11.6 | 15.4 % |
+| `settling` | 12 | 37 to 47, 42 on average | 8.3 | 11.1 % |
+| `stability` | 6 | 55 to 64, 60 on average | 6.0 | 8.0 % |
+| `model_short` | 8 | 39 to 41, 40 on average | 5.3 | 7.1 % |
+| `psrr` | 6 | 42 to 51, 47 on average | 4.7 | 6.3 % |
+| `powerdown` | 6 | 28 to 35, 31 on average | 3.1 | 4.1 % |
+| `model_short`, fault `string2_repeat` | 2 | 38 to 77, 58 on average | 1.9 | 2.6 % |
+| `function`, fault `select_sf_swap` | 1 | 112 to 112, 112 on average | 1.9 | 2.5 % |
+| `function`, fault `tree_b_tap_swap` | 1 | 110 to 110, 110 on average | 1.8 | 2.5 % |
+| `startup` | 6 | 17 to 19, 18 on average | 1.8 | 2.4 % |
+| `model` | 1 | 92 to 92, 92 on average | 1.5 | 2.0 % |
+| `flow` | 1 | 77 to 77, 77 on average | 1.3 | 1.7 % |
+| `poweron` | 6 | 9 to 11, 10 on average | 1.0 | 1.3 % |
+| `supply` | 1 | 12 to 12, 12 on average | 0.2 | 0.3 % |
+| `poweron_slow` | 1 | 9 to 9, 9 on average | 0.2 | 0.2 % |
+| `decoder`, fault `decoder_no_reversal` | 1 | 0 to 0, 0 on average | 0.0 | 0.0 % |
+| `decoder` | 1 | 0 to 0, 0 on average | 0.0 | 0.0 % |
+| all | 90 | | 75.0 | 100 % |
 
-The function runs of the configuration took 145 to 197 s, and the same bench's two fault runs 90 and
-95 s later in the run, so the pinned cores did not run at one speed throughout. The
-two process skews added two runs each of the function, settling, rejection, stability and start-up
-benches, about 10 minutes of the sum. The linearity bench reads the decoder without the kit buffers
-and drives the core's select pins from sources (`doc/notes/linearity-select-drive.md`). Run side by
-side at tt without mismatch in two clean clones, it took 78.5 s of CPU time against 125.6 s for the
-bench of commit 56edf8a, a ratio of 0.63, with every code within 0.0002 LSB of that bench at tt and at
-ss_cold. Every command bench's time-out is at least three times its slowest run here: `linearity` and
-`model` 20 minutes, `stability` 10, `model_short` 5 and `flow` 30.
-
-This machine's speed varies from day to day and with its load. The CI run of commit 5112807 took
-30 minutes 33 seconds on all eight cores and 196.4 CPU minutes, and a review host ran the same tree in
-143, so the figures above hold for this host on this day only.
+The three power-down benches take 5.6 % of the sum. Every channel bench now starts with a wake from
+the reset, which lengthened the settling bench's first window from 5 to 20 us and the function
+bench's from 12 to 25 us. The same host ran the stability bench of commit 6fe71d7 in 98 s at tt on one
+core on this day, against 46 s in that commit's own CI run, so this host's speed varies by about two
+times between days, and the figures above hold for this host on this day only. Every command bench's
+time-out is at least three times its slowest run here: `linearity` and `model` 20 minutes,
+`stability` 10, `model_short` 5 and `flow` 30.
 
 `make linearity-transient` ran on 2026-12-21 on commit c22d26e, with the bench's new select drive.
 The whole channel's transient and the linearity bench agreed within 0.0038 LSB at every code (code

@@ -49,7 +49,7 @@ without a corner list of its own runs at all six.
 
 ## Characteristics
 
-The figures come from the CI run of commit 6fe71d7 on 2026-12-21, pinned to four cores, which ended
+The figures come from the CI run of commit 56fd7cf on 2026-12-21, pinned to four cores, which ended
 SIGNOFF PASS. Every channel bench simulates the drawn first string as Magic extracted it (capacitance
 only) and the other cells from their schematics with the kit's models, so each figure below is from
 the schematic with the extracted first string. Linearity rows hold over six fixed-seed mismatch
@@ -57,51 +57,51 @@ samples at each of the four specification corners, and the other rows run at all
 
 | Parameter | Limit | Worst | Where | Range over corners and samples |
 |---|---|---|---|---|
-| DNL, least over 1024 codes | at least -0.9 LSB | -0.085 LSB | ss_cold, sample 4 | -0.085 to -0.041 LSB |
-| INL, endpoint fit | within 6 LSB | 1.74 LSB | ss_cold, sample 4 | 0.35 to 1.74 LSB |
-| Zero-code error | within 8 LSB | 4.05 LSB | ss_hot, sample 2 | 2.96 to 4.05 LSB |
-| Full-scale error | within 8 LSB | -1.91 LSB | ff_hot, sample 6 | -1.91 to -0.61 LSB |
-| Settling into 5 pF to 0.5 LSB, worst of seven steps | at most 10 us | 4.01 us | ss_cold, full-scale rise | 2.02 to 4.01 us |
-| The same under six mismatch samples at ss_hot | at most 10 us | 3.40 us | sample 6, fall to code 0 | 3.13 to 3.40 us |
-| Rejection of VDDA at 10 kHz, code 512 | at least 50 dB | 65.7 dB | ss_hot | 65.7 to 74.9 dB |
-| Rejection of VDDA at 1 MHz, code 512 (stretch) | at least 25 dB | 30.4 dB | ss_hot | 30.4 to 32.7 dB |
-| Phase margin of buffer A, codes 0, 512 and 1023 | at least 55 deg (60 on the schematic) | 62.2 deg | sf_hot_high, code 512 | 62.2 to 71.5 deg |
-| Phase margin of buffer B, codes 32, 544 and 992 | at least 55 deg (60 on the schematic) | 62.3 deg | sf_hot_high, code 544 | 62.3 to 71.7 deg |
-| Phase margin of the output buffer, 5 pF, codes 0, 512 and 1023 | at least 55 deg (60 on the schematic) | 67.8 deg | sf_hot_low, code 1023 | 67.8 to 80.7 deg |
-| Bias start-up after a 10 us rail ramp | at most 20 us | 7.97 us | ss_cold | 5.81 to 7.97 us |
-| VDDA current, reference excluded, codes 0, 512 and 1023 | at most 300 uA | 234 uA | tt, code 0 | 230 to 234 uA |
-| Worst settled error over the function sequence | at most 14 LSB | 3.87 LSB | ss_cold | 3.78 to 3.87 LSB |
-| Smallest step between adjacent codes of the function sequence | at least 0.1 LSB | 0.982 LSB | ss_hot | 0.982 to 0.994 LSB |
+| DNL, least over 1024 codes | at least -0.9 LSB | -0.046 LSB | ss_cold, sample 2 | -0.046 to -0.021 LSB |
+| INL, endpoint fit | within 6 LSB | 0.90 LSB | ss_cold, sample 2 | 0.19 to 0.90 LSB |
+| Zero-code error | within 8 LSB | 4.91 LSB | ss_cold, sample 5 | 3.09 to 4.91 LSB |
+| Full-scale error | within 8 LSB | -2.39 LSB | ff_hot, sample 6 | -2.39 to 0.13 LSB |
+| Settling into 5 pF to 0.5 LSB, worst of seven steps | at most 10 us | 4.04 us | ss_cold, full-scale rise | 1.99 to 4.04 us |
+| The same under six mismatch samples at ss_hot | at most 10 us | 3.59 us | sample 3, fall to code 0 | 3.24 to 3.59 us |
+| Rejection of VDDA at 10 kHz, code 512 | at least 50 dB | 65.7 dB | ss_hot | 65.7 to 72.9 dB |
+| Rejection of VDDA at 1 MHz, code 512 (stretch) | at least 25 dB | 30.4 dB | ss_hot | 30.4 to 32.8 dB |
+| Phase margin of buffer A, codes 0, 512 and 1023 | at least 55 deg (60 on the schematic) | 61.2 deg | sf_hot_high, code 512 | 61.2 to 71.3 deg |
+| Phase margin of buffer B, codes 32, 544 and 992 | at least 55 deg (60 on the schematic) | 61.3 deg | sf_hot_high, code 544 | 61.3 to 71.4 deg |
+| Phase margin of the output buffer, 5 pF, codes 0, 512 and 1023 | at least 55 deg (60 on the schematic) | 65.7 deg | sf_hot_low, code 1023 | 65.7 to 79.5 deg |
+| Bias start-up after a 10 us rail ramp | at most 20 us | 7.98 us | ss_cold | 5.82 to 7.98 us |
+| VDDA current, reference excluded, codes 0, 512 and 1023 | at most 300 uA | 249 uA | tt, code 0 | 246 to 249 uA |
+| Worst settled error over the function sequence | at most 14 LSB | 3.84 LSB | ss_cold | 3.64 to 3.84 LSB |
+| Smallest step between adjacent codes of the function sequence | at least 0.1 LSB | 0.983 LSB | ss_hot | 0.983 to 0.994 LSB |
 | First string alone, largest tap error against its endpoint fit | at most 6 LSB | 0.276 LSB | ss_hot, sample 5 | 0.142 to 0.276 LSB |
 
 The last row is the drawn string on its own, from `signoff/string1.toml`, at every corner under six
 samples. Each buffer's phase margin is the least over three codes, with its real load: A with the
 output buffer's gate on F0, and B with it on F32. The function sequence holds an adjacent pair at every
 carry of the fine code, in an even and an odd segment and in both directions, so a swapped select line
-shows as a negative step. The windows that this step reads drifted by at most 0.095 LSB at their ends
+shows as a negative step. The windows that this step reads drifted by at most 0.087 LSB at their ends
 (ss_hot, code 511). The project holds each phase margin at 60 degrees on the schematic, so that the
 drawn buffer's parasitics can take some of it and still leave the specification's 55. The settling row is the slowest of seven steps: the full-scale rise, the fall to
 code 0, and five jumps across the scale (0 to 192, 192 to 800, 800 to 239, 239 to 784 and 784 to 192)
 in which both coarse buffers move, in both directions and both parities. Each step's final value is
 the output at the end of its window, and every step must have stopped moving by then or the bench
 gives no figure. The run starts in reset, which powers the channel down, so the first window holds
-code 0 for 20 us while the channel wakes. The full-scale rise at ss_cold is the slowest step (4.01 us),
-ahead of the fall (3.82 us) and the slowest jump (3.11 us). The 14 pF Miller capacitor that restored
+code 0 for 20 us while the channel wakes. The full-scale rise at ss_cold is the slowest step (4.04 us),
+ahead of the fall (3.84 us) and the slowest jump (3.08 us). The 14 pF Miller capacitor that restored
 the phase margin at the process skews slowed it from 3.41 us.
 
 The linearity figures are read at the settled end of each code's window in a transient of the analog
 core, with the select levels that a co-simulation of the decoder's logic gave at that code. The first
 point of that transient is an operating point at code 0, and it agreed with the code-0 sample within
-0.000005 LSB in every run. The largest end-of-window drift over the 24 runs was 0.014 LSB (ss_cold,
-sample 2). The select levels come from the decoder co-simulated alone, and the core's select pins are
+0.000005 LSB in every run. The largest end-of-window drift over the 24 runs was 0.013 LSB (ss_cold,
+sample 5). The select levels come from the decoder co-simulated alone, and the core's select pins are
 driven from sources at those levels, because the kit buffers between them settle at a rail.
 
 ![INL and DNL at the worst of 24 runs, with the model on that run's probed parameters](img/linearity.png)
 
-The worst INL of the 24 linearity runs is at ss_cold, sample 4 (1.74 LSB), where the sweep probed
-buffer A 1.66 mV below B. The segments tilt in alternate directions, as the leapfrog intends, and the
-DNL stays above -0.09 LSB. The model, run on the taps and buffer levels probed in the same sweep, lies
-on the transistors' curve to within 0.035 LSB there.
+The worst INL of the 24 linearity runs is at ss_cold, sample 2 (0.90 LSB), where the sweep probed
+buffer A 0.69 mV below B. The segments tilt in alternate directions, as the leapfrog intends, and the
+DNL stays above -0.05 LSB. The model, run on the taps and buffer levels probed in the same sweep, lies
+on the transistors' curve to within 0.042 LSB there.
 
 ![Full-scale rise and fall at the four corners](img/settling.png)
 
@@ -112,8 +112,9 @@ buffers (`make psrr-curve`, on commit 8a36668 with only documents changed), and 
 channel's transient bench with a 50 mV tone on VDDA. They agree within 0.01 dB at ss_hot, the worst
 corner, where the curve gives 65.69 dB at 10 kHz and 30.43 dB at 1 MHz.
 
-The linearity, settling and dots of the rejection plot are drawn by `doc/plots.py` from the run folders
-of the CI run of commit 6fe71d7. The settling plot shows the full-scale rise and fall at the four
+The linearity, settling and wake plots are drawn by `doc/plots.py` from the run folders of the CI run
+of commit 56fd7cf, and the dots of the rejection plot from those of commit 6fe71d7, whose rejection
+figures the later runs repeat within 0.03 dB at ss_hot. The settling plot shows the full-scale rise and fall at the four
 specification corners. The five jumps and the process skews are in the settling bench's figures only.
 
 ## Power-down
@@ -142,25 +143,32 @@ slow brown-out the tree junctions can therefore conduct between about 0.5 and 1 
 
 | Parameter | Limit | Worst | Where |
 |---|---|---|---|
-| VDDA current in power-down | at most 100 nA at tt, 1 uA elsewhere | 4.51 nA (3.17 nA at tt) | ss_cold |
-| VREF current in power-down | at most 100 nA | 9.91 nA | sf_hot_high |
+| VDDA current in power-down | at most 100 nA at tt, 1 uA elsewhere | 85.5 nA (59.3 nA at tt) | ss_cold |
+| VREF current in power-down | at most 100 nA | 9.42 nA | sf_hot_low |
 | OUT's resistance to VSSA in power-down | at most 2 kohm | 4.70 ohm | ss_hot |
-| Wake at code 1023, EN rising to OUT within 0.5 LSB of its level before power-down | at most 20 us | 10.9 us | ss_cold |
-| OUT's overshoot on wake above that level | at most 10 mV | 0 mV | every corner |
-| Largest change of the three sink currents 20 us after EN rises | at most 10 % | 4e-9 % | ss_cold |
-| OUT's peak during a 10 us VDDA ramp, `EN` low, code 1023 registered | at most 10 mV | 3.73 mV | ss_cold |
-| OUT's peak with VDDL at 0 and VREF present | at most 10 mV | 0.0084 mV | sf_hot_high |
-| VREF current with VDDL at 0 | at most 100 nA | 9.43 nA | sf_hot_high |
-| OUT's peak while VDDL returns with `EN` high and `RST_N` low for 10 us | at most 10 mV | 0.0004 mV | sf_hot_high |
-| VDDA current at the end of that reset | at most 1 uA | 47.0 nA | ss_cold |
-| OUT's peak during a 1 ms VDDA ramp, `EN` low | at most 10 mV | 0.27 mV | ss_cold, its only corner |
+| Wake at code 1023, EN rising to OUT within 0.5 LSB of its level before power-down | at most 20 us | 15.4 us | ss_cold |
+| OUT's overshoot on that wake above that level | at most 10 mV | 4.45 mV | sf_hot_low |
+| OUT's peak during the wake from reset at code 0 | at most 10 mV | 4.44 mV | sf_hot_low |
+| Largest change of the three sink currents 20 us after EN rises | at most 10 % | 2e-9 % | sf_hot_high |
+| OUT's peak during a 10 us VDDA ramp, `EN` low, code 1023 registered | at most 10 mV | 3.52 mV | ss_cold |
+| OUT's peak with VDDL at 0 and VREF present | at most 10 mV | 0.0083 mV | sf_hot_high |
+| VREF current with VDDL at 0 | at most 100 nA | 9.38 nA | sf_hot_high |
+| OUT's peak while VDDL returns with `EN` high and `RST_N` low for 10 us | at most 10 mV | 0.0003 mV | ss_cold |
+| VDDA current at the end of that reset | at most 1 uA | 1.35 nA | sf_hot_high |
+| OUT's peak during a 1 ms VDDA ramp, `EN` low | at most 10 mV | 0.26 mV | ss_cold, its only corner |
 
-These rows are the project's own. The idle currents are averages over the last 2 us of a 25 us
-window with `EN` low, so the slowest nodes are still relaxing. The wake at ss_cold is made of the
-sinks back within 2 % in 0.38 us, each buffer's bias_n within 1 mV of its level in 11.1 us (18 pF of
-sink gate charged from about 2 uA) and OUT within 0.5 LSB in 10.9 us, because the loop closes before
-bias_n has quite finished. The reference switch adds 14 to 32 ohm to the top of the first string,
-about 0.2 LSB at full scale, and the zero code is unchanged.
+These rows are the project's own, from the CI run of commit 56fd7cf. The idle currents are averages
+over the last 2 us of a 25 us window with `EN` low, so the slowest nodes are still relaxing. The wake
+at ss_cold is made of the sinks back within 2 % in 0.39 us, each buffer's bias_n within 1 mV of its
+level in 15.4 us (the stacked sink gates charged from 1.8 mirror units, about 7 uA) and OUT within
+0.5 LSB in
+15.4 us. The folding nodes start from VDDA, so that no glitch reaches OUT, and the sinks must first
+discharge the Miller capacitor from there (see `doc/notes/buffer-power-down.md`). At typical the wake
+takes 11.5 us. A wake at code 0 is slower, because the output stage near ground has the least gain.
+At ss_cold OUT had not reached the code-0 level 25 us after the reset at the start of the function
+bench, where it stayed 3.7 LSB below it and rising, so a pump woken at code 0 sees its drive rise from
+0 V over more than 20 us. The reference switch adds 18 to 32 ohm to the top of the first string, about
+0.2 LSB at full scale, and the zero code is unchanged.
 
 ![A wake at code 1023 at the four specification corners](img/wake.png)
 
@@ -347,28 +355,29 @@ terms that the locked row cannot see.
 
 | Figure | Limit | Worst | Where | Range |
 |---|---|---|---|---|
-| Model INL against transistors, block-run parameters | at most 0.5 LSB | 0.0036 LSB | tt | |
-| Model INL against transistors, probed parameters, typical (project row) | at most 0.5 LSB | 0.051 LSB | tt, sample 6 | 0.038 to 0.051 LSB |
-| The same at the other corners, printed | | 0.122 LSB | ff_hot, sample 6 | 0.030 to 0.122 LSB |
-| Model DNL, block-run parameters (project rows) | at least -0.9 LSB | -0.056 LSB | ss_cold, sample 1 | -0.056 to -0.048 LSB |
-| Model INL, block-run parameters (project row) | at most 6 LSB | 0.63 LSB | tt, sample 2 | 0.31 to 0.63 LSB |
-| Buffer offset, sigma over 64 copies (project row) | at most 0.5 mV | 0.473 mV | ss_cold, sample 1 | 0.363 to 0.473 mV |
+| Model INL against transistors, block-run parameters | at most 0.5 LSB | 0.0050 LSB | tt | |
+| Model INL against transistors, probed parameters, typical (project row) | at most 0.5 LSB | 0.063 LSB | tt, sample 4 | 0.053 to 0.063 LSB |
+| The same at the other corners, printed | | 0.203 LSB | ff_hot, sample 4 | 0.034 to 0.203 LSB |
+| Model DNL, block-run parameters (project rows) | at least -0.9 LSB | -0.081 LSB | ss_cold, sample 1 | -0.081 to -0.061 LSB |
+| Model INL, block-run parameters (project row) | at most 6 LSB | 1.21 LSB | ss_cold, sample 1 | 0.85 to 1.21 LSB |
+| Buffer offset, sigma over 64 copies (project row) | at most 0.5 mV | 0.440 mV | ss_cold, sample 2 | 0.360 to 0.440 mV |
 
-These are from the CI run of commit 6fe71d7. The model's floor now follows the transistors near
-ground, which brought the locked agreement from 0.035 to 0.0036 LSB. The probed difference is largest
+These are from the CI run of commit 56fd7cf. The model's floor follows the transistors near ground,
+which brought the locked agreement from 0.035 to 0.0036 LSB when it was added (0.0050 LSB now). The probed difference is largest
 in the first segment, where the probed parameters fit each buffer with a straight line alone.
 The short model bench measured these spreads under two fixed-seed samples at each corner:
 
 | Spread | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| first-string unit, sigma (%) | 0.223, 0.203 | 0.223, 0.204 | 0.221, 0.202 | 0.222, 0.203 |
-| second-string unit, sigma (%) | 1.41, 1.34 | 1.41, 1.34 | 1.39, 1.31 | 1.40, 1.33 |
-| buffer offset, sigma (mV) | 0.429, 0.388 | 0.473, 0.426 | 0.439, 0.398 | 0.397, 0.363 |
-| buffer offset, mean (mV) | -0.13, -0.19 | -0.10, -0.16 | -0.15, -0.20 | -0.25, -0.30 |
+| first-string unit, sigma (%) | 0.219, 0.205 | 0.219, 0.205 | 0.217, 0.203 | 0.218, 0.205 |
+| second-string unit, sigma (%) | 1.33, 1.42 | 1.34, 1.43 | 1.31, 1.39 | 1.33, 1.41 |
+| buffer offset, sigma (mV) | 0.385, 0.399 | 0.424, 0.439 | 0.400, 0.413 | 0.360, 0.377 |
+| buffer offset, mean (mV) | -0.17, -0.10 | -0.09, -0.01 | -0.20, -0.13 | -0.41, -0.33 |
 
 The buffer offset's sigma is within the 0.5 mV that the error budget assumed at every corner and
 sample. The first buffer gave 0.64 to 0.75 mV, because its folding sinks carried 1.7 times the input
-pair's transconductance. The wide pair in weak inversion now outweighs them.
+pair's transconductance. The wide pair in weak inversion now outweighs them, and each sink is two
+L=20 devices in series (`doc/notes/buffer-offset.md`).
 
 ## Yield
 
@@ -422,6 +431,10 @@ and the INL and DNL figures by at most 0.002 LSB. The analysis is in `doc/notes/
 
 The plot is drawn by `doc/plot_yield.py` from the million-seed run of commit 9fbb3c0. The dashed
 curves are the seeds whose worst step lies at codes 1 to 3, where the first buffer's tail was.
+
+The yield has not been rerun with the buffer of the power-down work, whose stacked sinks lower the
+offset to 0.36 to 0.44 mV over the short bench's eight estimates, against 0.36 to 0.47 mV for commit
+9fbb3c0.
 
 ## Decoder timing
 

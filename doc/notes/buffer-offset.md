@@ -228,3 +228,7 @@ ramp, and the tail meanwhile charged the folding nodes up to 1.6 V. A bias_n bra
 area faster. It costs about 5 uA a buffer, and the channel draws 249 uA at tt against 234 uA before.
 Every figure in the table is from `signoff sim` on the work tree of 2026-12-21 (`model_short` at the
 four corners under two samples, `stability` at sf_hot_high, `powerdown` at ss_cold).
+
+The folding-node switches added afterwards (see `doc/notes/buffer-power-down.md`) moved the draws
+once more. In the CI run of commit 56fd7cf the eight estimates lie at 0.36 to 0.44 mV, the worst at
+ss_cold, sample 2.
