@@ -433,8 +433,8 @@ The plot is drawn by `doc/plot_yield.py` from the million-seed run of commit 9fb
 curves are the seeds whose worst step lies at codes 1 to 3, where the first buffer's tail was.
 
 The yield has not been rerun with the buffer of the power-down work, whose stacked sinks lower the
-offset to 0.36 to 0.44 mV over the short bench's eight estimates, against 0.36 to 0.47 mV for commit
-9fbb3c0.
+offset to 0.36 to 0.44 mV over the short bench's eight estimates, against 0.36 to 0.47 mV in the CI
+run of commit 6fe71d7, whose buffer is that of the sweep on 9fbb3c0.
 
 ## Decoder timing
 
