@@ -43,7 +43,7 @@ One LSB is 1.2 V / 1024 = 1.172 mV.
 | `sf_hot_low` | sf | 3.0 V | 1.62 V | 85 C | low |
 | `sf_hot_high` | sf | 3.6 V | 1.98 V | 85 C | low |
 
-The first four are the specification's corners. The two process skews (slow NMOS, fast PMOS) are the
+The first four are the specification's corners. The two process skews (the kit's sf corner, named for slow NMOS and fast PMOS) are the
 project's own, because there the buffers keep the least phase margin of all the crossings. Every row
 without a corner list of its own runs at all six.
 
