@@ -1,10 +1,13 @@
 ladder_enable power-up state, run and power-down levels, idle currents and the reference switch
 
-* Sequence (us): VDDA ramps over 0 to 10 with EN low; power-down window to 20; EN rises at 20; run
-* window to 30; EN falls at 30 and rises at 35; VDDL collapses in 100 ns at 40 and is missing to 50;
-* VDDL returns at 50 with EN high; VDDL falls slowly over 55 to 59 and returns at 66; VDDA falls at 68
-* and ramps again over 70 to 80 with EN high; run window to 88. VDDL collapses at 88, VDDA falls at 90
-* and ramps over 92 to 102 with VDDL missing.
+* sequence (us)
+*   0 to 10    VDDA ramps with EN low, then power-down to 20
+*   20 to 30   EN high, run
+*   30 to 35   EN low
+*   40 to 50   VDDL collapses in 100 ns and stays missing
+*   50 to 66   VDDL back with EN high, then a slow VDDL fall over 55 to 59
+*   68 to 88   VDDA falls and ramps again over 70 to 80 with EN high, run to 88
+*   88 to 102  VDDL collapses, VDDA falls at 90 and ramps over 92 to 102 with VDDL missing
 
 * supplies
 vsupply vdda_s 0 pwl(0 0 10u {vdd} 68u {vdd} 69u 0 70u 0 80u {vdd} 90u {vdd} 91u 0 92u 0 102u {vdd})
