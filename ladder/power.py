@@ -4,10 +4,12 @@ import os
 
 import numpy as np
 
-from ladder.settling import settle_time
+from ladder.settling import end_drift, settle_time
 from ladder.waveform import MeasurementError, main_guard, print_figures, read_columns, read_params, require, run_dir
 
-COLUMNS = ("out", "idd", "iref", "sink_a", "sink_b", "sink_o", "bias_n_a", "bias_n_b", "bias_n_o")
+SINKS = ("sink_a", "sink_b", "sink_o")
+BIAS_N = ("bias_n_a", "bias_n_b", "bias_n_o")
+COLUMNS = ("out", "idd", "iref") + SINKS + BIAS_N
 WAKE_BAND_LSB = 0.5
 SINK_DELAY = 20e-6
 SINK_BAND = 0.02
@@ -30,9 +32,8 @@ def wake_parts(time, waves, before, en_rise, end):
     """Times from EN rising until every sink current is within 2 % and every bias_n node within 1 mV
     of its value before power-down. A sink that never comes back raises."""
     sinks = max(settle_time(time, waves[name], en_rise, end, SINK_BAND * abs(before[name]), final=before[name])
-                for name in ("sink_a", "sink_b", "sink_o"))
-    bias_n = max(settle_time(time, waves[name], en_rise, end, BIAS_N_BAND, final=before[name])
-                 for name in ("bias_n_a", "bias_n_b", "bias_n_o"))
+                for name in SINKS)
+    bias_n = max(settle_time(time, waves[name], en_rise, end, BIAS_N_BAND, final=before[name]) for name in BIAS_N)
     return sinks, bias_n
 
 
@@ -54,10 +55,10 @@ def figures(time, waves, params):
         raise MeasurementError("the test current must be positive")
 
     before = {name: average(time, waves[name], en_fall - BEFORE_SPAN, en_fall) for name in COLUMNS}
-    drift = abs(float(np.interp(en_fall, time, waves["out"]) - np.interp(en_fall - BEFORE_SPAN, time, waves["out"])))
+    drift = end_drift(time, waves["out"], en_fall - 2 * BEFORE_SPAN, en_fall)
     if drift > BEFORE_DRIFT_LSB * vref / 1024:
         raise MeasurementError(f"OUT still moves by {drift * 1024 / vref:.3f} LSB before EN falls, so it gives no target")
-    for name in ("sink_a", "sink_b", "sink_o"):
+    for name in SINKS:
         if abs(before[name]) < 1e-9:
             raise MeasurementError(f"{name} is below 1 nA before power-down, so the channel was not running")
 
@@ -73,7 +74,7 @@ def figures(time, waves, params):
     }
     woken = time >= en_rise
     result["wake_overshoot_mv"] = 1e3 * max(0.0, float(np.max(waves["out"][woken])) - before["out"])
-    after = {name: float(np.interp(en_rise + SINK_DELAY, time, waves[name])) for name in ("sink_a", "sink_b", "sink_o")}
+    after = {name: float(np.interp(en_rise + SINK_DELAY, time, waves[name])) for name in SINKS}
     result["sink_change_pct"] = max(100 * abs(after[name] / before[name] - 1) for name in after)
 
     errors = []
