@@ -101,8 +101,9 @@ def sequences():
         function += upward + upward[::-1]
 
     # The reset at the start holds the channel powered down, so the first window of the settling and
-    # function sequences gives it the 20 us that a wake may take. The fall's window can show a settling time up to the 10 us limit. The other
-    # windows only need to end on their final value, which the post script checks.
+    # function sequences gives it the 20 us that a wake may take. The fall's window can show a
+    # settling time up to the 10 us limit. The other windows only need to end on their final value,
+    # which the post script checks.
     settle = [(0, 20e-6), (1023, 12.5e-6), (0, 12.5e-6)] + [(code, 10e-6) for code in SETTLING_JUMPS]
     mid = [(0, 2e-6), (512, 248e-6)]
     supply = [(0, 20e-6), (512, 20e-6), (1023, 20e-6)]
