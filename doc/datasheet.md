@@ -157,7 +157,8 @@ slow brown-out the tree junctions can therefore conduct between about 0.5 and 1 
 | VDDA current at the end of that reset | at most 1 uA | 1.35 nA | sf_hot_high |
 | OUT's peak during a 1 ms VDDA ramp, `EN` low | at most 10 mV | 0.26 mV | ss_cold, its only corner |
 
-These rows are the project's own, from the CI run of commit 56fd7cf. The idle currents are averages
+These rows are the project's own, from the CI run of commit 56fd7cf, simulated on the schematic with
+the extracted first string like every channel bench. The idle currents are averages
 over the last 2 us of a 25 us window with `EN` low, so the slowest nodes are still relaxing. The wake
 at ss_cold is made of the sinks back within 2 % in 0.39 us, each buffer's bias_n within 1 mV of its
 level in 15.4 us (the stacked sink gates charged from 1.8 mirror units, about 7 uA) and OUT within
@@ -203,8 +204,8 @@ and temperature.
 | `ladder_string1` | unit resistance (kohm) | 4.70 | 5.22 | 5.50 | 4.15 |
 | `ladder_string1` | T0 with 1.2 V on the string (mV) | 4.669 | 4.669 | 4.669 | 4.669 |
 
-The enable cell's figures below are from `signoff sim signoff/ladder.toml enable --corner C` on
-commit 00481f2 (2026-12-21), with RUN from a bench source through 1 kohm and 300 fF on PD and PDB.
+The enable cell's figures below are from its schematic, `signoff sim signoff/ladder.toml enable
+--corner C` on commit 00481f2 (2026-12-21), with RUN from a bench source through 1 kohm and 300 fF on PD and PDB.
 
 | Block | Figure | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
