@@ -34,7 +34,9 @@ VSSA.
 
 All figures come from the CI run of commit 56fd7cf on 2026-12-21: `.ci/run` in a clean clone with an
 empty HOME and `CI=true`, pinned to four cores of this 8-core machine (`taskset -c 0-3`), in which
-`signoff run` ended SIGNOFF PASS on both configurations and pytest passed 203 tests. Every channel
+`signoff run` ended SIGNOFF PASS on both configurations and pytest passed 203 tests. The last CI
+run, of commit f2a4ddf (the power-down post script tidied and documents changed), gave every figure
+again unchanged. Every channel
 bench simulates the drawn first string as Magic extracted it (capacitance only), and the other cells
 from their schematics with the kit's models. The model rows come from the Verilog-A model, on
 parameters from block runs in the same run or probed in the linearity bench's sweep. The rows run at
@@ -192,8 +194,8 @@ signed off. SIGNOFF OPEN means that everything that failed is on the pending lis
 CI has two hours, and a later host may have only 2 cores, so the measure is a wall time under a
 fixed share of this machine: the CI run in a clean clone, pinned to four cores (`taskset -c 0-3 bash
 .ci/run`, empty HOME, `CI=true`, nothing else running), must end within 50 minutes, which leaves a
-2-core host about 100 of its 120. The CI run of commit 56fd7cf on 2026-12-21 ended in 19 minutes
-58 seconds. All its processes together used 75.0 minutes of CPU time (user and system), which
+2-core host about 100 of its 120. The last CI run, of commit f2a4ddf on 2026-12-21, ended in 21
+minutes 12 seconds. All its processes together used 79.5 minutes of CPU time (user and system), which
 includes the package installs, pytest, Magic, the decoder's flow and the sign-off command's own work
 besides the simulations.
 
@@ -204,28 +206,29 @@ all spans. The drawn string's own configuration added 24 runs of about 0.5 s.
 
 | Bench | Runs | Seconds a run | Minutes in all | Share |
 |---|---|---|---|---|
-| `linearity` | 24 | 48 to 71, 61 on average | 24.4 | 32.6 % |
-| `function` | 6 | 109 to 120, 116 on average | 11.6 | 15.4 % |
-| `settling` | 12 | 37 to 47, 42 on average | 8.3 | 11.1 % |
-| `stability` | 6 | 55 to 64, 60 on average | 6.0 | 8.0 % |
-| `model_short` | 8 | 39 to 41, 40 on average | 5.3 | 7.1 % |
-| `psrr` | 6 | 42 to 51, 47 on average | 4.7 | 6.3 % |
-| `powerdown` | 6 | 28 to 35, 31 on average | 3.1 | 4.1 % |
-| `model_short`, fault `string2_repeat` | 2 | 38 to 77, 58 on average | 1.9 | 2.6 % |
-| `function`, fault `select_sf_swap` | 1 | 112 to 112, 112 on average | 1.9 | 2.5 % |
-| `function`, fault `tree_b_tap_swap` | 1 | 110 to 110, 110 on average | 1.8 | 2.5 % |
-| `startup` | 6 | 17 to 19, 18 on average | 1.8 | 2.4 % |
-| `model` | 1 | 92 to 92, 92 on average | 1.5 | 2.0 % |
-| `flow` | 1 | 77 to 77, 77 on average | 1.3 | 1.7 % |
-| `poweron` | 6 | 9 to 11, 10 on average | 1.0 | 1.3 % |
-| `supply` | 1 | 12 to 12, 12 on average | 0.2 | 0.3 % |
-| `poweron_slow` | 1 | 9 to 9, 9 on average | 0.2 | 0.2 % |
+| `linearity` | 24 | 49 to 73, 62 on average | 24.7 | 31.1 % |
+| `function` | 6 | 99 to 129, 116 on average | 11.6 | 14.6 % |
+| `settling` | 12 | 41 to 61, 48 on average | 9.5 | 12.0 % |
+| `stability` | 6 | 58 to 71, 65 on average | 6.5 | 8.1 % |
+| `model_short` | 8 | 42 to 46, 44 on average | 5.9 | 7.4 % |
+| `psrr` | 6 | 38 to 52, 47 on average | 4.7 | 5.9 % |
+| `powerdown` | 6 | 33 to 39, 35 on average | 3.5 | 4.5 % |
+| `startup` | 6 | 19 to 27, 22 on average | 2.2 | 2.8 % |
+| `function`, fault `tree_b_tap_swap` | 1 | 122 to 122, 122 on average | 2.0 | 2.6 % |
+| `model_short`, fault `string2_repeat` | 2 | 41 to 81, 61 on average | 2.0 | 2.5 % |
+| `function`, fault `select_sf_swap` | 1 | 115 to 115, 115 on average | 1.9 | 2.4 % |
+| `model` | 1 | 103 to 103, 103 on average | 1.7 | 2.2 % |
+| `flow` | 1 | 84 to 84, 84 on average | 1.4 | 1.8 % |
+| `poweron` | 6 | 11 to 14, 12 on average | 1.2 | 1.5 % |
+| `supply` | 1 | 15 to 15, 15 on average | 0.2 | 0.3 % |
+| `poweron_slow` | 1 | 11 to 11, 11 on average | 0.2 | 0.2 % |
 | `decoder`, fault `decoder_no_reversal` | 1 | 0 to 0, 0 on average | 0.0 | 0.0 % |
 | `decoder` | 1 | 0 to 0, 0 on average | 0.0 | 0.0 % |
-| all | 90 | | 75.0 | 100 % |
+| all | 90 | | 79.4 | 100 % |
 
-The three power-down benches take 5.6 % of the sum. Every channel bench now starts with a wake from
-the reset, which lengthened the settling bench's first window from 5 to 20 us and the function
+The run of commit 56fd7cf, whose figures the sections above quote, took 19 minutes 58 seconds and
+75.0 CPU minutes. The three power-down benches take about 6 % of the sum. Every channel bench now
+starts with a wake from the reset, which lengthened the settling bench's first window from 5 to 20 us and the function
 bench's from 12 to 25 us. The same host ran the stability bench of commit 6fe71d7 in 98 s at tt on one
 core on this day, against 46 s in that commit's own CI run, so this host's speed varies by about two
 times between days, and the figures above hold for this host on this day only. Every command bench's
