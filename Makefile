@@ -86,8 +86,10 @@ layout:
 	test -s $(STRING1_GDS) && test -s $(STRING1_PLACEMENT)
 	$(PYTHON) -m ladder.placement $(STRING1_PLACEMENT)
 
+LAYOUT_PNGS := string1
+
 layout-png: layout
-	klayout -zz -r layout/string1_png.py
+	for cell in $(LAYOUT_PNGS); do klayout -zz -rd cell=$$cell -r layout/png.py || exit 1; done
 
 # Crossing corners, outside CI: each block's shortest bench once at every corner of
 # crossings/ladder.toml, one corner a call. Results land in build/crossings/.

@@ -148,7 +148,7 @@ The other targets run outside CI.
 | `make crossings` | each block's shortest bench at the seven crossing corners of `crossings/ladder.toml` |
 | `make linearity-transient` | the whole channel's linearity transient and the linearity bench at typical, and the largest difference of any code |
 | `make stimuli` | rewrites the code sequences in `benches/stimuli/` from `ladder/stimulus.py` |
-| `make layout-png` | redraws `doc/img/string1_layout.png` with KLayout |
+| `make layout-png` | redraws the layout pictures `doc/img/*_layout.png` with KLayout |
 | `make model` | compiles `model/ladder.va` with OpenVAF into `build/model/ladder.osdi` |
 | `make yield` | the short model bench at each corner, then the model over 10,000 mismatch seeds a corner; `YIELD_SEEDS=`, `YIELD_CORNERS=` and `YIELD_PROCESSES=` set the seeds, corners and parallel ngspice runs, and `YIELD_VALUES=` a sign-off run's `spec/values.csv` sets the transistor samples beside it |
 | `make psrr-curve` | supply rejection against frequency at code 512, the core alone, at the four corners |
