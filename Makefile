@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 LIMITS := $(wildcard signoff/*.limits.toml)
-RUN_CONFIGS := $(filter-out $(LIMITS),$(CONFIGS))
+RUN_CONFIGS := $(filter-out $(LIMITS) signoff/blocks.corners.toml,$(CONFIGS))
 
 RTL := rtl/ladder_decoder.sv rtl/ladder_cosim.sv
 COSIM := build/rtl/ladder_cosim.vvp
@@ -72,21 +72,31 @@ test: pytest signoff
 clean:
 	rm -rf build
 
-# First string drawn by Magic, with its placement check; `layout-png` redraws the datasheet picture
-# (it needs KLayout).
+# Drawn leaves, one Magic script a block, each writing build/layout/ladder_CELL.gds. The first string
+# also writes its placement for the gradient check. `layout-png` redraws the datasheet pictures (it
+# needs KLayout).
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 STRING1_GDS := build/layout/ladder_string1.gds
 STRING1_PLACEMENT := build/layout/string1_placement.txt
 
-.PHONY: layout layout-png
+.PHONY: layout layout-png layout-string1 layout-string2
 
-layout:
+layout: layout-string1 layout-string2
+
+layout-string1:
 	mkdir -p build/layout
 	rm -f $(STRING1_GDS) $(STRING1_PLACEMENT)
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/string1.tcl </dev/null
+	$(MAGIC) layout/string1.tcl </dev/null
 	test -s $(STRING1_GDS) && test -s $(STRING1_PLACEMENT)
 	$(PYTHON) -m ladder.placement $(STRING1_PLACEMENT)
 
-LAYOUT_PNGS := string1
+layout-string2:
+	mkdir -p build/layout
+	rm -f build/layout/ladder_string2.gds
+	$(MAGIC) layout/string2.tcl </dev/null
+	test -s build/layout/ladder_string2.gds
+
+LAYOUT_PNGS := string1 string2
 
 layout-png: layout
 	for cell in $(LAYOUT_PNGS); do klayout -zz -rd cell=$$cell -r layout/png.py || exit 1; done

@@ -1,7 +1,7 @@
-"""Tap errors of the first string against its endpoint fit, simulated or from its placement under a gradient.
+"""Tap errors of a string against its endpoint fit, simulated, or for the first string from its placement under a gradient.
 
     python3 -m ladder.placement [build/layout/string1_placement.txt]
-    python3 -m ladder.placement --taps        (post script of the string1 bench)
+    python3 -m ladder.placement --taps [string1|string2]     (post script of the string benches)
 """
 
 import os
@@ -39,8 +39,8 @@ def tap_error_lsb(taps):
 
 
 def read_taps(path):
-    """Read the `v(tK) = value` lines that the string1 deck prints, one for each of T0 to T32."""
-    pattern = re.compile(r"^v\(t(\d+)\)\s*=\s*(\S+)$", re.IGNORECASE)
+    """Read the `v(tK) = value` (or `v(fK)`) lines that the string decks print, one for each of taps 0 to 32."""
+    pattern = re.compile(r"^v\([tf](\d+)\)\s*=\s*(\S+)$", re.IGNORECASE)
     values = {}
     try:
         with open(path) as handle:
@@ -164,12 +164,15 @@ def gradient_report(placement, gradient=GRADIENT):
 
 def main():
     arguments = sys.argv[1:]
-    if arguments == ["--taps"]:
-        taps = read_taps(os.path.join(run_dir(), "string1.taps"))
+    if arguments[:1] == ["--taps"] and len(arguments) <= 2:
+        string = arguments[1] if len(arguments) == 2 else "string1"
+        if string not in ("string1", "string2"):
+            raise MeasurementError(f"no tap file is written for {string}")
+        taps = read_taps(os.path.join(run_dir(), f"{string}.taps"))
         print_figures({"tap_error_lsb": tap_error_lsb(taps)})
         return
     if len(arguments) > 1 or (arguments and arguments[0].startswith("-")):
-        raise MeasurementError("usage: python3 -m ladder.placement [PLACEMENT] | --taps")
+        raise MeasurementError("usage: python3 -m ladder.placement [PLACEMENT] | --taps [string1|string2]")
     path = arguments[0] if arguments else DEFAULT_PLACEMENT
     placement = read_placement(path)
     print(f"# {path}, gradient {GRADIENT:g} of a unit per pitch")
