@@ -13,7 +13,8 @@ come from the review of that work, which repeated its CI run on a clean clone, r
 corners outside the CI and crossing sets, and tried the dc route on the CI run's own decks. D1 to D4
 come from the third review of the plan, on power-down and power-on, worked by hand from the model
 cards with nothing simulated. W1 to W6 were found while the power-down was built. The last column
-names the bench or run that now covers the case.
+names the bench or run that now covers the case. D5 comes from the same third review and was met
+when the other leaves were drawn.
 
 .. list-table::
    :header-rows: 1
@@ -359,6 +360,17 @@ names the bench or run that now covers the case.
        (W6).
      - ``powerdown`` row ``wake`` (``wake_sinks_us``, ``wake_bias_n_us`` printed beside it),
        ``model_short`` row ``buffer_offset``
+   * - D5
+     - Drawing ``ladder_tree_b`` and ``ladder_string2`` disables their planted faults. The tree fault
+       patches a schematic that no bench simulates any more, and the string fault patches a
+       tap-wire resistor that the drawn cell no longer has. A fault that is not caught fails CI.
+     - serious
+     - The tree swap moved to the ``xtree_b`` instance line of ``ladder_core``. The repeated fine tap
+       moved to ``layout/string2.tcl`` with ``build = "make layout"``. Joining F6's track to F5's
+       would short two ports, which Magic can't extract, so the patch hangs unit 6 from F5 and
+       leaves F6 on unit 5's open end.
+     - faults ``tree_b_tap_swap`` (``function_typical``) and ``string2_repeat``
+       (``model_dnl_typical``)
    * - W1
      - With the output stage's gate pulled to VSSA in power-down, the output load came back within
        0.3 us of a wake while the folding sinks were still off, and OUT overshot to 2.3 V at code 0
