@@ -50,22 +50,4 @@ xmux3_0 n3_0 n3_1 n4_0 SA3 SA3_B VDDL VSSA ladder_tree_a_mux
 * top level, SA4 picks T32
 xmux_top n4_0 T32 OUTA SA4 SA4_B VDDL VSSA ladder_tree_a_mux
 
-* wire estimates
-cwire_n1_0 n1_0 VSSA 2f
-cwire_n1_1 n1_1 VSSA 2f
-cwire_n1_2 n1_2 VSSA 2f
-cwire_n1_3 n1_3 VSSA 2f
-cwire_n1_4 n1_4 VSSA 2f
-cwire_n1_5 n1_5 VSSA 2f
-cwire_n1_6 n1_6 VSSA 2f
-cwire_n1_7 n1_7 VSSA 2f
-cwire_n2_0 n2_0 VSSA 2f
-cwire_n2_1 n2_1 VSSA 2f
-cwire_n2_2 n2_2 VSSA 2f
-cwire_n2_3 n2_3 VSSA 2f
-cwire_n3_0 n3_0 VSSA 2f
-cwire_n3_1 n3_1 VSSA 2f
-cwire_n4_0 n4_0 VSSA 2f
-cwire_out OUTA VSSA 10f
-
 .ends ladder_tree_a

@@ -69,38 +69,4 @@ xmux4_0 n4_0 n4_1 n5_0 SF4 SF4_B VDDL VSSA ladder_tree_f_mux
 * top level, SF5 picks F32
 xmux_top n5_0 F32 OUTF SF5 SF5_B VDDL VSSA ladder_tree_f_mux
 
-* wire estimates
-cwire_n1_0 n1_0 VSSA 2f
-cwire_n1_1 n1_1 VSSA 2f
-cwire_n1_2 n1_2 VSSA 2f
-cwire_n1_3 n1_3 VSSA 2f
-cwire_n1_4 n1_4 VSSA 2f
-cwire_n1_5 n1_5 VSSA 2f
-cwire_n1_6 n1_6 VSSA 2f
-cwire_n1_7 n1_7 VSSA 2f
-cwire_n1_8 n1_8 VSSA 2f
-cwire_n1_9 n1_9 VSSA 2f
-cwire_n1_10 n1_10 VSSA 2f
-cwire_n1_11 n1_11 VSSA 2f
-cwire_n1_12 n1_12 VSSA 2f
-cwire_n1_13 n1_13 VSSA 2f
-cwire_n1_14 n1_14 VSSA 2f
-cwire_n1_15 n1_15 VSSA 2f
-cwire_n2_0 n2_0 VSSA 2f
-cwire_n2_1 n2_1 VSSA 2f
-cwire_n2_2 n2_2 VSSA 2f
-cwire_n2_3 n2_3 VSSA 2f
-cwire_n2_4 n2_4 VSSA 2f
-cwire_n2_5 n2_5 VSSA 2f
-cwire_n2_6 n2_6 VSSA 2f
-cwire_n2_7 n2_7 VSSA 2f
-cwire_n3_0 n3_0 VSSA 2f
-cwire_n3_1 n3_1 VSSA 2f
-cwire_n3_2 n3_2 VSSA 2f
-cwire_n3_3 n3_3 VSSA 2f
-cwire_n4_0 n4_0 VSSA 2f
-cwire_n4_1 n4_1 VSSA 2f
-cwire_n5_0 n5_0 VSSA 2f
-cwire_out OUTF VSSA 10f
-
 .ends ladder_tree_f
