@@ -86,10 +86,21 @@ layout:
 	test -s $(STRING1_GDS) && test -s $(STRING1_PLACEMENT)
 	$(PYTHON) -m ladder.placement $(STRING1_PLACEMENT)
 
-LAYOUT_PNGS := string1
+LAYOUT_PNGS := string1 tree_a tree_b tree_f
 
 layout-png: layout
 	for cell in $(LAYOUT_PNGS); do klayout -zz -rd cell=$$cell -r layout/png.py || exit 1; done
+
+# Switch trees A, B and F, drawn by one script from their inputs and selects
+TREE_GDS := build/layout/ladder_tree_a.gds build/layout/ladder_tree_b.gds build/layout/ladder_tree_f.gds
+
+.PHONY: layout-trees
+
+layout-trees:
+	mkdir -p build/layout
+	rm -f $(TREE_GDS)
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/trees.tcl </dev/null
+	for gds in $(TREE_GDS); do test -s $$gds || exit 1; done
 
 # Crossing corners, outside CI: each block's shortest bench once at every corner of
 # crossings/ladder.toml, one corner a call. Results land in build/crossings/.
