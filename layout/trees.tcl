@@ -10,9 +10,9 @@ file mkdir $out_dir
 units internal
 snap internal
 
-# Floorplan: one column a tree level, the first level on the left, the inputs entering on the left edge in
-# tap order from the bottom and the selects on the bottom edge. Each mux sits halfway between its two
-# children, so every inner node runs one short jog through the channel on the right of its column.
+# One column a tree level, inputs on the left edge in tap order from the bottom, selects on the bottom
+# edge. Each mux sits halfway between its two children, so an inner node is one short metal1 jog in the
+# channel right of its column, and the jogs of one channel never overlap.
 set col_pitch 10.2
 set slot_pitch 5.4
 set channel_x 9.5
@@ -98,6 +98,7 @@ proc place {cell name x y} {
 # one two-input mux around slot centre (x0, y0): A0 passes with S low
 proc draw_mux {name x0 y0} {
     global nmos_top nmos_bottom pmos_top pmos_bottom n0_x n1_x p0_x p1_x s_line_x sb_line_x a0_y y_y a1_y
+    global channel_x
     place $nmos_bottom ${name}_n0 [expr {$x0 + $n0_x}] [expr {$y0 - 0.155}]
     place $nmos_top ${name}_n1 [expr {$x0 + $n1_x}] [expr {$y0 + 0.155}]
     place $pmos_top ${name}_p0 [expr {$x0 + $p0_x}] [expr {$y0 + 0.18}]
@@ -121,7 +122,7 @@ proc draw_mux {name x0 y0} {
     }
     rect m2 [expr {$x0 - 1.0}] [expr {$y0 + $a0_y - 0.15}] [expr {$x0 + $p0_x + 0.77}] [expr {$y0 + $a0_y + 0.15}]
     rect m2 [expr {$x0 - 1.0}] [expr {$y0 + $a1_y - 0.15}] [expr {$x0 + $p1_x + 0.77}] [expr {$y0 + $a1_y + 0.15}]
-    rect m2 [expr {$x0 + $n0_x + 0.09}] [expr {$y0 + $y_y - 0.15}] [expr {$x0 + 9.7}] [expr {$y0 + $y_y + 0.15}]
+    rect m2 [expr {$x0 + $n0_x + 0.09}] [expr {$y0 + $y_y - 0.15}] [expr {$x0 + $channel_x + 0.2}] [expr {$y0 + $y_y + 0.15}]
 }
 
 # select complement at the foot of a column, diffusion tops at y_top
@@ -236,7 +237,8 @@ proc draw_tree {cell inputs selects output} {
         rect m3 [expr {$x0 + $sb_line_x - 0.2}] [expr {$y_inverter - 0.7}] [expr {$x0 + $sb_line_x + 0.2}] [expr {$col_top - 0.2}]
     }
 
-    # rails: VSSA tap along the bottom, VDDL strap along the top
+    # Rails: VSSA tap along the bottom, VDDL strap along the top. No DC current flows in a tree, so they
+    # only tie the wells and the substrate and carry no drop that a level depends on.
     tap_strip psd psc 0 0 [expr {$width - 0.6}] $rail_h
     rect m1 0.2 $rail_bottom [expr {$width - 0.8}] [expr {$rail_bottom + 0.8}]
 
