@@ -106,5 +106,5 @@ From the same run:
   `edit` after `load` of the second cell left the first as the edit cell, so every placement went to
   the wrong cell. The script now relies on `load` alone, which makes the new cell the edit cell.
 - **The corner supply reaches nothing.** The trees run from VDDL alone, so the row gives signoff the
-  reason that its deck never uses `{vdd}`. A row's `cell` names one cell only, so the row names none and
-  signoff notes that no bench measured the three.
+  reason that its deck never uses `{vdd}`. A row's `cell` names one cell only, so the row over three
+  trees names none. Its bench instantiates all three, and signoff counts each as measured.
