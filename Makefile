@@ -79,9 +79,9 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 STRING1_GDS := build/layout/ladder_string1.gds
 STRING1_PLACEMENT := build/layout/string1_placement.txt
 
-.PHONY: layout layout-png layout-string1 layout-string2
+.PHONY: layout layout-png layout-string1 layout-string2 layout-trees
 
-layout: layout-string1 layout-string2
+layout: layout-string1 layout-string2 layout-trees
 
 layout-string1:
 	mkdir -p build/layout
@@ -96,7 +96,15 @@ layout-string2:
 	$(MAGIC) layout/string2.tcl </dev/null
 	test -s build/layout/ladder_string2.gds
 
-LAYOUT_PNGS := string1 string2
+TREE_GDS := build/layout/ladder_tree_a.gds build/layout/ladder_tree_b.gds build/layout/ladder_tree_f.gds
+
+layout-trees:
+	mkdir -p build/layout
+	rm -f $(TREE_GDS)
+	$(MAGIC) layout/trees.tcl </dev/null
+	for gds in $(TREE_GDS); do test -s $$gds || exit 1; done
+
+LAYOUT_PNGS := string1 string2 tree_a tree_b tree_f
 
 layout-png: layout
 	for cell in $(LAYOUT_PNGS); do klayout -zz -rd cell=$$cell -r layout/png.py || exit 1; done
