@@ -86,10 +86,23 @@ layout:
 	test -s $(STRING1_GDS) && test -s $(STRING1_PLACEMENT)
 	$(PYTHON) -m ladder.placement $(STRING1_PLACEMENT)
 
-LAYOUT_PNGS := string1
+LAYOUT_PNGS := string1 buffer
 
 layout-png: layout
 	for cell in $(LAYOUT_PNGS); do klayout -zz -rd cell=$$cell -r layout/png.py || exit 1; done
+
+# Buffer drawn by Magic, with the input pair's placement check and the output return's resistance
+BUFFER_GDS := build/layout/ladder_buffer.gds
+BUFFER_PLACEMENT := build/layout/buffer_placement.txt
+
+.PHONY: layout-buffer
+
+layout-buffer:
+	mkdir -p build/layout
+	rm -f $(BUFFER_GDS) $(BUFFER_PLACEMENT)
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/buffer.tcl </dev/null
+	test -s $(BUFFER_GDS) && test -s $(BUFFER_PLACEMENT)
+	$(PYTHON) -m ladder.pair_placement $(BUFFER_PLACEMENT)
 
 # Crossing corners, outside CI: each block's shortest bench once at every corner of
 # crossings/ladder.toml, one corner a call. Results land in build/crossings/.
