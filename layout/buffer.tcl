@@ -125,16 +125,20 @@ set pair_row [list \
     [list xm1.1 $pfet 100 4 5 INN {fold_left tail}] \
     [list dpair1 $pfet 100 4 1 tail {tail tail}]]
 
-# mirror load ABBA with dummies, its cascodes on the NMOS cascodes' side
-set mirror_row [list \
+# Mirror load as a cross-coupled quad in two rows with a dummy at each row end, its cascodes on the
+# side of the NMOS cascodes
+set mirror_top_row [list \
     [list xmpc3 $pfet 20 1 1 bias_pcasc {load_left mirror}] \
     [list xmpc4 $pfet 20 1 1 bias_pcasc {stage1 load_right}] \
     [list dload0 $pfet 10 20 1 VDDA {VDDA VDDA}] \
     [list xmp3.0 $pfet 10 20 1 mirror {VDDA load_left}] \
-    [list xmp4.0 $pfet 10 20 1 mirror {VDDA load_right}] \
-    [list xmp4.1 $pfet 10 20 1 mirror {load_right VDDA}] \
-    [list xmp3.1 $pfet 10 20 1 mirror {load_left VDDA}] \
+    [list xmp4.0 $pfet 10 20 1 mirror {load_right VDDA}] \
     [list dload1 $pfet 10 20 1 VDDA {VDDA VDDA}]]
+set mirror_bottom_row [list \
+    [list dload2 $pfet 10 20 1 VDDA {VDDA VDDA}] \
+    [list xmp4.1 $pfet 10 20 1 mirror {VDDA load_right}] \
+    [list xmp3.1 $pfet 10 20 1 mirror {load_left VDDA}] \
+    [list dload3 $pfet 10 20 1 VDDA {VDDA VDDA}]]
 
 # bias mirror from IBIAS and the PMOS switches
 set bias_row [list \
@@ -173,7 +177,8 @@ proc add_row {name devices centres} {
 add_row sink $sink_row [pack $sink_row 0 $device_gap]
 add_row nmos $nmos_row {60.0 75.0 112.0 120.0 150.0 95.0}
 add_row pair $pair_row [pack $pair_row 2.0 $device_gap]
-add_row mirror $mirror_row [pack $mirror_row 130.0 $device_gap]
+add_row mirror_top $mirror_top_row [pack $mirror_top_row 130.0 $device_gap]
+add_row mirror_bottom $mirror_bottom_row [lrange [dict get $rows mirror_top centres] 2 end]
 add_row bias $bias_row [pack $bias_row 130.0 2.0]
 
 # Terminals, channel by channel
@@ -224,20 +229,21 @@ proc group_x {rowlist} {
 }
 set nmos_ring_x [group_x {sink nmos}]
 set pair_ring_x [group_x {pair}]
-set vdda_ring_x [group_x {mirror bias}]
+set vdda_ring_x [group_x {mirror_top mirror_bottom bias}]
 
 # ring ties: a via onto the ring's left side in one channel
 set ring_ties [list \
     [list sink.sd VSSA [expr {[lindex $nmos_ring_x 0] + $ring_w / 2.0}]] \
     [list pair.sd tail [expr {[lindex $pair_ring_x 0] + $ring_w / 2.0}]] \
-    [list mirror.sd VDDA [expr {[lindex $vdda_ring_x 0] + $ring_w / 2.0}]]]
+    [list bias.sd VDDA [expr {[lindex $vdda_ring_x 0] + $ring_w / 2.0}]]]
 foreach tie $ring_ties { add_terminal {*}$tie }
 
 # Vertical buses in metal3, one for each net that leaves its channel. The fold and stage nets run
 # in the gap between the pair's well and the load's well, next to their own devices.
 set bus_x [dict create \
     fold_left 113.0 fold_right 114.0 tail 115.0 bias_n 116.0 bias_pcasc 117.0 \
-    bias_ncasc 118.0 mirror 119.0 stage1 120.0 IBIAS 162.0 VDDA 124.0 OUT 280.0]
+    bias_ncasc 118.0 mirror 119.0 stage1 120.0 IBIAS 162.0 VDDA 124.0 \
+    load_left 125.0 load_right 126.0 OUT [expr {[lindex $vdda_ring_x 1] + 3.0}]]
 
 # The VSSA pin sits outside the NMOS ring's right side, where the output stage's plate ends.
 set pin_x [expr {[lindex $nmos_ring_x 1] + 3.0}]
@@ -313,13 +319,17 @@ proc row_top {row} {
 
 # Rows from the bottom: sinks, the NMOS row, then the two wells side by side
 set row_y [dict create]
-set well_gap 6.0
+# The gap between the NMOS ring and the wells carries the Miller line and the resistor.
+set well_gap 12.0
 dict set row_y sink [snap_um [expr {$ring_margin + $ring_w + [channel_depth sink.sd]}]]
 dict set row_y nmos [snap_um [expr {[row_top sink] + 1.0 + [channel_depth nmos.sd]}]]
 set nmos_top [expr {[row_top nmos] + $ring_margin + $ring_w}]
 dict set row_y pair [snap_um [expr {$nmos_top + $well_gap + $ring_margin + $ring_w + [channel_depth pair.sd]}]]
 dict set row_y bias [snap_um [expr {$nmos_top + $well_gap + $ring_margin + $ring_w + [channel_depth bias.sd]}]]
-dict set row_y mirror [snap_um [expr {[row_top bias] + 1.0 + [channel_depth mirror.sd]}]]
+dict set row_y mirror_bottom [snap_um [expr {[row_top bias] + 1.0 + [channel_depth mirror_bottom.sd]}]]
+# a tap rail in local interconnect between the two mirror rows
+set rail_y [expr {[row_top mirror_bottom] + 1.0}]
+dict set row_y mirror_top [snap_um [expr {$rail_y + 1.0 + [channel_depth mirror_top.sd]}]]
 
 # place the devices
 set placement {}
@@ -464,13 +474,15 @@ rect nwell [expr {[lindex $pair_ring 0] - 0.5}] [expr {$well_bottom - 0.5}] \
 ring {*}$pair_ring mvnsd mvnsc
 row_taps pair [expr {$well_bottom + 0.5}] mvnsd mvnsc
 
-set vdda_top [expr {[row_top mirror] + $ring_margin + $ring_w}]
+set vdda_top [expr {[row_top mirror_top] + $ring_margin + $ring_w}]
 set vdda_ring [list [lindex $vdda_ring_x 0] $well_bottom [lindex $vdda_ring_x 1] $vdda_top]
 rect nwell [expr {[lindex $vdda_ring 0] - 0.5}] [expr {$well_bottom - 0.5}] \
     [expr {[lindex $vdda_ring 2] + 0.5}] [expr {$vdda_top + 0.5}]
 ring {*}$vdda_ring mvnsd mvnsc
 row_taps bias [expr {$well_bottom + 0.5}] mvnsd mvnsc
-row_taps mirror [expr {$vdda_top - 0.5}] mvnsd mvnsc
+row_taps mirror_bottom $rail_y mvnsd mvnsc
+row_taps mirror_top [expr {$vdda_top - 0.5}] mvnsd mvnsc
+rect li [lindex $vdda_ring 0] [expr {$rail_y - 0.165}] [lindex $vdda_ring 2] [expr {$rail_y + 0.165}]
 
 # Output stage return
 # xmo carries up to 216 uA, and its source sets code 0, so its source strips join an m2 plate that
@@ -502,8 +514,9 @@ puts [format "buffer: output return to VSSA %.3f ohm (plate %.3f, via1 %d cuts, 
 
 
 # Miller capacitor and its resistor
-# Nine 27.83 um units (the generator's limit is 30 um) make the 83.5 um square. The top plates
-# (miller) join in metal4 under the array, toward the resistor; the bottom plates (OUT) join above it.
+# Nine 27.83 um units (the generator's limit is 30 um) make the 83.5 um square, beside the load's
+# well. The top plates (miller) join in metal4 under the array, on the line from the resistor; the
+# bottom plates (OUT) join above it.
 set mim_units 3
 set mim_unit 27.83
 box values 0 0 0 0
@@ -513,8 +526,9 @@ select cell generated
 delete
 select clear
 set mim_half_y 44.145
-set mim_x [snap_um [expr {[lindex $vdda_ring 2] - 45.735}]]
-set mim_y [snap_um [expr {$vdda_top + 3.0 + 1.5 + $mim_half_y}]]
+set miller_y [snap_um [expr {$nmos_top + 3.0}]]
+set mim_x [snap_um [expr {[lindex $vdda_ring 2] + 6.0 + 45.74}]]
+set mim_y [snap_um [expr {$miller_y + 1.0 + $mim_half_y}]]
 box values 0 0 0 0
 getcell $mim_cell child 0 0 parent ${mim_x}um ${mim_y}um
 identify xcc
@@ -522,7 +536,6 @@ select clear
 
 set top_stubs {-31.88 -0.99 29.90}
 set bottom_stubs {-16.565 14.325 45.215}
-set miller_y [expr {$mim_y - $mim_half_y - 1.0}]
 set out_y [expr {$mim_y + $mim_half_y + 1.0}]
 foreach stub $top_stubs {
     rect m4 [expr {$mim_x + $stub}] [expr {$miller_y - 0.5}] [expr {$mim_x + $stub + 0.52}] [expr {$mim_y - $mim_half_y + 0.1}]
@@ -533,11 +546,13 @@ foreach stub $bottom_stubs {
 set miller_left [expr {$mim_x + [lindex $top_stubs 0]}]
 rect m4 $miller_left [expr {$miller_y - 0.5}] [expr {$mim_x + [lindex $top_stubs 2] + 0.52}] [expr {$miller_y + 0.5}]
 set out_bus [dict get $bus_x OUT]
-rect m4 [expr {$mim_x + [lindex $bottom_stubs 0]}] [expr {$out_y - 0.5}] [expr {$out_bus + 0.5}] [expr {$out_y + 0.5}]
+rect m4 [expr {min($out_bus - 0.3, $mim_x + [lindex $bottom_stubs 0])}] [expr {$out_y - 0.5}] \
+    [expr {max($out_bus + 0.3, $mim_x + [lindex $bottom_stubs 2] + 0.52)}] [expr {$out_y + 0.5}]
 via3 $out_bus $out_y
 bus_reach OUT $out_y
 
-# xrc beside the fold_right bus: upper end fold_right, lower end on the miller line
+# xrc beside the fold_right bus in the gap above the NMOS ring: upper end fold_right, lower end on
+# the miller line
 set rc_x [snap_um [expr {[dict get $bus_x fold_right] + 4.0}]]
 set rc_y [snap_um [expr {$miller_y + 2.5}]]
 box values 0 0 0 0
