@@ -415,28 +415,17 @@ dict for {key span} $track_span {
 }
 
 # Guard rings and wells
-# Tap contacts and metal1 contacts sit on separate strips, since Magic stacks no mcon on a tap contact.
 proc ring {x1 y1 x2 y2 diff contact} {
     global ring_w
-    set inner [expr {$ring_w + 0.3}]
     foreach side [list \
-        [list v $x1 [expr {$y1 + $inner}] [expr {$x1 + $ring_w}] [expr {$y2 - $inner}]] \
-        [list v [expr {$x2 - $ring_w}] [expr {$y1 + $inner}] $x2 [expr {$y2 - $inner}]] \
-        [list h $x1 $y1 $x2 [expr {$y1 + $ring_w}]] [list h $x1 [expr {$y2 - $ring_w}] $x2 $y2]] {
-        lassign $side direction a b c d
-        if {$direction == "v"} {
-            rect $diff $a $y1 $c $y2
-            rect li [expr {$a + 0.2}] $y1 [expr {$c - 0.2}] $y2
-            rect m1 [expr {$a + 0.2}] $y1 [expr {$c - 0.2}] $y2
-            rect $contact [expr {$a + 0.25}] [expr {$b + 0.1}] [expr {$a + 0.42}] [expr {$d - 0.1}]
-            rect mcon [expr {$a + 0.58}] [expr {$b + 0.1}] [expr {$a + 0.75}] [expr {$d - 0.1}]
-        } else {
-            rect $diff $a $b $c $d
-            rect li $a [expr {$b + 0.2}] $c [expr {$d - 0.2}]
-            rect m1 $a [expr {$b + 0.2}] $c [expr {$d - 0.2}]
-            rect $contact [expr {$a + 0.3}] [expr {$b + 0.25}] [expr {$c - 0.3}] [expr {$b + 0.42}]
-            rect mcon [expr {$a + 0.3}] [expr {$b + 0.58}] [expr {$c - 0.3}] [expr {$b + 0.75}]
-        }
+        [list $x1 $y1 [expr {$x1 + $ring_w}] $y2] [list [expr {$x2 - $ring_w}] $y1 $x2 $y2] \
+        [list $x1 $y1 $x2 [expr {$y1 + $ring_w}]] [list $x1 [expr {$y2 - $ring_w}] $x2 $y2]] {
+        lassign $side a b c d
+        rect $diff $a $b $c $d
+        rect li [expr {$a + 0.2}] [expr {$b + 0.2}] [expr {$c - 0.2}] [expr {$d - 0.2}]
+        rect m1 [expr {$a + 0.2}] [expr {$b + 0.2}] [expr {$c - 0.2}] [expr {$d - 0.2}]
+        rect $contact [expr {$a + 0.38}] [expr {$b + 0.38}] [expr {$c - 0.38}] [expr {$d - 0.38}]
+        rect mcon [expr {$a + 0.38}] [expr {$b + 0.38}] [expr {$c - 0.38}] [expr {$d - 0.38}]
     }
 }
 
