@@ -19,11 +19,11 @@ set device_gap 2.0
 set ring_w 1.0
 set ring_margin 2.0
 
-# sheet and cut resistances for the return estimate, ohm (kit typical)
+# sheet and cut resistances for the return estimate, ohm, typical, from the kit's Magic extraction rules
 set sheet_m2 0.125
 set cut_via1 4.5
 set cut_mcon 9.3
-set cut_licon 15.0
+set cut_licon 185.0
 
 proc snap_um {value} {
     global grid
@@ -239,11 +239,12 @@ set ring_ties [list \
 foreach tie $ring_ties { add_terminal {*}$tie }
 
 # Vertical buses in metal3, one for each net that leaves its channel. The fold and stage nets run
-# in the gap between the pair's well and the load's well, next to their own devices.
+# in the gap between the pair's well and the load's well, next to their own devices. A quiet bias
+# or supply bus separates each pair of signal buses that swing against each other.
 set bus_x [dict create \
-    fold_left 113.0 fold_right 114.0 tail 115.0 bias_n 116.0 bias_pcasc 117.0 \
-    bias_ncasc 118.0 mirror 119.0 stage1 120.0 IBIAS 162.0 VDDA 124.0 \
-    load_left 125.0 load_right 126.0 OUT [expr {[lindex $vdda_ring_x 1] + 3.0}]]
+    fold_left 113.0 bias_n 114.0 fold_right 115.0 bias_pcasc 116.0 tail 117.0 \
+    mirror 118.0 bias_ncasc 119.0 stage1 120.0 IBIAS 162.0 \
+    load_left 123.0 VDDA 124.0 load_right 125.0 OUT [expr {[lindex $vdda_ring_x 1] + 3.0}]]
 
 # The VSSA pin sits outside the NMOS ring's right side, where the output stage's plate ends.
 set pin_x [expr {[lindex $nmos_ring_x 1] + 3.0}]
@@ -481,7 +482,6 @@ lassign $xmo name row xmo_x xmo_y xmo_w xmo_l xmo_nf
 set xmo_y0 [dict get $row_y nmos]
 set xmo_pitch [expr {$xmo_l + 0.29}]
 set xmo_first [expr {$xmo_x - $xmo_nf / 2.0 * $xmo_pitch}]
-set xmo_last [expr {$xmo_x + $xmo_nf / 2.0 * $xmo_pitch}]
 set plate_lo [expr {$xmo_y0 + 0.1}]
 set plate_hi [expr {$xmo_y0 + $xmo_w - 0.1}]
 rect m2 [expr {$xmo_first - 0.2}] $plate_lo [expr {$pin_x + 1.5}] $plate_hi
@@ -500,7 +500,6 @@ set licon_cuts [expr {$strips * int(($xmo_w - 0.1) / 0.36)}]
 set return_r [expr {$plate_r + $cut_via1 / $via1_cuts + $cut_mcon / $mcon_cuts + $cut_licon / $licon_cuts}]
 puts [format "buffer: output return to VSSA %.3f ohm (plate %.3f, via1 %d cuts, mcon %d, licon %d), %.3f mV at 216 uA" \
     $return_r $plate_r $via1_cuts $mcon_cuts $licon_cuts [expr {$return_r * 216e-3}]]
-
 
 # Miller capacitor and its resistor
 # Nine 27.83 um units (the generator's limit is 30 um) make the 83.5 um square, beside the load's
@@ -638,7 +637,10 @@ drc catchup
 set drc_count 0
 foreach cell_count [drc listall count] { incr drc_count [lindex $cell_count 1] }
 puts "buffer: $drc_count Magic DRC errors"
-puts [drc listall count]
-foreach {msg boxes} [drc listall why] { puts "WHY [llength $boxes] $msg [lmap v [lindex $boxes 0] {expr {$v*0.005}}]" }
+if {$drc_count > 0} {
+    foreach {rule boxes} [drc listall why] {
+        puts "buffer: [llength $boxes] x $rule, first at [lmap v [lindex $boxes 0] {expr {$v * 0.005}}] um"
+    }
+}
 gds write $out_dir/ladder_buffer.gds
 quit -noprompt
