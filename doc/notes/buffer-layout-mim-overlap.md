@@ -14,9 +14,9 @@ the channel configuration with the buffer's layout key, not committed) the margi
 | Buffer netlist | Buffer A (deg) | Buffer B (deg) | Output (deg) |
 |---|---|---|---|
 | schematic | 61.18 | 61.34 | 68.51 |
-| extracted by Magic | 63.91 | 64.05 | 69.18 |
-| extracted, without the 0.63 pF miller to OUT | 63.12 | 63.25 | 67.41 |
+| extracted by Magic | 63.97 | 64.12 | 69.25 |
+| extracted, without the 0.63 pF from miller to OUT | 63.18 | 63.32 | 67.49 |
 
-(first floorplan of the cell). The last line, taken through `extracted = ` on an edited copy of the
-netlist, is the fairer figure. We leave the kit's extraction as it is and do not shrink the capacitor
-to make up for it.
+The last line, taken through `extracted = ` on an edited copy of the netlist, is the fairer figure.
+The same netlist gives buffer A 69.15 degrees at tt and 65.79 at ff_hot.
+We leave the kit's extraction as it is and do not shrink the capacitor to make up for it.
