@@ -68,3 +68,19 @@ in unity gain at 0.6 V into 5 pF (`benches/buffer_alone.sp`) gives, drawn and ex
 On the schematic (`signoff sim signoff/buffer.toml buffer_alone --schematic`) the offsets agree within
 3 uV and the margins are 0.2 to 0.3 degrees lower, since the extracted Miller capacitance is higher.
 Under mismatch (20 samples at tt) the offset spreads by 0.376 mV rms about its mean, against 0.5 mV.
+
+## Tail well
+
+The pair's well is the tail net, so the extraction puts 1.39 pF from the well to the substrate on tail,
+which no schematic run sees. A rising input step must charge it from the 10 uA tail before the pair
+steers again. With the buffer bench of the channel configuration at ss_cold (`buffer_step`, through the
+temporary copy with the buffer's layout key):
+
+| Buffer netlist | Rising settling (us) | Falling settling (us) | Rising slew (V/us) |
+|---|---|---|---|
+| schematic | 2.85 | 2.60 | 0.554 |
+| extracted by Magic | 3.08 | 2.59 | 0.488 |
+| extracted, without the 0.63 pF from miller to OUT | 2.97 | 2.47 | 0.504 |
+
+The channel's settling row allows 10 us and the schematic channel takes 4.04 us, so the drawn buffers
+leave ample room there.
