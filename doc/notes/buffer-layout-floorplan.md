@@ -72,8 +72,8 @@ Under mismatch (20 samples at tt) the offset spreads by 0.376 mV rms about its m
 ## Tail well
 
 The pair's well is the tail net, so the extraction puts 1.39 pF from the well to the substrate on tail,
-which no schematic run sees. A rising input step must charge it from the 10 uA tail before the pair
-steers again. With the buffer bench of the channel configuration at ss_cold (`buffer_step`, through the
+which no schematic run sees. We expect it to slow the rising step, since the 10 uA tail charges it as
+the inputs rise. With the buffer bench of the channel configuration at ss_cold (`buffer_step`, through the
 temporary copy with the buffer's layout key):
 
 | Buffer netlist | Rising settling (us) | Falling settling (us) | Rising slew (V/us) |
