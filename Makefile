@@ -73,15 +73,15 @@ clean:
 	rm -rf build
 
 # Drawn leaves, one Magic script a block, each writing build/layout/ladder_CELL.gds. The first string
-# also writes its placement for the gradient check. `layout-png` redraws the datasheet pictures (it
+# and the buffer also write their placements for the gradient checks. `layout-png` redraws the datasheet pictures (it
 # needs KLayout).
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 STRING1_GDS := build/layout/ladder_string1.gds
 STRING1_PLACEMENT := build/layout/string1_placement.txt
 
-.PHONY: layout layout-png layout-string1 layout-string2 layout-trees
+.PHONY: layout layout-png layout-string1 layout-string2 layout-buffer layout-trees
 
-layout: layout-string1 layout-string2 layout-trees
+layout: layout-string1 layout-string2 layout-buffer layout-trees
 
 layout-string1:
 	mkdir -p build/layout
@@ -96,6 +96,16 @@ layout-string2:
 	$(MAGIC) layout/string2.tcl </dev/null
 	test -s build/layout/ladder_string2.gds
 
+BUFFER_GDS := build/layout/ladder_buffer.gds
+BUFFER_PLACEMENT := build/layout/buffer_placement.txt
+
+layout-buffer:
+	mkdir -p build/layout
+	rm -f $(BUFFER_GDS) $(BUFFER_PLACEMENT)
+	$(MAGIC) layout/buffer.tcl </dev/null
+	test -s $(BUFFER_GDS) && test -s $(BUFFER_PLACEMENT)
+	$(PYTHON) -m ladder.pair_placement $(BUFFER_PLACEMENT)
+
 TREE_GDS := build/layout/ladder_tree_a.gds build/layout/ladder_tree_b.gds build/layout/ladder_tree_f.gds
 
 layout-trees:
@@ -104,7 +114,7 @@ layout-trees:
 	$(MAGIC) layout/trees.tcl </dev/null
 	for gds in $(TREE_GDS); do test -s $$gds || exit 1; done
 
-LAYOUT_PNGS := string1 string2 tree_a tree_b tree_f
+LAYOUT_PNGS := string1 string2 buffer tree_a tree_b tree_f
 
 layout-png: layout
 	for cell in $(LAYOUT_PNGS); do klayout -zz -rd cell=$$cell -r layout/png.py || exit 1; done
