@@ -86,10 +86,21 @@ layout:
 	test -s $(STRING1_GDS) && test -s $(STRING1_PLACEMENT)
 	$(PYTHON) -m ladder.placement $(STRING1_PLACEMENT)
 
-LAYOUT_PNGS := string1
+LAYOUT_PNGS := string1 bias
 
 layout-png: layout
 	for cell in $(LAYOUT_PNGS); do klayout -zz -rd cell=$$cell -r layout/png.py || exit 1; done
+
+# Bias block drawn by Magic
+BIAS_GDS := build/layout/ladder_bias.gds
+
+.PHONY: layout-bias
+
+layout-bias:
+	mkdir -p build/layout
+	rm -f $(BIAS_GDS)
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/bias.tcl </dev/null
+	test -s $(BIAS_GDS)
 
 # Crossing corners, outside CI: each block's shortest bench once at every corner of
 # crossings/ladder.toml, one corner a call. Results land in build/crossings/.
