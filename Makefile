@@ -86,7 +86,7 @@ layout:
 	test -s $(STRING1_GDS) && test -s $(STRING1_PLACEMENT)
 	$(PYTHON) -m ladder.placement $(STRING1_PLACEMENT)
 
-LAYOUT_PNGS := string1 bias
+LAYOUT_PNGS := string1 bias enable
 
 layout-png: layout
 	for cell in $(LAYOUT_PNGS); do klayout -zz -rd cell=$$cell -r layout/png.py || exit 1; done
@@ -101,6 +101,17 @@ layout-bias:
 	rm -f $(BIAS_GDS)
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/bias.tcl </dev/null
 	test -s $(BIAS_GDS)
+
+# Enable cell drawn by Magic; the script prints the reference path's metal resistance
+ENABLE_GDS := build/layout/ladder_enable.gds
+
+.PHONY: layout-enable
+
+layout-enable:
+	mkdir -p build/layout
+	rm -f $(ENABLE_GDS)
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/enable.tcl </dev/null
+	test -s $(ENABLE_GDS)
 
 # Crossing corners, outside CI: each block's shortest bench once at every corner of
 # crossings/ladder.toml, one corner a call. Results land in build/crossings/.
