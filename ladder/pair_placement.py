@@ -7,6 +7,7 @@ import sys
 
 import numpy as np
 
+from ladder.placement import placement_lines
 from ladder.waveform import MeasurementError, main_guard, print_figures
 
 DEFAULT_PLACEMENT = "build/layout/buffer_placement.txt"
@@ -22,19 +23,9 @@ def read_placement(path):
 
     Returns a dict from device to an (n, 2) array of finger centres.
     """
-    try:
-        with open(path) as handle:
-            lines = handle.readlines()
-    except OSError as error:
-        raise MeasurementError(f"cannot read {path}: {error}") from error
     fingers = {"xm1": [], "xm2": [], "dummy": []}
     names = set()
-    for number, raw in enumerate(lines, 1):
-        line = raw.strip()
-        if not line or line.startswith("#"):
-            continue
-        fields = line.split()
-        where = f"{path}:{number}"
+    for where, line, fields in placement_lines(path):
         if len(fields) != 4 or fields[1] not in fingers:
             raise MeasurementError(f"{where}: not a finger line: {line}")
         if fields[0] in names:

@@ -66,25 +66,28 @@ def read_taps(path):
 
 # placement
 
+def placement_lines(path):
+    """Each line of a placement file that is neither blank nor a comment, as (place, line, fields)."""
+    try:
+        with open(path) as handle:
+            lines = handle.readlines()
+    except OSError as error:
+        raise MeasurementError(f"cannot read {path}: {error}") from error
+    for number, raw in enumerate(lines, 1):
+        line = raw.strip()
+        if line and not line.startswith("#"):
+            yield f"{path}:{number}", line, line.split()
+
+
 def read_placement(path):
     """Read the placement that layout/string1.tcl writes.
 
     Returns the array's rows and columns, its pitch in um, and the (row, column) of string units
     0 to 31 and of the eight foot units.
     """
-    try:
-        with open(path) as handle:
-            lines = handle.readlines()
-    except OSError as error:
-        raise MeasurementError(f"cannot read {path}: {error}") from error
     shape = pitch = None
     places = {"unit": {}, "foot": {}}
-    for number, raw in enumerate(lines, 1):
-        line = raw.strip()
-        if not line or line.startswith("#"):
-            continue
-        fields = line.split()
-        where = f"{path}:{number}"
+    for where, line, fields in placement_lines(path):
         try:
             if fields[0] == "pitch_um" and len(fields) == 3:
                 pitch = (float(fields[1]), float(fields[2]))
