@@ -381,21 +381,23 @@ foreach bar $tap_bars {
 
 # hold capacitor above the rings
 # Its top plate (x) and its bottom plate's metal4 strip (VDDA) reach their buses in metal4.
+set cap_side 3
+set cap_half [expr {$cap_side / 2.0}]
 set cap_x [expr {$core_width / 2.0}]
-set cap_y [expr {$stack_top + $well_gap + 2.2}]
-set cap_cell [generate sky130_fd_pr__cap_mim_m3_1 w 4 l 4]
+set cap_y [expr {$stack_top + $well_gap + $cap_half + 0.2}]
+set cap_cell [generate sky130_fd_pr__cap_mim_m3_1 w $cap_side l $cap_side]
 box values ${cap_x}um ${cap_y}um ${cap_x}um ${cap_y}um
 getcell $cap_cell child 0 0
 identify xcx
 select clear
 set bx [bus_x x]
-rect m4 [expr {$bx - 0.25}] [expr {$cap_y - 0.2}] [expr {$cap_x - 2.0}] [expr {$cap_y + 0.2}]
+rect m4 [expr {$bx - 0.25}] [expr {$cap_y - 0.2}] [expr {$cap_x - $cap_half}] [expr {$cap_y + 0.2}]
 via3 $bx $cap_y
 bus_reach x $cap_y
 set bx [bus_x VDDA]
-set strip_x [expr {$cap_x + 2.67}]
-set wire_y [expr {$cap_y + 3.2}]
-rect m4 [expr {$strip_x - 0.24}] [expr {$cap_y + 1.5}] [expr {$strip_x + 0.24}] [expr {$wire_y + 0.2}]
+set strip_x [expr {$cap_x + $cap_half + 0.67}]
+set wire_y [expr {$cap_y + $cap_half + 1.2}]
+rect m4 [expr {$strip_x - 0.24}] [expr {$cap_y + $cap_half - 0.5}] [expr {$strip_x + 0.24}] [expr {$wire_y + 0.2}]
 rect m4 [expr {$bx - 0.25}] [expr {$wire_y - 0.2}] [expr {$strip_x + 0.24}] [expr {$wire_y + 0.2}]
 via3 $bx $wire_y
 bus_reach VDDA $wire_y

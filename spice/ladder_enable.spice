@@ -31,8 +31,10 @@ xmnc OUT runb VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 as=2.9 ad=2.9 ps
 
 * Power-up with VDDL missing
 * Only the displacement current of this capacitor holds x up while a slow ramp is still below the
-* stack's thresholds. On a 10 ms ramp at ff_hot PDB peaks at 2 mV with 35 fF, 9 mV with 18 fF, 1.1 V without.
-xcx x VDDA sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+* stack's thresholds. Drawn, x also carries about 10 fF of wiring to VDDA and 25 fF to nets that sit
+* at ground then, and a 10 ms ramp at ff_hot peaks PDB at 18 mV. A larger plate slows x after VDDL is
+* lost, and at ss_cold a VDDA dip 2 us later then left PDB at 1.4 V (4 x 4 um) or 0.36 V (8 x 8 um).
+xcx x VDDA sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 
 * Keeper
 xmpk x PDB VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=16 as=0.25 ad=0.25 ps=2 pd=2 $ weak, so the pull-down overrides it

@@ -114,21 +114,33 @@ the model and yield figures, the block figures, the crossing corners and skews, 
 
 | Cell | File | Contents |
 |---|---|---|
-| `ladder_enable` | `spice/ladder_enable.spice` | fail-safe level shifter from RUN to PD and PDB, the reference switch from VREF to the first string's top, and OUT's clamp on the logic rail |
-| `ladder_bias` | `spice/ladder_bias.spice` | beta multiplier on res_high_po, start-up, three cascoded NMOS sinks, power-down switches |
+| `ladder_enable` | `spice/ladder_enable.spice`, `layout/enable.tcl` | fail-safe level shifter from RUN to PD and PDB, the reference switch from VREF to the first string's top, and OUT's clamp on the logic rail |
+| `ladder_bias` | `spice/ladder_bias.spice`, `layout/bias.tcl` | beta multiplier on res_high_po, start-up, three cascoded NMOS sinks, power-down switches |
 | `ladder_string1` | `spice/ladder_string1.spice`, `layout/string1.tcl` | 32 res_high_po_2p85 units and a foot of eight parallel units, drawn as a diagonal-shuffle array with dummies |
-| `ladder_tree_a`, `ladder_tree_b`, `ladder_tree_f` | `spice/ladder_tree_*.spice` | binary trees of low-threshold 1.8 V transmission gates |
-| `ladder_buffer` | `spice/ladder_buffer.spice` | folded-cascode PMOS input, common-source NMOS output, MIM Miller capacitor to the cascode source, power-down switches |
-| `ladder_string2` | `spice/ladder_string2.spice` | 32 res_high_po_0p69 units between the coarse buffers |
+| `ladder_tree_a`, `ladder_tree_b`, `ladder_tree_f` | `spice/ladder_tree_*.spice`, `layout/trees.tcl` | binary trees of low-threshold 1.8 V transmission gates, drawn by one script from their number of inputs |
+| `ladder_buffer` | `spice/ladder_buffer.spice`, `layout/buffer.tcl` | folded-cascode PMOS input, common-source NMOS output, MIM Miller capacitor to the cascode source, power-down switches |
+| `ladder_string2` | `spice/ladder_string2.spice`, `layout/string2.tcl` | 32 res_high_po_0p69 units between the coarse buffers, drawn in one row with dummies |
 | `ladder_core` | `spice/ladder_core.spice` | the analog cells above, with loop-gain probes and bias ammeters |
 | `ladder_logic` | `spice/ladder_logic.spice` | kit `sky130_fd_sc_hd__buf_2` input buffers, the kit `sky130_fd_sc_hd__and2_1` that forms RUN from EN and RST_N, bridges, the decoder in d_cosim, kit select buffers |
 | `ladder_channel` | `spice/ladder_channel.spice` | `ladder_logic` and `ladder_core`, joined by the select nets |
 | `ladder_decoder` | `rtl/ladder_decoder.sv`, `flow/` | code register, tap selection and fine-code reversal, placed and routed by the kit's stock OpenROAD flow |
 | `ladder_model` | `model/ladder.va` | Verilog-A model of the channel's transfer for OpenVAF, on parameters from block runs |
 
-The first string is drawn by a Magic script with the kit's resistor generator, and `make layout`
-writes its GDS and placement to `build/layout/`. `signoff/string1.toml` judges it alone (DRC, LVS and
-its tap error), and `signoff/ladder.toml` simulates its extraction in every channel bench.
+Every analog leaf is drawn by its own Magic script in `layout/` with the kit's device generators, and
+`make layout` writes their GDS to `build/layout/`. `signoff/ladder.toml` lists each leaf with its
+layout, so every channel bench simulates the leaves as Magic extracted them, with capacitance only.
+Each leaf also has a configuration of its own, of kind analog, with its DRC, its LVS against the
+schematic and one row on the leaf alone. These configurations share the corners in
+`signoff/blocks.corners.toml`, except the first string's, whose corners and row are locked.
+
+| Configuration | Cells | Row on the leaf alone |
+|---|---|---|
+| `signoff/string1.toml` | `ladder_string1` | largest tap error against the endpoint fit, six samples at four corners |
+| `signoff/string2.toml` | `ladder_string2` | the same across one first-string unit, six samples at four corners |
+| `signoff/buffer.toml` | `ladder_buffer` | phase margin in unity gain into 5 pF at six corners, and the offset's spread over 20 samples at tt |
+| `signoff/bias.toml` | `ladder_bias` | each sink's current, six samples at six corners |
+| `signoff/enable.toml` | `ladder_enable` | PD's distance from VDDA with RUN low and with VDDL missing, and from VSSA while running, at six corners |
+| `signoff/trees.toml` | `ladder_tree_a`, `ladder_tree_b`, `ladder_tree_f` | worst path resistance over inputs from 0 to 1.2 V at six corners |
 
 ## Building and testing
 
@@ -136,14 +148,14 @@ Two commands do everything on a fresh machine with the tools below:
 
 | Command | What it does |
 |---|---|
-| `make` | builds the decoder for co-simulation, the drawn first string and the model, and runs the channel's function bench at typical |
+| `make` | builds the decoder for co-simulation, the drawn leaves and the model, and runs the channel's function bench at typical |
 | `make test` | runs the measurement tests (pytest), then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
 
 The other targets run outside CI.
 
 | Command | What it does |
 |---|---|
-| `make layout` | draws the first string and prints its placement's gradient figures |
+| `make layout` | draws every analog leaf, prints the gradient figures of the first string's and the input pair's placements and the resistance of the buffer's and the enable's DC returns |
 | `make blocks` | the block benches (bias, enable, buffer, trees, strings) at the four corners, one corner a call |
 | `make crossings` | each block's shortest bench at the seven crossing corners of `crossings/ladder.toml` |
 | `make linearity-transient` | the whole channel's linearity transient and the linearity bench at typical, and the largest difference of any code |
@@ -186,7 +198,7 @@ Required tools: ngspice 45 with XSPICE and the Icarus co-simulation library, Ica
 Netgen and KLayout, OpenVAF, Yosys with `read_slang` and OpenROAD, OpenROAD-flow-scripts under
 `$FLOW_HOME`, Python 3 with NumPy and pytest, the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the
 project's sign-off command. `signoff` judges every row of the specification over the corners and
-mismatch samples, and DRC and LVS of the drawn string. Only a run whose last line reads SIGNOFF PASS is
+mismatch samples, and DRC and LVS of every drawn leaf. Only a run whose last line reads SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 ## Run time
