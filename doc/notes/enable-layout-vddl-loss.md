@@ -39,8 +39,8 @@ A larger plate slows x after VDDL is lost, which is what the bench's second drop
 The MIM is now 3 x 3 um, about 20 fF, drawn and in the schematic. With the wiring's 10 fF to VDDA it
 still holds x on slow ramps. The enable bench passed at all six corners on the drawn cell, with PDB's
 peak in that ramp at most 4.2 mV (ss_hot) and VDDL loss to PD at most 1.71 us (ss_cold). The 1 ms
-ramps of `benches/enable_slow.sp` with VDDL missing peaked PDB at 2.5 mV at ss_cold and 0.8 mV at
-ff_hot. On a 10 ms VDDA ramp at ff_hot with VDDL and RUN at 0 (a one-off deck on the extracted cell,
+ramps of `benches/enable_slow.sp` with VDDL missing, run by ngspice on the drawn cell's extracted
+netlist, peaked PDB at 2.5 mV at ss_cold and 0.8 mV at ff_hot. On a 10 ms VDDA ramp at ff_hot with VDDL and RUN at 0 (a one-off deck on the extracted cell,
 not in the project) PDB peaked at 18 mV. The 35 fF plate gave 2 mV there on the schematic.
 
 The margin is thin at ss_cold: x reaches VDDA in about 1.7 us after VDDL is lost, against the bench's
