@@ -76,6 +76,11 @@ clean:
 # and the buffer also write their placements for the gradient checks, and the buffer and the enable
 # print the resistance of their DC returns. `layout-png` redraws the datasheet pictures (it
 # needs KLayout).
+# Magic writes each MOS finger as a device, which made every channel bench about twice as slow as on
+# the schematic. The channel simulates the leaves with MOS from build/merged/, Magic's extraction of
+# each with its parallel fingers joined into one device.
+MERGED_CONFIGS := buffer bias enable trees
+MERGED_CELLS := ladder_buffer ladder_bias ladder_enable ladder_tree_a ladder_tree_b ladder_tree_f
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 STRING1_GDS := build/layout/ladder_string1.gds
 STRING1_PLACEMENT := build/layout/string1_placement.txt
@@ -83,6 +88,11 @@ STRING1_PLACEMENT := build/layout/string1_placement.txt
 .PHONY: layout layout-png layout-string1 layout-string2 layout-buffer layout-bias layout-enable layout-trees
 
 layout: layout-string1 layout-string2 layout-buffer layout-bias layout-enable layout-trees
+	mkdir -p build/merged
+	for config in $(MERGED_CONFIGS); do $(SIGNOFF) extract signoff/$$config.toml || exit 1; done
+	for cell in $(MERGED_CELLS); do \
+		$(PYTHON) -m ladder.netlist build/extracted/$$cell.spice build/merged/$$cell.spice || exit 1; \
+	done
 
 layout-string1:
 	mkdir -p build/layout
