@@ -175,48 +175,52 @@ bench, where it stayed 3.7 LSB below it and rising, so a pump woken at code 0 se
 
 ## Block figures
 
-The block benches run outside CI. The bias, tree and string figures below are from the `make blocks`
-run of 2026-12-21 on commit bf8a15c, one corner a call, with the first string drawn and extracted. The
-buffer rows are from `signoff sim signoff/ladder.toml BENCH --corner C` of `buffer_loop`,
-`buffer_step` and `buffer_psrr` on 2026-12-21 on commit 8a36668, with the buffer of the phase-margin
-change. The buffer benches feed
-the buffer from an ideal 5 uA sink, so its corners differ from the channel's only in process, supply
-and temperature.
+The block benches run outside CI. The figures below are from the `make blocks` run of 2026-12-22 on
+commit 0fc0305, one corner a call, with every leaf drawn and extracted as the channel benches
+simulate it (capacitance only, with the parallel fingers of the leaves with MOS joined). The enable
+rows come from `signoff sim signoff/ladder.toml enable --corner C` on the same commit, each corner in a
+folder of its own. The buffer benches feed the buffer from an ideal 5 uA sink, so their corners differ
+from the channel's only in process, supply and temperature. The enable bench drives RUN from a source
+through 1 kohm and loads PD and PDB with 300 fF each.
 
 | Block | Figure | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| `ladder_bias` | sink current (uA) | 5.38 | 3.91 | 5.41 | 7.74 |
-| `ladder_bias` | own supply current (uA) | 21.7 | 15.7 | 21.7 | 31.2 |
-| `ladder_bias` | start-up after a 10 us ramp (us) | 6.79 | 7.90 | 7.37 | 5.83 |
-| `ladder_bias` | sink rejection of VDDA at 10 kHz (dB) | 78.0 | 76.0 | 76.8 | 78.6 |
-| `ladder_buffer` | supply current (uA) | 65.3 | 66.5 | 67.2 | 66.3 |
-| `ladder_buffer` | phase margin into 5 pF and 100 kohm (deg) | 87.9 | 92.1 | 91.1 | 83.6 |
-| `ladder_buffer` | unity-gain frequency (MHz) | 1.19 | 1.22 | 0.92 | 1.13 |
-| `ladder_buffer` | DC loop gain (dB) | 93.3 | 97.3 | 87.7 | 80.7 |
-| `ladder_buffer` | rising step to 0.59 mV, 5 pF (us) | 2.55 | 2.94 | 3.07 | 2.30 |
-| `ladder_buffer` | falling step to 4.67 mV, 5 pF (us) | 2.45 | 2.58 | 2.98 | 2.33 |
-| `ladder_buffer` | rising slew at 5 uA (V/us) | 0.66 | 0.61 | 0.56 | 0.78 |
-| `ladder_buffer` | output with the input at 0 V (mV) | 0.118 | 0.128 | 0.194 | 0.128 |
-| `ladder_buffer` | VDDA rejection at 10 kHz (dB) | 79.8 | 75.9 | 73.6 | 81.0 |
+| `ladder_bias` | sink current (uA) | 5.36 | 3.92 | 5.43 | 7.67 |
+| `ladder_bias` | own supply current (uA) | 21.6 | 15.7 | 21.8 | 30.9 |
+| `ladder_bias` | start-up after a 10 us ramp (us) | 7.57 | 8.78 | 8.19 | 6.51 |
+| `ladder_bias` | sink rejection of VDDA at 10 kHz (dB) | 72.4 | 71.4 | 71.5 | 73.0 |
+| `ladder_buffer` | supply current (uA) | 70.1 | 71.2 | 71.9 | 71.1 |
+| `ladder_buffer` | phase margin into 5 pF and 100 kohm (deg) | 86.9 | 91.2 | 90.4 | 82.3 |
+| `ladder_buffer` | unity-gain frequency (MHz) | 1.15 | 1.19 | 0.89 | 1.10 |
+| `ladder_buffer` | DC loop gain (dB) | 90.3 | 94.9 | 84.0 | 77.0 |
+| `ladder_buffer` | rising step to 0.59 mV, 5 pF (us) | 2.84 | 3.09 | 3.37 | 2.57 |
+| `ladder_buffer` | falling step to 4.67 mV, 5 pF (us) | 2.45 | 2.59 | 3.02 | 2.34 |
+| `ladder_buffer` | rising slew at 5 uA (V/us) | 0.58 | 0.49 | 0.50 | 0.66 |
+| `ladder_buffer` | output with the input at 0 V (mV) | 0.119 | 0.131 | 0.194 | 0.128 |
+| `ladder_buffer` | VDDA rejection at 10 kHz (dB) | 77.5 | 74.9 | 72.6 | 78.4 |
 | `ladder_tree_f` | worst path resistance over 0 to 1.2 V (kohm) | 5.77 | 16.0 | 9.95 | 3.18 |
 | `ladder_tree_a` | worst path resistance over 0 to 1.2 V (kohm) | 4.81 | 13.4 | 8.30 | 2.65 |
-| `ladder_tree_f` | off leakage with the taps at 1.2 V (nA) | 0.11 | 0.03 | 0.47 | 6.82 |
+| `ladder_tree_f` | off leakage with the taps at 1.2 V (nA) | 0.11 | 0.03 | 0.46 | 6.81 |
 | `ladder_string1` | unit resistance (kohm) | 4.70 | 5.22 | 5.50 | 4.15 |
 | `ladder_string1` | T0 with 1.2 V on the string (mV) | 4.669 | 4.669 | 4.669 | 4.669 |
-
-The enable cell's figures below are from its schematic, `signoff sim signoff/ladder.toml enable
---corner C` on commit 00481f2 (2026-12-21), with RUN from a bench source through 1 kohm and 300 fF on PD and PDB.
-
-| Block | Figure | tt | ss_cold | ss_hot | ff_hot |
-|---|---|---|---|---|---|
+| `ladder_string2` | unit resistance (kohm) | 3.02 | 3.32 | 3.48 | 2.70 |
 | `ladder_enable` | reference switch, closed (ohm) | 18.8 | 22.9 | 32.2 | 18.0 |
-| `ladder_enable` | VREF leakage, switch open (nA) | 0.056 | 0.003 | 0.88 | 3.76 |
+| `ladder_enable` | VREF leakage, switch open (nA) | 0.055 | 0.002 | 0.85 | 3.73 |
 | `ladder_enable` | OUT clamp (ohm) | 378 | 416 | 577 | 375 |
-| `ladder_enable` | VDDA current, run and power-down (nA) | 0.063, 0.021 | 0.053, 0.015 | 0.126, 0.058 | 1.05, 0.33 |
-| `ladder_enable` | RUN rising to PDB at half rail (ns) | 8.8 | 13.1 | 15.0 | 6.8 |
-| `ladder_enable` | RUN falling to PD at half rail (ns) | 301 | 932 | 550 | 157 |
-| `ladder_enable` | VDDL falling through 1 V to PD at half rail (ns) | 492 | 1271 | 844 | 294 |
-| `ladder_enable` | PDB's peak on a 10 us VDDA ramp, RUN low (mV) | 16.0 | 20.8 | 14.3 | 11.3 |
+| `ladder_enable` | VDDA current, run and power-down (nA) | 0.091, 0.021 | 0.082, 0.015 | 0.159, 0.058 | 1.05, 0.33 |
+| `ladder_enable` | RUN rising to PDB at half rail (ns) | 11.2 | 16.3 | 18.5 | 9.0 |
+| `ladder_enable` | RUN falling to PD at half rail (ns) | 452 | 1318 | 792 | 243 |
+| `ladder_enable` | VDDL falling through 1 V to PD at half rail (ns) | 684 | 1709 | 1128 | 421 |
+| `ladder_enable` | PDB's peak on a 10 us VDDA ramp, RUN low (mV) | 31.7 | 42.4 | 28.1 | 22.4 |
+| `ladder_enable` | PDB's peak on a 10 us VDDA ramp 2 us after VDDL is lost (mV) | 2.7 | 2.5 | 4.2 | 2.4 |
+
+The same benches at tt on the schematics of the same commit (`--schematic`) gave 78.0 dB of sink
+rejection and 6.79 us of start-up for the bias and a rising step of 2.57 us for the buffer, so the
+extraction costs the bias 5.6 dB and 0.8 us and the buffer 0.27 us, the last from the 1.4 pF that its
+tail well adds to the substrate. The enable's
+MIM is 3 x 3 um since drawing (see `doc/notes/enable-layout-vddl-loss.md`), and drawn it is slower to
+assert power-down when RUN falls or VDDL is lost (1.3 and 1.7 us at ss_cold, against 0.9 and 1.3 us
+on the schematic with the 4 x 4 um plate, commit 00481f2).
 
 The buffer's falling step to code 0 took 4.3 to 6.4 us with the first cut's compensation. The Miller
 capacitor now returns to the folding cascode's source, so at code 0 the first stage's node carries
