@@ -60,8 +60,12 @@ The extracted netlists hold one device a PMOS finger, 32 more in tree A, 30 in B
 
 ## Path resistance
 
-`benches/trees_alone.sp` holds each tree at every code with all inputs on one level, steps the level
+`benches/trees_alone.sp` holds each tree at one code with all inputs on one level, steps the level
 from 0 to 1.2 V by 25 mV, and takes the selected path's resistance from +-1 uA into the output. The
+first cut stepped through all 33 codes, which took 89 s a run in CI. Every path through a tree's full
+depth passes the same gates at the same voltages, so the bench now runs code 0 and code 32 (the odd
+inputs' short paths) only, about 5 s a run, and its worst path differs from the all-code figure by at
+most 0.04 % (ff_hot) on commit c550283. The
 first string's taps span 0 to 1.2 V, and buffers A and B put the same span on the second string. The
 row `trees_path_resistance` in `signoff/trees.toml` holds the worst path of the three trees to 28.6
 kohm, which is 0.2 us over 7 pF of input pair, the settling budget of a tree path.
