@@ -101,11 +101,13 @@ layout-string1:
 	test -s $(STRING1_GDS) && test -s $(STRING1_PLACEMENT)
 	$(PYTHON) -m ladder.placement $(STRING1_PLACEMENT)
 
-layout-string2:
+PLAIN_LAYOUTS := layout-string2 layout-bias layout-enable
+
+$(PLAIN_LAYOUTS): layout-%:
 	mkdir -p build/layout
-	rm -f build/layout/ladder_string2.gds
-	$(MAGIC) layout/string2.tcl </dev/null
-	test -s build/layout/ladder_string2.gds
+	rm -f build/layout/ladder_$*.gds
+	$(MAGIC) layout/$*.tcl </dev/null
+	test -s build/layout/ladder_$*.gds
 
 BUFFER_GDS := build/layout/ladder_buffer.gds
 BUFFER_PLACEMENT := build/layout/buffer_placement.txt
@@ -116,18 +118,6 @@ layout-buffer:
 	$(MAGIC) layout/buffer.tcl </dev/null
 	test -s $(BUFFER_GDS) && test -s $(BUFFER_PLACEMENT)
 	$(PYTHON) -m ladder.pair_placement $(BUFFER_PLACEMENT)
-
-layout-bias:
-	mkdir -p build/layout
-	rm -f build/layout/ladder_bias.gds
-	$(MAGIC) layout/bias.tcl </dev/null
-	test -s build/layout/ladder_bias.gds
-
-layout-enable:
-	mkdir -p build/layout
-	rm -f build/layout/ladder_enable.gds
-	$(MAGIC) layout/enable.tcl </dev/null
-	test -s build/layout/ladder_enable.gds
 
 TREE_GDS := build/layout/ladder_tree_a.gds build/layout/ladder_tree_b.gds build/layout/ladder_tree_f.gds
 
