@@ -14,7 +14,7 @@ corners outside the CI and crossing sets, and tried the dc route on the CI run's
 come from the third review of the plan, on power-down and power-on, worked by hand from the model
 cards with nothing simulated. W1 to W6 were found while the power-down was built. The last column
 names the bench or run that now covers the case. D5 comes from the same third review and was met
-when the other leaves were drawn.
+when the other leaves were drawn, and X1 and X2 were found while they were drawn.
 
 .. list-table::
    :header-rows: 1
@@ -427,3 +427,20 @@ when the other leaves were drawn.
        wake from reset.
      - ``settling`` row ``reset_wake_peak``, ``powerdown`` row ``wake``,
        ``doc/notes/buffer-power-down.md``
+   * - X1
+     - Drawn, the enable's x node carried about 38 fF of wiring beside its 35 fF hold capacitor. At
+       ss_cold the fail-safe stack then needed more than 2 us to pull x up after VDDL was lost, a
+       VDDA dip in that time left x low, and PDB rose to 1.4 V on the ramp that followed.
+     - serious
+     - The hold capacitor is 3 x 3 um, which lets x rise in 1.7 us. A larger one was slower still.
+       PDB peaks at 4.2 mV at worst, and at 18 mV on a 10 ms ramp at ff_hot.
+     - the enable block bench of ``make blocks``, outside CI
+   * - X2
+     - Magic writes each MOS finger as a device, so the extracted cells held 615 MOS against 381
+       with the fingers joined, and the channel benches ran two to five times as long. The pinned CI run would
+       have taken well over its 50 minutes.
+     - serious
+     - The channel simulates the leaves with MOS from their extraction with parallel fingers joined
+       into one device each (``ladder/netlist.py``), every capacitor kept. The leaves' own rows
+       simulate the extraction as it is.
+     - the pinned CI run in the README

@@ -37,7 +37,7 @@ def linearity(run):
     codes = np.arange(1024)
 
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 4.2), sharex=True)
-    top.plot(codes, inl, linewidth=0.8, label="transistors, extracted first string")
+    top.plot(codes, inl, linewidth=0.8, label="transistors, extracted leaves")
     top.plot(codes, model_inl, linewidth=0.6, linestyle="--", label="model on the sweep's own taps and buffers")
     top.set_ylabel("INL (LSB)")
     top.legend(fontsize=7)

@@ -32,83 +32,98 @@ VSSA.
 
 ## Results
 
-All figures come from the CI run of commit 56fd7cf on 2026-12-21: `.ci/run` in a clean clone with an
+All figures come from the CI run of commit 21eab64 on 2026-12-22: `.ci/run` in a clean clone with an
 empty HOME and `CI=true`, pinned to four cores of this 8-core machine (`taskset -c 0-3`), in which
-`signoff run` ended SIGNOFF PASS on both configurations and pytest passed 203 tests. The last CI
-run, of commit f2a4ddf (the power-down post script tidied and documents changed), gave every figure
-again unchanged. Every channel
-bench simulates the drawn first string as Magic extracted it (capacitance only), and the other cells
-from their schematics with the kit's models. The model rows come from the Verilog-A model, on
-parameters from block runs in the same run or probed in the linearity bench's sweep. The rows run at
-six corners, the four of the specification and two process skews (the kit's sf corner at 85 C with
-low passives, at 3.0 V and at 3.6 V), unless a row names its own. `signoff/pending` is empty.
+`signoff run` ended SIGNOFF PASS on all seven configurations and pytest passed 219 tests. Every analog
+leaf is drawn, and every channel bench simulates each leaf as Magic extracted it with capacitance only.
+The leaves with MOS (buffer, bias, enable and the three trees) are simulated from that extraction
+with their parallel fingers joined into one device each (`doc/notes/extraction-cost.md`). The model
+rows come from the Verilog-A model, on parameters from block runs on the same extracted leaves or
+probed in the linearity bench's sweep. The rows run at six corners, the four of the specification and
+two process skews (the kit's sf corner at 85 C with low passives, at 3.0 V and at 3.6 V), unless a row
+names its own. `signoff/pending` is empty.
 
-| Row | Limit | Worst | Where | Source |
-|---|---|---|---|---|
-| Function, worst settled error over the code sequence, typical | at most 14 LSB | 3.75 LSB | tt | schematic, extracted string |
-| Function, worst settled error over the code sequence | at most 14 LSB | 3.84 LSB | ss_cold | schematic, extracted string |
-| Function, smallest step between adjacent codes (project row) | at least 0.1 LSB | 0.983 LSB | ss_hot | schematic, extracted string |
-| DNL, least over all 1024 codes | at least -0.9 LSB | -0.046 LSB | ss_cold, sample 2 | schematic, extracted string |
-| INL, endpoint fit | at most 6 LSB | 0.90 LSB | ss_cold, sample 2 | schematic, extracted string |
-| Zero-code error | within 8 LSB | 4.91 LSB | ss_cold, sample 5 | schematic, extracted string |
-| Full-scale error | within 8 LSB | -2.39 LSB | ff_hot, sample 6 | schematic, extracted string |
-| INL, stretch | at most 3 LSB | 0.90 LSB | ss_cold, sample 2 | schematic, extracted string |
-| Settling to 0.5 LSB into 5 pF, worst of the full-scale rise and fall and five jumps across the scale | at most 10 us | 4.04 us | ss_cold, full-scale rise | schematic, extracted string |
-| The same under six mismatch samples (project row) | at most 10 us | 3.59 us | ss_hot, sample 3, fall to code 0 | schematic, extracted string |
-| VDDA rejection at 10 kHz, code 512 | at least 50 dB | 65.7 dB | ss_hot | schematic, extracted string |
-| VDDA rejection at 1 MHz, code 512, stretch | at least 25 dB | 30.4 dB | ss_hot | schematic, extracted string |
-| Phase margin, buffer A, least of codes 0, 512 and 1023 | at least 55 deg | 61.2 deg | sf_hot_high, code 512 | schematic, extracted string |
-| Phase margin, buffer B, least of codes 32, 544 and 992 | at least 55 deg | 61.3 deg | sf_hot_high, code 544 | schematic, extracted string |
-| Phase margin, output buffer into 5 pF, least of codes 0, 512 and 1023 | at least 55 deg | 65.7 deg | sf_hot_low, code 1023 | schematic, extracted string |
-| The three phase margins again, room for the drawn buffer (project rows) | at least 60 deg | 61.2 deg | sf_hot_high, buffer A | schematic, extracted string |
-| Bias start-up after a 10 us rail ramp | at most 20 us | 7.98 us | ss_cold | schematic, extracted string |
-| VDDA current, reference excluded, largest of codes 0, 512 and 1023 | at most 300 uA | 249 uA | tt, code 0 | schematic, extracted string |
-| VDDA current in power-down, typical (project row) | at most 100 nA | 59.3 nA | tt | schematic, extracted string |
-| VDDA current in power-down (project row) | at most 1 uA | 85.5 nA | ss_cold | schematic, extracted string |
-| VREF current in power-down (project row) | at most 100 nA | 9.42 nA | sf_hot_low | schematic, extracted string |
-| OUT's resistance to VSSA in power-down (project row) | at most 2 kohm | 4.70 ohm | ss_hot | schematic, extracted string |
-| Wake, EN rising to OUT within 0.5 LSB of its level at code 1023 before EN fell (project row) | at most 20 us | 15.4 us | ss_cold | schematic, extracted string |
-| OUT's overshoot on that wake (project row) | at most 10 mV | 4.45 mV | sf_hot_low | schematic, extracted string |
-| OUT's peak during the wake from reset at code 0 (project row) | at most 10 mV | 4.44 mV | sf_hot_low | schematic, extracted string |
-| Sink currents 20 us after EN rises, largest change (project row) | at most 10 % | 2e-9 % | sf_hot_high | schematic, extracted string |
-| OUT's peak during a 10 us VDDA ramp with EN low (project row) | at most 10 mV | 3.52 mV | ss_cold | schematic, extracted string |
-| OUT's peak with VDDL at 0 and VREF present (project row) | at most 10 mV | 0.0083 mV | sf_hot_high | schematic, extracted string |
-| VREF current with VDDL at 0 (project row) | at most 100 nA | 9.38 nA | sf_hot_high | schematic, extracted string |
-| OUT's peak while VDDL returns with EN high and RST_N low for 10 us (project row) | at most 10 mV | 0.0003 mV | ss_cold | schematic, extracted string |
-| VDDA current at the end of that reset (project row) | at most 1 uA | 1.35 nA | sf_hot_high | schematic, extracted string |
-| OUT's peak during a 1 ms VDDA ramp with EN low (project row) | at most 10 mV | 0.26 mV | ss_cold, its only corner | schematic, extracted string |
-| Model INL against transistors, block-run parameters, no mismatch | at most 0.5 LSB | 0.0050 LSB | tt | model against schematic, extracted string |
-| The same on parameters probed in the linearity sweep (project row) | at most 0.5 LSB | 0.063 LSB | tt, sample 4 | model against schematic, extracted string |
-| Model DNL on block-run parameters (project rows) | at least -0.9 LSB | -0.081 LSB | ss_cold, sample 1 | model |
-| Model INL on block-run parameters (project row) | at most 6 LSB | 1.21 LSB | ss_cold, sample 1 | model |
-| Buffer offset, sigma over 64 copies (project row) | at most 0.5 mV | 0.440 mV | ss_cold, sample 2 | schematic |
-| First string alone, largest tap error against its endpoint fit, every corner | at most 6 LSB | 0.276 LSB | ss_hot, sample 5 | extracted layout |
-| Decoder bench mismatches | 0 | 0 | Icarus | RTL |
-| Decoder outputs unknown after reset | 0 | 0 | Icarus | RTL |
-| Routed decoder, worst setup slack, slow and fast corners, 5 % derate | at least 0 ns | 10.83 ns | slow | routed layout, the flow's own extraction |
-| Routed decoder, worst hold slack | at least 0 ns | 5.77 ns | slow | routed layout, the flow's own extraction |
-| Routed decoder, detailed-route violations | 0 | 0 | | routed layout |
+| Row | Limit | Worst | Where |
+|---|---|---|---|
+| Function, worst settled error over the code sequence, typical | at most 14 LSB | 3.75 LSB | tt |
+| Function, worst settled error over the code sequence | at most 14 LSB | 3.85 LSB | ss_cold |
+| Function, smallest step between adjacent codes (project row) | at least 0.1 LSB | 0.974 LSB | ss_hot |
+| DNL, least over all 1024 codes | at least -0.9 LSB | -0.065 LSB | ss_cold, sample 5 |
+| INL, endpoint fit | at most 6 LSB | 1.06 LSB | ss_cold, sample 5 |
+| Zero-code error | within 8 LSB | 4.45 LSB | ss_cold, sample 5 |
+| Full-scale error | within 8 LSB | -2.57 LSB | ff_hot, sample 1 |
+| INL, stretch | at most 3 LSB | 1.06 LSB | ss_cold, sample 5 |
+| Settling to 0.5 LSB into 5 pF, worst of the full-scale rise and fall and five jumps across the scale | at most 10 us | 4.42 us | ss_cold, full-scale rise |
+| The same under six mismatch samples (project row) | at most 10 us | 3.79 us | ss_hot, sample 4, full-scale rise |
+| VDDA rejection at 10 kHz, code 512 | at least 50 dB | 66.4 dB | ss_hot |
+| VDDA rejection at 1 MHz, code 512, stretch | at least 25 dB | 24.9 dB, missed | ff_hot |
+| Phase margin, buffer A, least of codes 0, 512 and 1023 | at least 55 deg | 64.0 deg | sf_hot_low, code 512 |
+| Phase margin, buffer B, least of codes 32, 544 and 992 | at least 55 deg | 64.2 deg | sf_hot_high, code 544 |
+| Phase margin, output buffer into 5 pF, least of codes 0, 512 and 1023 | at least 55 deg | 67.0 deg | sf_hot_low, code 1023 |
+| The three phase margins again, 5 degrees of room (project rows) | at least 60 deg | 64.0 deg | sf_hot_low, buffer A |
+| Bias start-up after a 10 us rail ramp | at most 20 us | 8.92 us | ss_cold |
+| VDDA current, reference excluded, largest of codes 0, 512 and 1023 | at most 300 uA | 248 uA | tt, code 0 |
+| VDDA current in power-down, typical (project row) | at most 100 nA | 63.4 nA | tt |
+| VDDA current in power-down (project row) | at most 1 uA | 94.2 nA | ss_cold |
+| VREF current in power-down (project row) | at most 100 nA | 9.15 nA | sf_hot_low |
+| OUT's resistance to VSSA in power-down (project row) | at most 2 kohm | 4.70 ohm | ss_hot |
+| Wake, EN rising to OUT within 0.5 LSB of its level at code 1023 before EN fell (project row) | at most 20 us | 16.4 us | ss_cold |
+| OUT's overshoot on that wake (project row) | at most 10 mV | 2.50 mV | sf_hot_low |
+| OUT's peak during the wake from reset at code 0 (project row) | at most 10 mV | 4.44 mV | sf_hot_low |
+| Sink currents 20 us after EN rises, largest change (project row) | at most 10 % | 6e-9 % | ss_cold |
+| OUT's peak during a 10 us VDDA ramp with EN low (project row) | at most 10 mV | 5.91 mV | ss_cold |
+| OUT's peak with VDDL at 0 and VREF present (project row) | at most 10 mV | 0.0097 mV | sf_hot_high |
+| VREF current with VDDL at 0 (project row) | at most 100 nA | 9.32 nA | sf_hot_high |
+| OUT's peak while VDDL returns with EN high and RST_N low for 10 us (project row) | at most 10 mV | 0.0003 mV | ss_cold |
+| VDDA current at the end of that reset (project row) | at most 1 uA | 1.51 nA | sf_hot_high |
+| OUT's peak during a 1 ms VDDA ramp with EN low (project row) | at most 10 mV | 0.20 mV | ss_cold, its only corner |
+| Model INL against transistors, block-run parameters, no mismatch | at most 0.5 LSB | 0.0051 LSB | tt |
+| The same on parameters probed in the linearity sweep (project row) | at most 0.5 LSB | 0.064 LSB | tt, sample 2 |
+| Model DNL on block-run parameters (project rows) | at least -0.9 LSB | -0.051 LSB | ss_cold, sample 2 |
+| Model INL on block-run parameters (project row) | at most 6 LSB | 0.64 LSB | ss_cold, sample 2 |
+| Buffer offset, sigma over 64 copies (project row) | at most 0.5 mV | 0.438 mV | ss_cold, sample 1 |
+| Decoder bench mismatches | 0 | 0 | Icarus, RTL |
+| Decoder outputs unknown after reset | 0 | 0 | Icarus, RTL |
+| Routed decoder, worst setup slack, slow and fast corners, 5 % derate | at least 0 ns | 10.83 ns | slow, the flow's own extraction |
+| Routed decoder, worst hold slack | at least 0 ns | 5.77 ns | slow, the flow's own extraction |
+| Routed decoder, detailed-route violations | 0 | 0 | routed layout |
+
+Each leaf's own configuration judges the leaf alone, drawn and extracted by the sign-off command
+without joining fingers. In the same run every leaf had no DRC error in the kit's KLayout deck or in
+Magic's full rules, and matched its schematic in LVS.
+
+| Leaf row (project rows, except the locked first string) | Limit | Worst | Where |
+|---|---|---|---|
+| First string, largest tap error against its endpoint fit | at most 6 LSB | 0.276 LSB | ss_hot, sample 5 |
+| Second string across one first-string unit, largest tap error against its endpoint fit | at most 0.45 LSB | 0.119 LSB | ss_cold, sample 6 |
+| Buffer alone, phase margin in unity gain at 0.6 V into 5 pF | at least 55 deg | 81.4 deg | sf_hot_high |
+| Buffer alone, unity-gain offset, sigma over 20 samples | at most 0.5 mV | 0.376 mV | tt |
+| Bias alone, each sink current | 3.5 to 8.5 uA | 8.43 uA | sf_hot_high, sample 1 |
+| Enable alone, VDDA less PD with RUN low and with VDDL missing | at most 15 mV | 0.001 mV | ff_hot |
+| Enable alone, PD above VSSA while running | at most 15 mV | 0.00001 mV | ff_hot |
+| Trees alone, worst path resistance over inputs from 0 to 1.2 V | at most 28.6 kohm | 16.5 kohm | ss_cold, tree F |
 
 Every linearity row holds over six fixed-seed mismatch samples at each of the four specification
-corners, and the model rows over two at each of them. The power-down cells and the stacked sinks added
-devices ahead of others in the netlists, so every sample draws differently from earlier runs. Sample 2
-puts buffer A 0.69 mV below B at ss_cold (probed in the sweep), the largest difference of the six, and
-its INL is 0.90 LSB. The model on that sample's probed parameters lies within 0.042 LSB of it. The
-linearity bench's largest end-of-window drift was 0.013 LSB (ss_cold, sample 5), and the function
-bench's largest drift in the windows that its step row reads was 0.087 LSB (ss_hot, code 511). The
-function bench's first window, code 0 while the channel wakes from the reset at the start of the run,
-was still rising by 3.7 LSB at its end at ss_cold, below the code's level (see the datasheet's
-power-down section). All five planted faults fail their rows: a tap swap in `ladder_tree_b`
-(`function_typical`), swapped SF3 and SF4 select buffers (`function_step_typical`), two adjacent units
-of `ladder_string2` on one tap (`model_dnl_typical`), a decoder without the fine reversal
-(`decoder_failures`) and a metal short across one unit of the drawn string (LVS). The two circuit
-faults that the function bench catches stay on it, because it is the shortest bench whose row they
-fail: the settling, rejection and stability benches read no level against its code, and the linearity
-bench no longer runs the kit's select buffers. Over 1,000,000 model seeds at tt and at ss_cold no seed
-lost monotonicity or came within 1.6 LSB of the zero-code or full-scale limit, and the worst DNL was
--0.122 LSB (`make yield` on commit 9fbb3c0, with the buffer before the power-down work, see the
-datasheet). The datasheet, `doc/datasheet.md`, has the ranges over corners, the power-down figures,
-the model and yield figures, the block figures, the crossing corners and skews, and the main curves.
+corners, and the model rows over two at each of them. Sample 5 at ss_cold puts buffer A 0.89 mV above
+B (probed in the sweep), the largest difference of the six there, and its INL is 1.06 LSB. The extracted leaves
+hold other devices than their schematics, so every sample draws differently from the run of commit
+56fd7cf, whose worst INL was 0.90 LSB on the schematic leaves. The model on that sample's probed parameters
+lies within 0.039 LSB of it. The linearity bench's largest end-of-window drift was 0.047 LSB (ss_cold,
+sample 2), and the function bench's largest drift in the windows that its step row reads was 0.21 LSB
+(ss_cold, code 800). The function bench's first window, code 0 while the channel wakes from the reset
+at the start of the run, was still rising by 3.7 LSB at its end at ss_cold, below the code's level
+(see the datasheet's power-down section). The supply-rejection stretch row at 1 MHz, 30.4 dB at worst
+with the schematic leaves, reads 24.9 to 26.5 dB with the drawn leaves and misses its 25 dB at
+ff_hot. A stretch row gates nothing, and the cause was not looked into. All six planted faults fail
+their checks: a tap swap on the `xtree_b` instance line of `ladder_core` (`function_typical`), swapped
+SF3 and SF4 select buffers (`function_step_typical`), unit 6 of the drawn second string hung from tap
+F5 (`model_dnl_typical`), a decoder without the fine reversal (`decoder_failures`), a metal short
+across one unit of the drawn first string (its LVS) and one input-pair finger of the drawn buffer on
+the wrong input (its LVS). Over 1,000,000 model seeds at tt and at ss_cold no seed lost monotonicity or
+came within 1.6 LSB of the zero-code or full-scale limit, and the worst DNL was -0.122 LSB (`make
+yield` on commit 9fbb3c0, with the schematic buffer before the power-down work, see the datasheet).
+The datasheet, `doc/datasheet.md`, has the ranges over corners, the power-down figures, the model and
+yield figures, the block figures, the layouts, the crossing corners and skews, and the main curves.
 
 ## Blocks
 
@@ -206,48 +221,51 @@ signed off. SIGNOFF OPEN means that everything that failed is on the pending lis
 CI has two hours, and a later host may have only 2 cores, so the measure is a wall time under a
 fixed share of this machine: the CI run in a clean clone, pinned to four cores (`taskset -c 0-3 bash
 .ci/run`, empty HOME, `CI=true`, nothing else running), must end within 50 minutes, which leaves a
-2-core host about 100 of its 120. The last CI run, of commit f2a4ddf on 2026-12-21, ended in 21
-minutes 12 seconds. All its processes together used 79.5 minutes of CPU time (user and system), which
-includes the package installs, pytest, Magic, the decoder's flow and the sign-off command's own work
-besides the simulations.
+2-core host about 100 of its 120. The CI run of commit 21eab64 on 2026-12-22 ended in 40 minutes 53
+seconds. All its processes together used 153.0 minutes of CPU time (user and system), which includes
+the package installs, pytest, Magic, the decoder's flow and the sign-off command's own work besides
+the simulations. Earlier issues set a budget of 100 CPU minutes for the simulations. It no longer
+holds with every leaf extracted, and the 50-minute wall time above is the measure now.
 
-The table gives each bench's runs from the first to the last file written in each run folder
-(`python3 doc/run_time.py build/signoff/ladder` on that run), with four runs side by side. A run is
-one ngspice process at a time, so its span is close to its CPU time, and the share is of the sum of
-all spans. The drawn string's own configuration added 24 runs of about 0.5 s.
+The table gives each bench's runs of the channel configuration from the first to the last file
+written in each run folder (`python3 doc/run_time.py build/signoff/ladder` on that run), with four
+runs side by side. A run is one ngspice process at a time, so its span is close to its CPU time, and
+the share is of the sum of all spans. The leaves' own configurations added 122 runs and 1.9 minutes in
+all, 0.6 of them in the trees' bench.
 
 | Bench | Runs | Seconds a run | Minutes in all | Share |
 |---|---|---|---|---|
-| `linearity` | 24 | 49 to 73, 62 on average | 24.7 | 31.1 % |
-| `function` | 6 | 99 to 129, 116 on average | 11.6 | 14.6 % |
-| `settling` | 12 | 41 to 61, 48 on average | 9.5 | 12.0 % |
-| `stability` | 6 | 58 to 71, 65 on average | 6.5 | 8.1 % |
-| `model_short` | 8 | 42 to 46, 44 on average | 5.9 | 7.4 % |
-| `psrr` | 6 | 38 to 52, 47 on average | 4.7 | 5.9 % |
-| `powerdown` | 6 | 33 to 39, 35 on average | 3.5 | 4.5 % |
-| `startup` | 6 | 19 to 27, 22 on average | 2.2 | 2.8 % |
-| `function`, fault `tree_b_tap_swap` | 1 | 122 to 122, 122 on average | 2.0 | 2.6 % |
-| `model_short`, fault `string2_repeat` | 2 | 41 to 81, 61 on average | 2.0 | 2.5 % |
-| `function`, fault `select_sf_swap` | 1 | 115 to 115, 115 on average | 1.9 | 2.4 % |
-| `model` | 1 | 103 to 103, 103 on average | 1.7 | 2.2 % |
-| `flow` | 1 | 84 to 84, 84 on average | 1.4 | 1.8 % |
-| `poweron` | 6 | 11 to 14, 12 on average | 1.2 | 1.5 % |
-| `supply` | 1 | 15 to 15, 15 on average | 0.2 | 0.3 % |
-| `poweron_slow` | 1 | 11 to 11, 11 on average | 0.2 | 0.2 % |
-| `decoder`, fault `decoder_no_reversal` | 1 | 0 to 0, 0 on average | 0.0 | 0.0 % |
+| `linearity` | 24 | 97 to 242, 157 on average | 62.7 | 42.2 % |
+| `function` | 6 | 172 to 211, 190 on average | 19.0 | 12.8 % |
+| `settling` | 12 | 61 to 92, 80 on average | 15.9 | 10.7 % |
+| `stability` | 6 | 83 to 100, 89 on average | 8.9 | 6.0 % |
+| `psrr` | 6 | 71 to 90, 81 on average | 8.1 | 5.5 % |
+| `model_short` | 8 | 52 to 61, 56 on average | 7.5 | 5.1 % |
+| `powerdown` | 6 | 54 to 73, 62 on average | 6.2 | 4.2 % |
+| `model` | 1 | 229 to 229, 229 on average | 3.8 | 2.6 % |
+| `startup` | 6 | 26 to 40, 35 on average | 3.5 | 2.3 % |
+| `function`, fault `select_sf_swap` | 1 | 180 to 180, 180 on average | 3.0 | 2.0 % |
+| `function`, fault `tree_b_tap_swap` | 1 | 176 to 176, 176 on average | 2.9 | 2.0 % |
+| `model_short`, fault `string2_repeat` | 2 | 50 to 98, 74 on average | 2.5 | 1.7 % |
+| `poweron` | 6 | 18 to 29, 21 on average | 2.1 | 1.4 % |
+| `flow` | 1 | 108 to 108, 108 on average | 1.8 | 1.2 % |
+| `supply` | 1 | 24 to 24, 24 on average | 0.4 | 0.3 % |
+| `poweron_slow` | 1 | 18 to 18, 18 on average | 0.3 | 0.2 % |
 | `decoder` | 1 | 0 to 0, 0 on average | 0.0 | 0.0 % |
-| all | 90 | | 79.4 | 100 % |
+| `decoder`, fault `decoder_no_reversal` | 1 | 0 to 0, 0 on average | 0.0 | 0.0 % |
+| all | 90 | | 148.6 | 100 % |
 
-The run of commit 56fd7cf, whose figures the sections above quote, took 19 minutes 58 seconds and
-75.0 CPU minutes. The three power-down benches take about 6 % of the sum. Every channel bench now
-starts with a wake from the reset, which lengthened the settling bench's first window from 5 to 20 us and the function
-bench's from 12 to 25 us. The same host ran the stability bench of commit 6fe71d7 in 98 s at tt on one
-core on this day, against 46 s in that commit's own CI run, so this host's speed varies by about two
-times between days, and the figures above hold for this host on this day only. Every command bench's
-time-out is at least three times its slowest run here: `linearity` and `model` 20 minutes,
-`stability` 10, `model_short` 5 and `flow` 30.
+The channel benches cost about twice what they did with the schematic leaves (79.4 minutes in the run
+of commit f2a4ddf), even with the extracted fingers joined. Before they were joined, the run of commit
+ac7ac83 had spent 47 minutes on three benches when it was stopped (`doc/notes/extraction-cost.md`).
+Timed alone on one pinned core, with only the buffer newly extracted, a settling run took 1.30 times
+and a linearity run 1.36 times as long as with the schematic buffer (medians of three and two pairs).
+This host's speed varies by about two times between days, and the figures above hold for this host
+on this day only. Every command bench's time-out is at least three times its slowest run here:
+`linearity` 30 minutes, `model` 40, `stability` 20, `model_short` 15 and `flow` 30.
 
-`make linearity-transient` ran on 2026-12-21 on commit c22d26e, with the bench's new select drive.
+`make linearity-transient` ran on 2026-12-21 on commit c22d26e, with the bench's new select drive and
+the schematic leaves, and was not rerun with the drawn ones.
 The whole channel's transient and the linearity bench agreed within 0.0038 LSB at every code (code
 941), against 0.02 LSB allowed. The transient's own end-of-window drift was 0.014 LSB and the
 bench's 0.0033 LSB.

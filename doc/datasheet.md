@@ -49,73 +49,77 @@ without a corner list of its own runs at all six.
 
 ## Characteristics
 
-The figures come from the CI run of commit 56fd7cf on 2026-12-21, pinned to four cores, which ended
-SIGNOFF PASS. Every channel bench simulates the drawn first string as Magic extracted it (capacitance
-only) and the other cells from their schematics with the kit's models, so each figure below is from
-the schematic with the extracted first string. Linearity rows hold over six fixed-seed mismatch
-samples at each of the four specification corners, and the other rows run at all six corners.
+The figures come from the CI run of commit 21eab64 on 2026-12-22, pinned to four cores, which ended
+SIGNOFF PASS on every configuration. Every analog leaf is drawn, and every channel bench simulates each
+leaf as Magic extracted it (capacitance only), the leaves with MOS with their parallel fingers joined
+into one device each. Linearity rows hold over six fixed-seed mismatch samples at each of the four
+specification corners, and the other rows run at all six corners.
 
 | Parameter | Limit | Worst | Where | Range over corners and samples |
 |---|---|---|---|---|
-| DNL, least over 1024 codes | at least -0.9 LSB | -0.046 LSB | ss_cold, sample 2 | -0.046 to -0.021 LSB |
-| INL, endpoint fit | within 6 LSB | 0.90 LSB | ss_cold, sample 2 | 0.19 to 0.90 LSB |
-| Zero-code error | within 8 LSB | 4.91 LSB | ss_cold, sample 5 | 3.09 to 4.91 LSB |
-| Full-scale error | within 8 LSB | -2.39 LSB | ff_hot, sample 6 | -2.39 to 0.13 LSB |
-| Settling into 5 pF to 0.5 LSB, worst of seven steps | at most 10 us | 4.04 us | ss_cold, full-scale rise | 1.99 to 4.04 us |
-| The same under six mismatch samples at ss_hot | at most 10 us | 3.59 us | sample 3, fall to code 0 | 3.24 to 3.59 us |
-| Rejection of VDDA at 10 kHz, code 512 | at least 50 dB | 65.7 dB | ss_hot | 65.7 to 72.9 dB |
-| Rejection of VDDA at 1 MHz, code 512 (stretch) | at least 25 dB | 30.4 dB | ss_hot | 30.4 to 32.8 dB |
-| Phase margin of buffer A, codes 0, 512 and 1023 | at least 55 deg (60 on the schematic) | 61.2 deg | sf_hot_high, code 512 | 61.2 to 71.3 deg |
-| Phase margin of buffer B, codes 32, 544 and 992 | at least 55 deg (60 on the schematic) | 61.3 deg | sf_hot_high, code 544 | 61.3 to 71.4 deg |
-| Phase margin of the output buffer, 5 pF, codes 0, 512 and 1023 | at least 55 deg (60 on the schematic) | 65.7 deg | sf_hot_low, code 1023 | 65.7 to 79.5 deg |
-| Bias start-up after a 10 us rail ramp | at most 20 us | 7.98 us | ss_cold | 5.82 to 7.98 us |
-| VDDA current, reference excluded, codes 0, 512 and 1023 | at most 300 uA | 249 uA | tt, code 0 | 246 to 249 uA |
-| Worst settled error over the function sequence | at most 14 LSB | 3.84 LSB | ss_cold | 3.64 to 3.84 LSB |
-| Smallest step between adjacent codes of the function sequence | at least 0.1 LSB | 0.983 LSB | ss_hot | 0.983 to 0.994 LSB |
+| DNL, least over 1024 codes | at least -0.9 LSB | -0.065 LSB | ss_cold, sample 5 | -0.065 to -0.028 LSB |
+| INL, endpoint fit | within 6 LSB | 1.06 LSB | ss_cold, sample 5 | 0.17 to 1.06 LSB |
+| Zero-code error | within 8 LSB | 4.45 LSB | ss_cold, sample 5 | 2.90 to 4.45 LSB |
+| Full-scale error | within 8 LSB | -2.57 LSB | ff_hot, sample 1 | -2.57 to -0.33 LSB |
+| Settling into 5 pF to 0.5 LSB, worst of seven steps | at most 10 us | 4.42 us | ss_cold, full-scale rise | 2.21 to 4.42 us |
+| The same under six mismatch samples at ss_hot | at most 10 us | 3.79 us | sample 4, full-scale rise | 3.29 to 3.79 us |
+| Rejection of VDDA at 10 kHz, code 512 | at least 50 dB | 66.4 dB | ss_hot | 66.4 to 73.5 dB |
+| Rejection of VDDA at 1 MHz, code 512 (stretch) | at least 25 dB | 24.9 dB, missed | ff_hot | 24.9 to 26.5 dB |
+| Phase margin of buffer A, codes 0, 512 and 1023 | at least 55 deg (60 by the project) | 64.0 deg | sf_hot_low, code 512 | 64.0 to 73.0 deg |
+| Phase margin of buffer B, codes 32, 544 and 992 | at least 55 deg (60 by the project) | 64.2 deg | sf_hot_high, code 544 | 64.2 to 73.2 deg |
+| Phase margin of the output buffer, 5 pF, codes 0, 512 and 1023 | at least 55 deg (60 by the project) | 67.0 deg | sf_hot_low, code 1023 | 67.0 to 79.1 deg |
+| Bias start-up after a 10 us rail ramp | at most 20 us | 8.92 us | ss_cold | 6.44 to 8.92 us |
+| VDDA current, reference excluded, codes 0, 512 and 1023 | at most 300 uA | 248 uA | tt, code 0 | 245 to 248 uA |
+| Worst settled error over the function sequence | at most 14 LSB | 3.85 LSB | ss_cold | 3.64 to 3.85 LSB |
+| Smallest step between adjacent codes of the function sequence | at least 0.1 LSB | 0.974 LSB | ss_hot | 0.974 to 0.994 LSB |
 | First string alone, largest tap error against its endpoint fit | at most 6 LSB | 0.276 LSB | ss_hot, sample 5 | 0.142 to 0.276 LSB |
 
 The last row is the drawn string on its own, from `signoff/string1.toml`, at every corner under six
-samples. Each buffer's phase margin is the least over three codes, with its real load: A with the
-output buffer's gate on F0, and B with it on F32. The function sequence holds an adjacent pair at every
-carry of the fine code, in an even and an odd segment and in both directions, so a swapped select line
-shows as a negative step. The windows that this step reads drifted by at most 0.087 LSB at their ends
-(ss_hot, code 511). The project holds each phase margin at 60 degrees on the schematic, so that the
-drawn buffer's parasitics can take some of it and still leave the specification's 55. The settling row is the slowest of seven steps: the full-scale rise, the fall to
-code 0, and five jumps across the scale (0 to 192, 192 to 800, 800 to 239, 239 to 784 and 784 to 192)
-in which both coarse buffers move, in both directions and both parities. Each step's final value is
-the output at the end of its window, and every step must have stopped moving by then or the bench
-gives no figure. The run starts in reset, which powers the channel down, so the first window holds
-code 0 for 20 us while the channel wakes. The full-scale rise at ss_cold is the slowest step (4.04 us),
-ahead of the fall (3.84 us) and the slowest jump (3.08 us). The 14 pF Miller capacitor that restored
-the phase margin at the process skews slowed it from 3.41 us.
+samples. The other leaves' own rows are in the layout section below. Each buffer's phase margin is the
+least over three codes, with its real load: A with the output buffer's gate on F0, and B with it on
+F32. The function sequence holds an adjacent pair at every carry of the fine code, in an even and an
+odd segment and in both directions, so a swapped select line shows as a negative step. The windows
+that this step reads drifted by at most 0.21 LSB at their ends (ss_cold, code 800). The project held
+each phase margin at 60 degrees on the schematic, so that the drawn buffer's parasitics could take
+some of it and still leave the specification's 55. Drawn, the buffer gained margin instead: 64.0
+degrees against 61.2 on the schematic at the same corners (see the layout section). The settling row is
+the slowest of seven steps: the full-scale rise, the fall to code 0, and five jumps across the scale
+(0 to 192, 192 to 800, 800 to 239, 239 to 784 and 784 to 192) in which both coarse buffers move, in
+both directions and both parities. Each step's final value is the output at the end of its window,
+and every step must have stopped moving by then or the bench gives no figure. The run starts in
+reset, which powers the channel down, so the first window holds code 0 for 20 us while the channel
+wakes. The full-scale rise at ss_cold is the slowest step (4.42 us, against 4.04 us with the schematic
+leaves), ahead of the fall (3.84 us) and the slowest jump (3.36 us).
 
 The linearity figures are read at the settled end of each code's window in a transient of the analog
 core, with the select levels that a co-simulation of the decoder's logic gave at that code. The first
 point of that transient is an operating point at code 0, and it agreed with the code-0 sample within
-0.000005 LSB in every run. The largest end-of-window drift over the 24 runs was 0.013 LSB (ss_cold,
-sample 5). The select levels come from the decoder co-simulated alone, and the core's select pins are
+0.000004 LSB in every run. The largest end-of-window drift over the 24 runs was 0.047 LSB (ss_cold,
+sample 2), against 0.013 LSB with the schematic leaves. The select levels come from the decoder co-simulated alone, and the core's select pins are
 driven from sources at those levels, because the kit buffers between them settle at a rail.
 
 ![INL and DNL at the worst of 24 runs, with the model on that run's probed parameters](img/linearity.png)
 
-The worst INL of the 24 linearity runs is at ss_cold, sample 2 (0.90 LSB), where the sweep probed
-buffer A 0.69 mV below B. The segments tilt in alternate directions, as the leapfrog intends, and the
-DNL stays above -0.05 LSB. The model, run on the taps and buffer levels probed in the same sweep, lies
-on the transistors' curve to within 0.042 LSB there.
+The worst INL of the 24 linearity runs is at ss_cold, sample 5 (1.06 LSB), where the sweep probed
+buffer A 0.89 mV above B. The segments tilt in alternate directions, as the leapfrog intends, and the
+DNL stays above -0.07 LSB. The model, run on the taps and buffer levels probed in the same sweep, lies
+on the transistors' curve to within 0.039 LSB there. The extracted leaves hold other devices than
+their schematics, so each sample draws its mismatch differently from the runs on the schematics.
 
 ![Full-scale rise and fall at the four corners](img/settling.png)
 
 ![Supply rejection at code 512](img/psrr.png)
 
-The rejection curves are small-signal runs of the core alone at code 512, its selects held by kit
-buffers (`make psrr-curve`, on commit 8a36668 with only documents changed), and the dots are the
-channel's transient bench with a 50 mV tone on VDDA. They agree within 0.01 dB at ss_hot, the worst
-corner, where the curve gives 65.69 dB at 10 kHz and 30.43 dB at 1 MHz.
+The rejection curves are small-signal runs of the core alone at code 512 with the drawn leaves, its
+selects held by kit buffers (`make psrr-curve` on commit 21eab64, 2026-12-22), and the dots are the
+channel's transient bench with a 50 mV tone on VDDA. They agree within 0.01 dB at ss_hot and ff_hot,
+where the curves give 66.40 and 73.53 dB at 10 kHz and 25.51 and 24.89 dB at 1 MHz. With the
+schematic leaves the curve gave 30.4 dB at 1 MHz at ss_hot.
 
 The linearity, settling and wake plots are drawn by `doc/plots.py` from the run folders of the CI run
-of commit 56fd7cf, and the dots of the rejection plot from those of commit 6fe71d7, whose rejection
-figures the later runs repeat within 0.03 dB at ss_hot. The settling plot shows the full-scale rise and fall at the four
-specification corners. The five jumps and the process skews are in the settling bench's figures only.
+of commit 21eab64, as are the dots of the rejection plot. The settling plot shows the full-scale rise
+and fall at the four specification corners. The five jumps and the process skews are in the settling
+bench's figures only.
 
 ## Power-down
 
@@ -143,33 +147,33 @@ slow brown-out the tree junctions can therefore conduct between about 0.5 and 1 
 
 | Parameter | Limit | Worst | Where |
 |---|---|---|---|
-| VDDA current in power-down | at most 100 nA at tt, 1 uA elsewhere | 85.5 nA (59.3 nA at tt) | ss_cold |
-| VREF current in power-down | at most 100 nA | 9.42 nA | sf_hot_low |
+| VDDA current in power-down | at most 100 nA at tt, 1 uA elsewhere | 94.2 nA (63.4 nA at tt) | ss_cold |
+| VREF current in power-down | at most 100 nA | 9.15 nA | sf_hot_low |
 | OUT's resistance to VSSA in power-down | at most 2 kohm | 4.70 ohm | ss_hot |
-| Wake at code 1023, EN rising to OUT within 0.5 LSB of its level before power-down | at most 20 us | 15.4 us | ss_cold |
-| OUT's overshoot on that wake above that level | at most 10 mV | 4.45 mV | sf_hot_low |
+| Wake at code 1023, EN rising to OUT within 0.5 LSB of its level before power-down | at most 20 us | 16.4 us | ss_cold |
+| OUT's overshoot on that wake above that level | at most 10 mV | 2.50 mV | sf_hot_low |
 | OUT's peak during the wake from reset at code 0 | at most 10 mV | 4.44 mV | sf_hot_low |
-| Largest change of the three sink currents 20 us after EN rises | at most 10 % | 2e-9 % | sf_hot_high |
-| OUT's peak during a 10 us VDDA ramp, `EN` low, code 1023 registered | at most 10 mV | 3.52 mV | ss_cold |
-| OUT's peak with VDDL at 0 and VREF present | at most 10 mV | 0.0083 mV | sf_hot_high |
-| VREF current with VDDL at 0 | at most 100 nA | 9.38 nA | sf_hot_high |
+| Largest change of the three sink currents 20 us after EN rises | at most 10 % | 6e-9 % | ss_cold |
+| OUT's peak during a 10 us VDDA ramp, `EN` low, code 1023 registered | at most 10 mV | 5.91 mV | ss_cold |
+| OUT's peak with VDDL at 0 and VREF present | at most 10 mV | 0.0097 mV | sf_hot_high |
+| VREF current with VDDL at 0 | at most 100 nA | 9.32 nA | sf_hot_high |
 | OUT's peak while VDDL returns with `EN` high and `RST_N` low for 10 us | at most 10 mV | 0.0003 mV | ss_cold |
-| VDDA current at the end of that reset | at most 1 uA | 1.35 nA | sf_hot_high |
-| OUT's peak during a 1 ms VDDA ramp, `EN` low | at most 10 mV | 0.26 mV | ss_cold, its only corner |
+| VDDA current at the end of that reset | at most 1 uA | 1.51 nA | sf_hot_high |
+| OUT's peak during a 1 ms VDDA ramp, `EN` low | at most 10 mV | 0.20 mV | ss_cold, its only corner |
 
-These rows are the project's own, from the CI run of commit 56fd7cf, simulated on the schematic with
-the extracted first string like every channel bench. The idle currents are averages
-over the last 2 us of a 25 us window with `EN` low, so the slowest nodes are still relaxing. The wake
-at ss_cold is made of the sinks back within 2 % in 0.39 us, each buffer's bias_n within 1 mV of its
-level in 15.4 us (the stacked sink gates charged from 1.8 mirror units, about 7 uA) and OUT within
-0.5 LSB in
-15.4 us. The folding nodes start from VDDA, so that no glitch reaches OUT, and the sinks must first
-discharge the Miller capacitor from there (see `doc/notes/buffer-power-down.md`). At typical the wake
-takes 11.5 us. A wake at code 0 is slower, because the output stage near ground has the least gain.
-At ss_cold OUT had not reached the code-0 level 25 us after the reset at the start of the function
-bench, where it stayed 3.7 LSB below it and rising, so a pump woken at code 0 sees its drive rise from
-0 V over more than 20 us. The reference switch adds 18 to 32 ohm to the top of the first string, about
-0.2 LSB at full scale, and the zero code is unchanged.
+These rows are the project's own, from the CI run of commit 21eab64, with every leaf drawn and
+extracted like every channel bench. The idle currents are averages over the last 2 us of a 25 us
+window with `EN` low, so the slowest nodes are still relaxing. The wake at ss_cold is made of the sinks
+back within 2 % in 0.51 us, each buffer's bias_n within 1 mV of its level in 16.2 us (the stacked sink
+gates charged from 1.8 mirror units, about 7 uA) and OUT within 0.5 LSB in 16.4 us, against 15.4 us
+with the schematic leaves. The folding nodes start from VDDA, so that no glitch reaches OUT, and the
+sinks must first discharge the Miller capacitor from there (see `doc/notes/buffer-power-down.md`). At
+typical the wake takes 12.3 us. A wake at code 0 is slower, because the output stage near ground has
+the least gain. At ss_cold OUT had not reached the code-0 level 25 us after the reset at the start of
+the function bench, where it stayed 3.7 LSB below it and rising, so a pump woken at code 0 sees its
+drive rise from 0 V over more than 20 us. The reference switch adds 18 to 32 ohm to the top of the
+first string, about 0.2 LSB at full scale, and its drawn metal adds 0.84 ohm more (the enable's layout
+script prints it). The zero code is unchanged.
 
 ![A wake at code 1023 at the four specification corners](img/wake.png)
 
@@ -233,18 +237,65 @@ degrees of phase margin at every CI corner, the process skews included
 (`doc/notes/buffer-phase-margin.md`). The first buffer, with a 120/10 pair and 8 pF, slewed at
 1.04 V/us at ss_cold against 0.61 V/us now.
 
-## First string layout
+## Layout
+
+Every analog leaf is drawn by a Magic script of its own in `layout/`, with the kit's device generators
+and no router, and `make layout` writes their GDS. Each leaf has a configuration of its own with its DRC,
+its LVS against the schematic and one row on the leaf alone. In the CI run of commit 21eab64 every
+leaf had no DRC error in the kit's KLayout deck or in Magic's full rules and matched its schematic.
+The channel benches simulate the leaves as Magic extracted them with capacitance only. For the leaves
+with MOS, the fingers that Magic writes as separate devices are joined into one device each first,
+which halves a channel run. The settling bench at tt moved from 2.956 us on the fingers to 2.974 us
+joined (`doc/notes/extraction-cost.md`). The leaves' own rows simulate Magic's extraction as it is.
+
+| Cell | Size | Area | MOS extracted (joined) | Wiring | Row on the leaf alone | Worst |
+|---|---|---|---|---|---|---|
+| `ladder_string1` | 64.1 x 349.4 um | 22,402 um2 | 0 | 719 fF | tap error against the endpoint fit, at most 6 LSB | 0.276 LSB, ss_hot, sample 5 |
+| `ladder_string2` | 50.1 x 16.2 um | 812 um2 | 0 | 46 fF | tap error across one first-string unit, at most 0.45 LSB | 0.119 LSB, ss_cold, sample 6 |
+| `ladder_buffer` | 329.0 x 288.3 um | 94,952 um2 | 74 (33) | 4,720 fF | phase margin alone into 5 pF, at least 55 deg | 81.4 deg, sf_hot_high |
+| `ladder_bias` | 90.5 x 250.3 um | 22,842 um2 | 67 (41) | 1,265 fF | each sink current, 3.5 to 8.5 uA | 3.83 to 8.43 uA over six samples |
+| `ladder_enable` | 50.3 x 109.3 um | 5,501 um2 | 54 (15) | 490 fF | PD within 15 mV of its rail | 0.001 mV, ff_hot |
+| `ladder_tree_a` | 33.1 x 53.1 um | 1,762 um2 | 106 (74) | 376 fF | worst path resistance, at most 28.6 kohm | 13.8 kohm, ss_cold |
+| `ladder_tree_b` | 22.1 x 53.1 um | 1,176 um2 | 98 (68) | 310 fF | (the same row) | 11.0 kohm, ss_cold |
+| `ladder_tree_f` | 33.9 x 99.5 um | 3,377 um2 | 204 (140) | 758 fF | (the same row) | 16.5 kohm, ss_cold |
+
+The leaves cover 152,824 um2, or 342,728 um2 with the three buffers, before any routing between them.
+The buffer also holds its offset alone: 0.376 mV of spread over 20 samples at tt, against 0.5 mV.
+
+Against the CI run of commit 56fd7cf, which simulated every leaf but the first string from its
+schematic, the drawn leaves moved the channel's worst figures as follows.
+
+| Figure | Schematic leaves | Drawn leaves |
+|---|---|---|
+| Phase margin of buffer A, least over corners and codes | 61.2 deg | 64.0 deg |
+| Phase margin of the output buffer | 65.7 deg | 67.0 deg |
+| Settling, ss_cold full-scale rise | 4.04 us | 4.42 us |
+| INL, worst of 24 runs (the samples draw differently) | 0.90 LSB | 1.06 LSB |
+| Zero-code error | 4.91 LSB | 4.45 LSB |
+| Full-scale error | -2.39 LSB | -2.57 LSB |
+| Wake at code 1023, ss_cold | 15.4 us | 16.4 us |
+| VDDA rejection at 1 MHz (stretch) | 30.4 dB | 24.9 dB |
+| VDDA current in power-down, ss_cold | 85.5 nA | 94.2 nA |
+
+The phase margins rose with the extraction. Part of that is Magic counting the metal4 over the MIM's
+top plate as wiring on top of the device, 0.63 pF or 4.5 % of the Miller capacitor, and without it
+buffer A kept 63.2 degrees at sf_hot_high in a run on an edited copy of the netlist
+(`doc/notes/buffer-layout-mim-overlap.md`). Settling and the wake are slower. The buffer's own step is
+0.27 us slower drawn than on its schematic at tt (see the block figures), and its tail well adds
+1.4 pF to the substrate, which no schematic run saw.
+
+### First string
 
 The first string is drawn by `layout/string1.tcl` with the kit's `res_high_po_2p85` generator. The 40
 units stand in a 5 x 8 array inside a ring of 30 dummies and a substrate tap ring, with the foot's
 eight units on the middle row and the 32 string units in a diagonal-shuffle order. Even taps leave on
-the left and odd taps on the right, as the trees take them. The cell measures 64.1 x 349.4 um.
+the left and odd taps on the right, as the trees take them.
 
 ![First string layout](img/string1_layout.png)
 
 The order keeps the centroid of the units below every tap near the array's centre. Under a linear
 gradient of 0.1 % of a unit per pitch, the placement check of `make layout` gave these figures in the
-CI run of commit 5db615f:
+CI run of commit 5db615f, and the same in every run since:
 
 | Gradient | Drawn order | Plain row order | Ratio |
 |---|---|---|---|
@@ -252,15 +303,76 @@ CI run of commit 5db615f:
 | along y (50.16 um pitch) | 0.032 LSB | 0.765 LSB | 24 |
 
 An array of 40 units has an even side, so no unit sits on the centre and no order cancels a gradient
-at every tap. In the same run the extraction held 719 fF of wiring in all, 24 to 60 fF on a tap, and
-the cell had no DRC error and matched its schematic in LVS.
+at every tap. The extraction holds 24 to 60 fF on a tap.
+
+### Second string
+
+`layout/string2.tcl` places the 32 `res_high_po_0p69` units (l = 5.3 um, about 3 kohm) in one row with
+two dummies at each end and a substrate tap ring. The string meanders, each gap between two units
+holds one joint, and a metal2 track rises from each joint to the pins on the top edge, FA, F1 to F31
+and FB from left to right, in the order in which tree F takes them. The planted fault that repeats a
+fine code is a patch to this script (`doc/notes/string2-layout.md`).
+
+![Second string layout](img/string2_layout.png)
+
+### Buffer
+
+`layout/buffer.tcl` places the input pair in its own n-well on the tail net, as two units of five
+100 um fingers a side in ABBA order with a dummy at each end. The folding sinks and the bias_n stack
+share one NMOS row mirrored about its centre with dummies, and the mirror load is a cross-coupled quad
+in two rows with dummies. The Miller capacitor is nine 27.8 um MIM units on their own area, and every
+group has its guard ring and a tap column within the latch-up distance. The output stage's source
+returns to the VSSA pin on a plate of its own, whose resistance the script computes from the drawn
+plate and cut counts: 0.632 ohm, or 0.137 mV at 216 uA against 0.3 mV
+(`doc/notes/buffer-layout-floorplan.md`).
+
+![Buffer layout](img/buffer_layout.png)
+
+Under a threshold gradient of 1 uV/um along x, the drawn pair leaves no offset (its centroids
+coincide), where a plain side-by-side pair of the same fingers leaves 47.5 uV. Along y both leave none,
+since every finger stands in one row, so the check prints no ratio. The figures are printed by `make
+layout` (`python3 -m ladder.pair_placement`).
+
+### Bias
+
+`layout/bias.tcl` places every device as equal single-finger units in rows. The PMOS mirror is one row
+mirrored about its centre, the core pair puts xmn1 on the centroid of the four xmn2 units, and the sink
+mirror places xmr and the three output sinks on one common centroid, each row with dummies. The three
+core resistor segments stand side by side between two dummies. The three sink lines leave on metal3
+lines of their own. Tap bars between the rows keep every device within the latch-up distance
+(`doc/notes/bias-layout-latchup.md`).
+
+![Bias layout](img/bias_layout.png)
+
+### Enable
+
+`layout/enable.tcl` draws the level shifter, the OUT clamp, the 3 x 3 um hold capacitor and the
+reference switch as 40 fingers of 5 um on two wide bars. Nothing is matched. The script prints the
+metal from the VREF pin to the switch (0.402 ohm) and from the switch to the TOP pin (0.435 ohm),
+about 7 uV at 8 uA. The hold capacitor was 4 x 4 um on the schematic, and drawn at that size the
+extra wiring on its node left PDB at 1.4 V on a ramp at ss_cold after VDDL was lost
+(`doc/notes/enable-layout-vddl-loss.md`).
+
+![Enable layout](img/enable_layout.png)
+
+### Trees
+
+`layout/trees.tcl` draws all three trees with one procedure from their number of inputs. The first
+level fills the left column, every level above it interleaves in a second column in the order of an
+in-order walk, and the top mux of a tree with an odd input stands in a third. Inputs enter on the left
+edge in tap order, selects on the bottom edge, and the output leaves on the right
+(`doc/notes/trees-layout-floorplan.md`). Each 8 um PMOS is two 4 um fingers.
+
+![Tree A layout](img/tree_a_layout.png) ![Tree B layout](img/tree_b_layout.png) ![Tree F layout](img/tree_f_layout.png)
 
 ## Crossing corners
 
 The four operating corners leave out some crossings of process, supply, temperature and passives.
 Each block's shortest bench was run once at seven of them with `make crossings` on 2026-12-21, from
 commit 612fe3f with the compensation change to `ladder_buffer` in the work tree and the first
-string extracted. These corners are defined in `crossings/ladder.toml` and are never run by CI.
+string extracted. These corners are defined in `crossings/ladder.toml` and are never run by CI. They
+were not rerun with the other leaves drawn, so every figure in this section and the next is from the
+schematics of every leaf but the first string.
 
 | Corner | Process | VDDA | VDDL | Temperature | Passives |
 |---|---|---|---|---|---|
@@ -360,24 +472,25 @@ terms that the locked row cannot see.
 
 | Figure | Limit | Worst | Where | Range |
 |---|---|---|---|---|
-| Model INL against transistors, block-run parameters | at most 0.5 LSB | 0.0050 LSB | tt | |
-| Model INL against transistors, probed parameters, typical (project row) | at most 0.5 LSB | 0.063 LSB | tt, sample 4 | 0.053 to 0.063 LSB |
-| The same at the other corners, printed | | 0.203 LSB | ff_hot, sample 4 | 0.034 to 0.203 LSB |
-| Model DNL, block-run parameters (project rows) | at least -0.9 LSB | -0.081 LSB | ss_cold, sample 1 | -0.081 to -0.061 LSB |
-| Model INL, block-run parameters (project row) | at most 6 LSB | 1.21 LSB | ss_cold, sample 1 | 0.85 to 1.21 LSB |
-| Buffer offset, sigma over 64 copies (project row) | at most 0.5 mV | 0.440 mV | ss_cold, sample 2 | 0.360 to 0.440 mV |
+| Model INL against transistors, block-run parameters | at most 0.5 LSB | 0.0051 LSB | tt | |
+| Model INL against transistors, probed parameters, typical (project row) | at most 0.5 LSB | 0.064 LSB | tt, sample 2 | 0.054 to 0.064 LSB |
+| The same at the other corners, printed | | 0.190 LSB | ff_hot, sample 4 | 0.036 to 0.190 LSB |
+| Model DNL, block-run parameters (project rows) | at least -0.9 LSB | -0.051 LSB | ss_cold, sample 2 | -0.051 to -0.045 LSB |
+| Model INL, block-run parameters (project row) | at most 6 LSB | 0.64 LSB | ss_cold, sample 2 | 0.28 to 0.64 LSB |
+| Buffer offset, sigma over 64 copies (project row) | at most 0.5 mV | 0.438 mV | ss_cold, sample 1 | 0.339 to 0.438 mV |
 
-These are from the CI run of commit 56fd7cf. The model's floor follows the transistors near ground,
-which brought the locked agreement from 0.035 to 0.0036 LSB when it was added (0.0050 LSB now). The probed difference is largest
+These are from the CI run of commit 21eab64, with the block runs on the drawn and extracted leaves.
+The model's floor follows the transistors near ground, which brought the locked agreement from 0.035
+to 0.0036 LSB when it was added (0.0051 LSB now). The probed difference is largest
 in the first segment, where the probed parameters fit each buffer with a straight line alone.
 The short model bench measured these spreads under two fixed-seed samples at each corner:
 
 | Spread | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| first-string unit, sigma (%) | 0.219, 0.205 | 0.219, 0.205 | 0.217, 0.203 | 0.218, 0.205 |
-| second-string unit, sigma (%) | 1.33, 1.42 | 1.34, 1.43 | 1.31, 1.39 | 1.33, 1.41 |
-| buffer offset, sigma (mV) | 0.385, 0.399 | 0.424, 0.439 | 0.400, 0.413 | 0.360, 0.377 |
-| buffer offset, mean (mV) | -0.17, -0.10 | -0.09, -0.01 | -0.20, -0.13 | -0.41, -0.33 |
+| first-string unit, sigma (%) | 0.208, 0.208 | 0.208, 0.208 | 0.206, 0.207 | 0.207, 0.208 |
+| second-string unit, sigma (%) | 1.33, 1.36 | 1.34, 1.37 | 1.31, 1.33 | 1.33, 1.35 |
+| buffer offset, sigma (mV) | 0.391, 0.372 | 0.438, 0.423 | 0.409, 0.390 | 0.363, 0.339 |
+| buffer offset, mean (mV) | -0.21, -0.20 | -0.14, -0.12 | -0.25, -0.23 | -0.44, -0.42 |
 
 The buffer offset's sigma is within the 0.5 mV that the error budget assumed at every corner and
 sample. The first buffer gave 0.64 to 0.75 mV, because its folding sinks carried 1.7 times the input
@@ -391,6 +504,7 @@ and runs the model over 10,000 seeds a corner. Each seed draws all 32 first-stri
 eight, all 32 second-string units and the three buffer offsets. Gains, floors and the reference come
 from the corner's block runs. The table is from `make yield` on commit 6a0d070 (the work tree differed
 only in documents), with the first buffer and the transistor samples of the CI run of the same commit.
+It was not rerun with the drawn leaves.
 
 | Corner | Seeds | Monotonic, DNL above -0.9 LSB | Above -1 LSB | INL mean | INL sigma | INL 99.9 % | Worst DNL | Zero-code error | Full-scale error | CPU |
 |---|---|---|---|---|---|---|---|---|---|---|
