@@ -7,7 +7,7 @@ CELL = cell  # noqa: F821, set by klayout's -rd
 GDS = f"build/layout/ladder_{CELL}.gds"
 PNG = f"doc/img/{CELL}_layout.png"
 LAYERS = os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.tech/klayout/tech/sky130A.lyp")
-LONG_SIDE = 1800
+LONG_SIDE = 1000
 
 # wells, diffusion, poly and its resistor marker, tap, the metals and their cuts, MIM
 SHOWN = {(64, 20), (65, 20), (66, 20), (66, 13), (65, 44), (66, 44), (67, 20), (67, 44), (68, 20), (68, 44),
