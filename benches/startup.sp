@@ -1,24 +1,6 @@
 kastel-ladder start-up bench
-.include $ROOT/benches/channel_fixture.inc
-
-* analog rail ramps from 0 in 10 us
-vdda vdda 0 pwl(0 0 10u {vdd})
-
-astimulus [rst_n_d clk_d code9_d code8_d code7_d code6_d code5_d code4_d code3_d code2_d code1_d code0_d] stimulus
-.model stimulus d_source input_file="$ROOT/benches/stimuli/midscale.stim"
-
-* Trapezoidal integration shows a false bias error while the rail ramps, so gear is used.
-.options reltol=1e-4 vntol=1e-7 abstol=1e-12 klu method=gear
-.control
-save v.xchannel.xcore.vsense_a#branch v.xchannel.xcore.vsense_b#branch v.xchannel.xcore.vsense_o#branch
-tran 50n 80u 0 50n
-set wr_singlescale
-wrdata startup.data v.xchannel.xcore.vsense_a#branch v.xchannel.xcore.vsense_b#branch v.xchannel.xcore.vsense_o#branch
-echo "ramp_start 0" > startup.params
-let last = length(time) - 1
-let iba_ua = 1e6 * v.xchannel.xcore.vsense_a#branch[last]
-let ibb_ua = 1e6 * v.xchannel.xcore.vsense_b#branch[last]
-let ibo_ua = 1e6 * v.xchannel.xcore.vsense_o#branch[last]
-print iba_ua ibb_ua ibo_ua
-.endc
+.param ramp = 10u
+.param stop = 80u
+.csparam stop_time = {stop}
+.include $ROOT/benches/startup.inc
 .end

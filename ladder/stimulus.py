@@ -108,6 +108,7 @@ def sequences():
     mid = [(0, 2e-6), (512, 248e-6)]
     supply = [(0, 20e-6), (512, 20e-6), (1023, 20e-6)]
     powerdown = [(1023, 79e-6)]
+    startup = [(512, 79e-6)]
     return [
         ("linearity", ramp, "every code once, upward, 2 us a code, 12 us for a segment's first code and 20 us for codes 0 to 31"),
         ("logic", [(code, 200e-9) for code in range(1024)], "every code once, upward, 200 ns a code"),
@@ -117,6 +118,7 @@ def sequences():
         ("midscale", mid, "code 512 held"),
         ("supply", supply, "codes 0, 512 and 1023, 20 us each"),
         ("powerdown", powerdown, "code 1023 registered at 1 us and held"),
+        ("startup", startup, "code 512 registered at 1 us and held"),
     ]
 
 

@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from ladder.startup import startup_time
+from ladder.startup import main, out_overshoot, startup_time
 from ladder.waveform import MeasurementError
 
 
@@ -31,3 +31,74 @@ def test_current_still_rising_at_the_end_fails():
     rows[2] = 5e-6 * time / time[-1]
     with pytest.raises(MeasurementError):
         startup_time(time, rows, 0.0)
+
+
+LSB = 1.2 / 1024
+
+
+def wake(overshoot=0.0, level=516 * LSB, delay=12e-6, edge=0.5e-6, tau=1e-6, end=40e-6):
+    """OUT rising to its level at code 512 over `edge`, with `overshoot` volts on top that then decays."""
+    time = np.linspace(0, end, 40001)
+    top = delay + edge
+    out = level * np.clip((time - delay) / edge, 0, 1)
+    out += np.where(time < top, 0.0, overshoot * np.exp(-(time - top) / tau))
+    return time, out
+
+
+@pytest.mark.parametrize("overshoot", [0.004, 0.02])
+def test_overshoot_above_the_settled_level(overshoot):
+    time, out = wake(overshoot)
+    assert out_overshoot(time, out, 1.2) == pytest.approx(overshoot, rel=1e-6)
+    assert out_overshoot(time, out, 1.2) > out_overshoot(*wake(overshoot / 2), 1.2)
+
+
+def test_overshoot_of_a_plain_rise_is_zero():
+    time, out = wake()
+    assert out_overshoot(time, out, 1.2) == pytest.approx(0, abs=1e-9)
+
+
+def test_channel_that_never_woke_fails():
+    time, out = wake()
+    with pytest.raises(MeasurementError):
+        out_overshoot(time, np.zeros_like(out), 1.2)
+
+
+def test_output_at_another_code_fails():
+    time, out = wake()
+    with pytest.raises(MeasurementError):
+        out_overshoot(time, 2 * out, 1.2)
+
+
+def test_output_still_moving_at_the_end_fails():
+    time, out = wake(0.01, delay=25e-6, tau=10e-6)
+    with pytest.raises(MeasurementError):
+        out_overshoot(time, out, 1.2)
+
+
+def write_run(folder, fa_peak, fb_peak, columns=7):
+    time, out = wake(0.005)
+    currents = 5e-6 * (1 - np.exp(-time / 2e-6))
+    fa = np.full_like(time, 0.6)
+    fb = np.full_like(time, 0.64)
+    fa[100] = fa_peak
+    fb[200] = fb_peak
+    table = np.column_stack([time, currents, currents, currents, fa, fb, out])[:, :columns]
+    np.savetxt(folder / "startup.data", table)
+    (folder / "startup.params").write_text("ramp_start 0\nvref 1.2\n")
+
+
+@pytest.mark.parametrize("fa_peak, fb_peak", [(2.4, 1.1), (1.1, 2.4)])
+def test_coarse_peak_is_the_higher_of_both_in_either_order(tmp_path, monkeypatch, capsys, fa_peak, fb_peak):
+    write_run(tmp_path, fa_peak, fb_peak)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    main()
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["coarse_peak_v"]) == pytest.approx(2.4)
+    assert float(printed["out_overshoot_mv"]) > 0
+
+
+def test_missing_column_fails(tmp_path, monkeypatch):
+    write_run(tmp_path, 1.0, 1.0, columns=6)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(MeasurementError):
+        main()
