@@ -8,6 +8,7 @@ ladder_bias start-up from a supply ramp, settled output currents, power-down and
 .csparam tdown = {tdown}
 .csparam tup = {tup}
 .csparam tend = {tend}
+.csparam rail = {vdd}
 
 * supply ramp through its source resistance
 vsupply supply 0 pwl(0 0 {ramp} {vdd})
@@ -18,7 +19,11 @@ vcell vdda cellsupply 0
 vpd pd 0 pwl(0 0 {tdown} 0 {tdown + edge} {vdd} {tup} {vdd} {tup + edge} 0)
 vpdb pdb 0 pwl(0 0 {ramp} {vdd} {tdown} {vdd} {tdown + edge} 0 {tup} 0 {tup + edge} {vdd})
 
-xdut cellsupply 0 iba ibb ibo pd pdb ladder_bias
+xdut cellsupply 0 iba ibb ibo pd pdb buffer_pd buffer_pdb ladder_bias
+
+* the three buffers' power-down switch gates
+xgatep vdda buffer_pdb vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=15 l=0.5 as=7.5 ad=7.5 ps=31 pd=31
+xgaten 0 buffer_pd 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=15 l=0.5 as=7.5 ad=7.5 ps=31 pd=31
 
 * buffer bias inputs, each pin current read at the pin
 xloada loada loada vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 as=5 ad=5 ps=21 pd=21
@@ -33,7 +38,7 @@ vpino loado ibo 0
 .option method=gear
 
 .control
-save vsupply#branch vcell#branch vpina#branch vpinb#branch vpino#branch
+save vsupply#branch vcell#branch vpina#branch vpinb#branch vpino#branch v(buffer_pd) v(vdda)
 tran 10n $&tend 0 50n
 
 let ia = vpina#branch
@@ -100,7 +105,18 @@ let change_b = abs(ib[last] - ib_run) / ib_run
 let change_o = abs(io[last] - io_run) / io_run
 let sink_change_pct = max(max(change_a, change_b), change_o) * 100
 
+* buffers' power-down: held until the sinks run, on the ramp and after the release
+let half_rail = v(buffer_pd) - 0.5 * v(vdda)
+meas tran release_ramp_s when half_rail=0 fall=1 td=1u
+meas tran release_ramp_vdda find v(vdda) at=release_ramp_s
+meas tran release_wake_s when half_rail=0 fall=last
+let release_ramp_us = release_ramp_s * 1e6
+let release_wake_us = (release_wake_s - $&tup) * 1e6
+meas tran buffer_pd_down find v(buffer_pd) at=$&tup
+let buffer_pd_down_v = buffer_pd_down - rail
+
 print iba_ua ibb_ua ibo_ua idd_bias_ua idd_total_ua startup_us idd_pd_na isink_pd_na wake_us sink_change_pct
+print release_ramp_us release_ramp_vdda release_wake_us buffer_pd_down_v
 .endc
 
 .end

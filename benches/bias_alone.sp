@@ -1,7 +1,7 @@
 ladder_bias sink currents after a supply ramp
 
 vsupply vdda 0 pwl(0 0 10u {vdd})
-xdut vdda 0 iba ibb ibo pd pdb ladder_bias
+xdut vdda 0 iba ibb ibo pd pdb buffer_pd buffer_pdb ladder_bias
 vpd pd 0 0
 vpdb pdb 0 pwl(0 0 10u {vdd})
 

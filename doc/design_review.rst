@@ -444,3 +444,9 @@ when the other leaves were drawn, and X1 and X2 were found while they were drawn
        into one device each (``ladder/netlist.py``), every capacitor kept. The leaves' own rows
        simulate the extraction as it is.
      - the pinned CI run in the README
+   * - Y1
+     - A VDDA ramp with EN high released power-down long before the bias started, and the output
+       loads drove FA, FB and OUT towards VDDA (2.47 V, ss_cold).
+     - serious
+     - The bias holds the buffers down until its sinks run.
+     - ``startup``, ``startup_fast``

@@ -1,4 +1,4 @@
-# ladder_bias layout: beta multiplier, start-up, cascoded sinks and power-down switches
+# ladder_bias layout: beta multiplier, start-up, cascoded sinks, power-down and the buffers' release
 #
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/bias.tcl
 #
@@ -25,9 +25,9 @@ proc rect {layer x1 y1 x2 y2} {
 # PMOS, body VDDA, from the top row down
 set pmos_rows {
     {
-        {dummy p 8 4 VDDA VDDA VDDA} {xmp1 p 8 4 VDDA vbp p1} {xmp2 p 8 4 VDDA vbp p2}
-        {xmp5 p 8 4 VDDA vbp p5} {xmp3 p 8 4 VDDA vbp p3} {xmp5 p 8 4 p5 vbp VDDA}
-        {xmp2 p 8 4 p2 vbp VDDA} {xmp1 p 8 4 p1 vbp VDDA} {dummy p 8 4 VDDA VDDA VDDA}
+        {dummy p 16 8 VDDA VDDA VDDA} {xmp1 p 16 8 VDDA vbp p1} {xmp2 p 16 8 VDDA vbp p2}
+        {xmp5 p 16 8 VDDA vbp p5} {xmp3 p 16 8 VDDA vbp p3} {xmp5 p 16 8 p5 vbp VDDA}
+        {xmp2 p 16 8 p2 vbp VDDA} {xmp1 p 16 8 p1 vbp VDDA} {dummy p 16 8 VDDA VDDA VDDA}
     }
     {
         {dummy p 8 1 VDDA VDDA VDDA} {xmpc1 p 8 1 p1 vcp vbn} {xmpc2 p 8 1 p2 vcp vbp}
@@ -39,7 +39,9 @@ set pmos_rows {
     }
     {
         {xmbp p 2 5 VDDA vcp vcp} {xmdbp p 1 1 VDDA PDB vbp} {xmdcp p 1 1 VDDA PDB vcp}
-        {xms0 p 1 1 s3 PD s}
+        {xms0 p 1 1 s3 PD s} {xmru1 p 0.5 20 VDDA VSSA ru} {xmru2 p 0.5 20 ru VSSA ready_n}
+        {xmgp1 p 2 0.5 VDDA PD gate_mid} {xmgp2 p 2 0.5 gate_mid ready_n BUFFER_PDB}
+        {xmip p 2 0.5 VDDA BUFFER_PDB BUFFER_PD}
     }
 }
 
@@ -55,17 +57,19 @@ set nmos_rows {
     }
     {
         {xmnc1 n 4 2 n1 vcn vbn} {xmnc2 n 4 2 n2 vcn vbp} {xmn4 n 8 2 VSSA vbn n4}
-        {xmnc4 n 2 2 n4 vcn vcp} {xmbn n 1 5 VSSA vcn vcn}
+        {xmnc4 n 2 2 n4 vcn vcp} {xmbn n 1 5 VSSA vcn vcn} {xmrs n 12 8 VSSA vbs ready_n}
+        {xmgn1 n 1 0.5 VSSA PD BUFFER_PDB} {xmgn2 n 1 0.5 BUFFER_PDB ready_n VSSA}
+        {xmin n 1 0.5 VSSA BUFFER_PDB BUFFER_PD}
     }
     {
-        {dummy n 8 2 VSSA VSSA VSSA} {xmn2 n 8 2 rs vbn n2} {xmn2 n 8 2 rs vbn n2}
-        {xmn1 n 8 2 VSSA vbn n1} {xmn2 n 8 2 n2 vbn rs} {xmn2 n 8 2 n2 vbn rs}
-        {dummy n 8 2 VSSA VSSA VSSA}
+        {dummy n 16 4 VSSA VSSA VSSA} {xmn2 n 16 4 rs vbn n2} {xmn2 n 16 4 rs vbn n2}
+        {xmn1 n 16 4 VSSA vbn n1} {xmn2 n 16 4 n2 vbn rs} {xmn2 n 16 4 n2 vbn rs}
+        {dummy n 16 4 VSSA VSSA VSSA}
     }
     {
-        {dummy n 8 2 VSSA VSSA VSSA} {xmn2 n 8 2 rs vbn n2} {xmn2 n 8 2 rs vbn n2}
-        {xmn1 n 8 2 VSSA vbn n1} {xmn2 n 8 2 n2 vbn rs} {xmn2 n 8 2 n2 vbn rs}
-        {dummy n 8 2 VSSA VSSA VSSA}
+        {dummy n 16 4 VSSA VSSA VSSA} {xmn2 n 16 4 rs vbn n2} {xmn2 n 16 4 rs vbn n2}
+        {xmn1 n 16 4 VSSA vbn n1} {xmn2 n 16 4 n2 vbn rs} {xmn2 n 16 4 n2 vbn rs}
+        {dummy n 16 4 VSSA VSSA VSSA}
     }
     {
         {xmcr n 16 1 r5 vcn vbs} {xmca n 16 1 oa vcn IBA} {xmcb n 16 1 ob vcn IBB}
@@ -85,7 +89,7 @@ set nmos_rows {
     }
 }
 
-set ports {VDDA VSSA IBA IBB IBO PD PDB}
+set ports {VDDA VSSA IBA IBB IBO PD PDB BUFFER_PD BUFFER_PDB}
 
 # geometry, um
 set unit_gap 1.0

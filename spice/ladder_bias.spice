@@ -1,21 +1,21 @@
 * ladder_bias: constant-gm bias with start-up, cascoded sinks and power-down
 
-.subckt ladder_bias VDDA VSSA IBA IBB IBO PD PDB
+.subckt ladder_bias VDDA VSSA IBA IBB IBO PD PDB BUFFER_PD BUFFER_PDB
 
 * PMOS mirror of the core
-xmp1 p1 vbp VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=16 l=4 as=8 ad=8 ps=33 pd=33 $ 1:1 with xmp2, L=4 for ro and matching
-xmp2 p2 vbp VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=16 l=4 as=8 ad=8 ps=33 pd=33 $ low overdrive leaves headroom at 3.0 V
+xmp1 p1 vbp VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=32 l=8 as=16 ad=16 ps=65 pd=65 $ 1:1 with xmp2, L=8 and 256 um2 for ro and matching
+xmp2 p2 vbp VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=32 l=8 as=16 ad=16 ps=65 pd=65 $ low overdrive leaves headroom at 3.0 V
 xmpc1 vbn vcp p1 VDDA sky130_fd_pr__pfet_g5v0d10v5 w=16 l=1 as=8 ad=8 ps=33 pd=33 $ L=1 avoids the substrate current of the L=2 to 4 models
 xmpc2 vbp vcp p2 VDDA sky130_fd_pr__pfet_g5v0d10v5 w=16 l=1 as=8 ad=8 ps=33 pd=33 $ same drain voltage on xmp2
 
 * NMOS pair of the core
 * The pair runs in weak inversion, where the current goes as kT/q over R instead of 1/(mobility R^2),
 * which keeps the spread over process and resistor corners smaller.
-xmn1 n1 vbn VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=16 l=2 as=8 ad=8 ps=33 pd=33 $ W/L=8 keeps 5 uA in weak inversion
-xmn2a n2 vbn rs VSSA sky130_fd_pr__nfet_g5v0d10v5 w=16 l=2 as=8 ad=8 ps=33 pd=33 $ four units give K=4
-xmn2b n2 vbn rs VSSA sky130_fd_pr__nfet_g5v0d10v5 w=16 l=2 as=8 ad=8 ps=33 pd=33
-xmn2c n2 vbn rs VSSA sky130_fd_pr__nfet_g5v0d10v5 w=16 l=2 as=8 ad=8 ps=33 pd=33
-xmn2d n2 vbn rs VSSA sky130_fd_pr__nfet_g5v0d10v5 w=16 l=2 as=8 ad=8 ps=33 pd=33
+xmn1 n1 vbn VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=32 l=4 as=16 ad=16 ps=65 pd=65 $ W/L=8 keeps 5 uA in weak inversion, 128 um2 for matching
+xmn2a n2 vbn rs VSSA sky130_fd_pr__nfet_g5v0d10v5 w=32 l=4 as=16 ad=16 ps=65 pd=65 $ four units give K=4
+xmn2b n2 vbn rs VSSA sky130_fd_pr__nfet_g5v0d10v5 w=32 l=4 as=16 ad=16 ps=65 pd=65
+xmn2c n2 vbn rs VSSA sky130_fd_pr__nfet_g5v0d10v5 w=32 l=4 as=16 ad=16 ps=65 pd=65
+xmn2d n2 vbn rs VSSA sky130_fd_pr__nfet_g5v0d10v5 w=32 l=4 as=16 ad=16 ps=65 pd=65
 xmnc1 vbn vcn n1 VSSA sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 as=2 ad=2 ps=9 pd=9 $ narrower than the sink cascodes, so n1 sits below oa
 xmnc2 vbp vcn n2 VSSA sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 as=2 ad=2 ps=9 pd=9 $ holds xmn2 drain against VDDA
 
@@ -25,7 +25,7 @@ xr2 r12 r23 VSSA sky130_fd_pr__res_high_po_2p85 l=32
 xr3 r23 VSSA VSSA sky130_fd_pr__res_high_po_2p85 l=32
 
 * NMOS cascode gate
-xmp3 p3 vbp VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 as=4 ad=4 ps=17 pd=17 $ half the core current
+xmp3 p3 vbp VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=16 l=8 as=8 ad=8 ps=33 pd=33 $ half the core current
 xmpc3 vcn vcp p3 VDDA sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 as=4 ad=4 ps=17 pd=17
 xmbn vcn vcn VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=1 l=5 as=0.5 ad=0.5 ps=3 pd=3 $ narrow diode puts n1 near 0.3 V
 
@@ -54,7 +54,7 @@ xmdbs vbs PD VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 as=0.5 ad=0.5 ps=3 p
 xmds s PD VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 as=0.21 ad=0.21 ps=1.84 pd=1.84 $ smallest, to add little to the trickle's load on s
 
 * Sink reference
-xmp5 p5 vbp VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=16 l=4 as=8 ad=8 ps=33 pd=33 $ 1:1 copy of the core current
+xmp5 p5 vbp VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=32 l=8 as=16 ad=16 ps=65 pd=65 $ 1:1 copy of the core current
 xmpc5 vbs vcp p5 VDDA sky130_fd_pr__pfet_g5v0d10v5 w=16 l=1 as=8 ad=8 ps=33 pd=33
 xmcr vbs vcn r5 VSSA sky130_fd_pr__nfet_g5v0d10v5 w=16 l=1 as=8 ad=8 ps=33 pd=33 $ same as the sink cascodes
 xmr r5 vbs VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=24 l=8 as=12 ad=12 ps=49 pd=49 $ 0.2 V overdrive and large area for matching
@@ -66,5 +66,20 @@ xmob ob vbs VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=24 l=8 as=12 ad=12 ps=49 pd
 xmcb IBB vcn ob VSSA sky130_fd_pr__nfet_g5v0d10v5 w=16 l=1 as=8 ad=8 ps=33 pd=33
 xmoo oo vbs VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=24 l=8 as=12 ad=12 ps=49 pd=49
 xmco IBO vcn oo VSSA sky130_fd_pr__nfet_g5v0d10v5 w=16 l=1 as=8 ad=8 ps=33 pd=33
+
+* Buffer power-down
+* The buffers stay powered down until the sinks carry current, as well as while PD is high. Released
+* with PD alone, they woke during a VDDA ramp long before the bias, and each output load then drove
+* its output towards VDDA while the buffer's bias_n was still charging. A half sink unit pulls
+* ready_n down against a weak pull-up once the sinks run.
+xmrs ready_n vbs VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=12 l=8 as=6 ad=6 ps=25 pd=25 $ half a sink, 2 uA at ss_cold
+xmru1 ru VSSA VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 as=0.25 ad=0.25 ps=2 pd=2 $ two in series, 0.7 uA at 3.0 V and 1.1 uA at 3.6 V
+xmru2 ready_n VSSA ru VDDA sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 as=0.25 ad=0.25 ps=2 pd=2
+xmgp1 gate_mid PD VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 as=1 ad=1 ps=5 pd=5
+xmgp2 BUFFER_PDB ready_n gate_mid VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 as=1 ad=1 ps=5 pd=5
+xmgn1 BUFFER_PDB PD VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 as=0.5 ad=0.5 ps=3 pd=3
+xmgn2 BUFFER_PDB ready_n VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 as=0.5 ad=0.5 ps=3 pd=3
+xmip BUFFER_PD BUFFER_PDB VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 as=1 ad=1 ps=5 pd=5
+xmin BUFFER_PD BUFFER_PDB VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 as=0.5 ad=0.5 ps=3 pd=3
 
 .ends

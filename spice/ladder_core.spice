@@ -5,8 +5,8 @@
 * power-down and the reference switch
 xenable RUN VDDL VDDA VSSA pd pdb VREF top OUT ladder_enable
 
-* bias, with a zero-volt ammeter in each sink line
-xbias VDDA VSSA sink_a sink_b sink_o pd pdb ladder_bias
+* bias, which releases the buffers once its sinks run, with a zero-volt ammeter in each sink line
+xbias VDDA VSSA sink_a sink_b sink_o pd pdb buffer_pd buffer_pdb ladder_bias
 vsense_a ib_a sink_a dc 0
 vsense_b ib_b sink_b dc 0
 vsense_o ib_o sink_o dc 0
@@ -23,10 +23,10 @@ xtree_b t1 t3 t5 t7 t9 t11 t13 t15 t17 t19 t21 t23 t25 t27 t29 t31
 
 * coarse buffers in unity gain
 * The zero-value sources in each feedback path are the loop-gain probes of the stability bench.
-xbuffer_a in_a return_a fa ib_a VDDA VSSA pd pdb ladder_buffer
+xbuffer_a in_a return_a fa ib_a VDDA VSSA buffer_pd buffer_pdb ladder_buffer
 vprobe_a fa return_a dc 0
 iprobe_a VSSA fa dc 0
-xbuffer_b in_b return_b fb ib_b VDDA VSSA pd pdb ladder_buffer
+xbuffer_b in_b return_b fb ib_b VDDA VSSA buffer_pd buffer_pdb ladder_buffer
 vprobe_b fb return_b dc 0
 iprobe_b VSSA fb dc 0
 
@@ -39,7 +39,7 @@ xtree_f fa f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 f15 f16 f17 f18 f19 f2
 + SF5 SF4 SF3 SF2 SF1 SF0 in_o VDDL VSSA ladder_tree_f
 
 * output buffer
-xbuffer_o in_o return_o OUT ib_o VDDA VSSA pd pdb ladder_buffer
+xbuffer_o in_o return_o OUT ib_o VDDA VSSA buffer_pd buffer_pdb ladder_buffer
 vprobe_o OUT return_o dc 0
 iprobe_o VSSA OUT dc 0
 .ends ladder_core
