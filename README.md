@@ -62,7 +62,7 @@ names its own. `signoff/pending` is empty.
 | Phase margin, output buffer into 5 pF, least of codes 0, 512 and 1023 | at least 55 deg | 67.0 deg | sf_hot_low, code 1023 |
 | The three phase margins again, 5 degrees of room (project rows) | at least 60 deg | 64.0 deg | sf_hot_low, buffer A |
 | Bias start-up after a 10 us rail ramp | at most 20 us | 8.92 us | ss_cold |
-| VDDA current, reference excluded, largest of codes 0, 512 and 1023 | at most 300 uA | 248 uA | tt, code 0 |
+| VDDA current, reference excluded, largest of codes 0, 512 and 1023 | at most 300 uA | 248 uA | tt, its only corner, code 0 |
 | VDDA current in power-down, typical (project row) | at most 100 nA | 63.4 nA | tt |
 | VDDA current in power-down (project row) | at most 1 uA | 94.2 nA | ss_cold |
 | VREF current in power-down (project row) | at most 100 nA | 9.15 nA | sf_hot_low |

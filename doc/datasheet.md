@@ -23,12 +23,12 @@ output stage can still follow.
 |---|---|---|---|
 | `VDDA`, `VSSA` | supply | 3.0 to 3.6 V | analog rail and ground |
 | `VDDL` | supply | 1.62 to 1.98 V | logic rail, switch trees and decoder |
-| `VREF` | input | 1.2 V | draws about 8 uA into the first string through the reference switch, open in power-down |
+| `VREF` | input | 1.2 V | draws about 8 uA into the first string through the reference switch, open in power-down. The figures hold with VREF driven through 100 ohm, and each further 100 ohm adds about 0.7 LSB of negative full-scale error (8 uA times 100 ohm) |
 | `CODE[9:0]` | input | VDDL logic | registered on the rising edge of `CLK` |
 | `CLK` | input | VDDL logic | one edge updates all three trees |
 | `RST_N` | input | VDDL logic | asynchronous, active low, selects code 0 and powers the channel down, held low until VDDL reaches 1.62 V |
 | `EN` | input | VDDL logic | active high, low powers the channel down and the code is kept |
-| `OUT` | output | 0 to 1.2 V | drives 5 pF |
+| `OUT` | output | 0 to 1.2 V | drives 5 pF with no resistive load |
 
 One LSB is 1.2 V / 1024 = 1.172 mV.
 
@@ -53,7 +53,7 @@ The figures come from the CI run of commit 21eab64 on 2026-12-22, pinned to four
 SIGNOFF PASS on every configuration. Every analog leaf is drawn, and every channel bench simulates each
 leaf as Magic extracted it (capacitance only), the leaves with MOS with their parallel fingers joined
 into one device each. Linearity rows hold over six fixed-seed mismatch samples at each of the four
-specification corners, and the other rows run at all six corners.
+specification corners, the VDDA current runs at tt alone, and the other rows run at all six corners.
 
 | Parameter | Limit | Worst | Where | Range over corners and samples |
 |---|---|---|---|---|
@@ -69,13 +69,16 @@ specification corners, and the other rows run at all six corners.
 | Phase margin of buffer B, codes 32, 544 and 992 | at least 55 deg (60 by the project) | 64.2 deg | sf_hot_high, code 544 | 64.2 to 73.2 deg |
 | Phase margin of the output buffer, 5 pF, codes 0, 512 and 1023 | at least 55 deg (60 by the project) | 67.0 deg | sf_hot_low, code 1023 | 67.0 to 79.1 deg |
 | Bias start-up after a 10 us rail ramp | at most 20 us | 8.92 us | ss_cold | 6.44 to 8.92 us |
-| VDDA current, reference excluded, codes 0, 512 and 1023 | at most 300 uA | 248 uA | tt, code 0 | 245 to 248 uA |
+| VDDA current, reference excluded, codes 0, 512 and 1023 | at most 300 uA | 248 uA | tt, code 0 | 245 to 248 uA, tt alone, over the three codes |
 | Worst settled error over the function sequence | at most 14 LSB | 3.85 LSB | ss_cold | 3.64 to 3.85 LSB |
 | Smallest step between adjacent codes of the function sequence | at least 0.1 LSB | 0.974 LSB | ss_hot | 0.974 to 0.994 LSB |
 | First string alone, largest tap error against its endpoint fit | at most 6 LSB | 0.276 LSB | ss_hot, sample 5 | 0.142 to 0.276 LSB |
 
 The last row is the drawn string on its own, from `signoff/string1.toml`, at every corner under six
-samples. The other leaves' own rows are in the layout section below. Each buffer's phase margin is the
+samples. The other leaves' own rows are in the layout section below. The VDDA current is held at
+tt, where the specification sets its limit. It follows the bias sinks, which run from 3.89 to 7.58 uA
+over the specification corners in the block figures below, so it rises with them at the other corners,
+where no row holds it. Each buffer's phase margin is the
 least over three codes, with its real load: A with the output buffer's gate on F0, and B with it on
 F32. The function sequence holds an adjacent pair at every carry of the fine code, in an even and an
 odd segment and in both directions, so a swapped select line shows as a negative step. The windows
