@@ -32,9 +32,9 @@ VSSA.
 
 ## Results
 
-All figures come from the CI run of commit 21eab64 on 2026-12-22: `.ci/run` in a clean clone with an
+All figures come from the CI run of commit 7843454 on 2026-12-22: `.ci/run` in a clean clone with an
 empty HOME and `CI=true`, pinned to four cores of this 8-core machine (`taskset -c 0-3`), in which
-`signoff run` ended SIGNOFF PASS on all seven configurations and pytest passed 219 tests. Every analog
+`signoff run` ended SIGNOFF PASS on all seven configurations and pytest passed 228 tests. Every analog
 leaf is drawn, and every channel bench simulates each leaf as Magic extracted it with capacitance only.
 The leaves with MOS (buffer, bias, enable and the three trees) are simulated from that extraction
 with their parallel fingers joined into one device each (`doc/notes/extraction-cost.md`). The model
@@ -45,42 +45,46 @@ names its own. `signoff/pending` is empty.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| Function, worst settled error over the code sequence, typical | at most 14 LSB | 3.75 LSB | tt |
+| Function, worst settled error over the code sequence, typical | at most 14 LSB | 3.74 LSB | tt |
 | Function, worst settled error over the code sequence | at most 14 LSB | 3.85 LSB | ss_cold |
-| Function, smallest step between adjacent codes (project row) | at least 0.1 LSB | 0.974 LSB | ss_hot |
-| DNL, least over all 1024 codes | at least -0.9 LSB | -0.065 LSB | ss_cold, sample 5 |
-| INL, endpoint fit | at most 6 LSB | 1.06 LSB | ss_cold, sample 5 |
-| Zero-code error | within 8 LSB | 4.45 LSB | ss_cold, sample 5 |
-| Full-scale error | within 8 LSB | -2.57 LSB | ff_hot, sample 1 |
-| INL, stretch | at most 3 LSB | 1.06 LSB | ss_cold, sample 5 |
-| Settling to 0.5 LSB into 5 pF, worst of the full-scale rise and fall and five jumps across the scale | at most 10 us | 4.42 us | ss_cold, full-scale rise |
-| The same under six mismatch samples (project row) | at most 10 us | 3.79 us | ss_hot, sample 4, full-scale rise |
+| Function, smallest step between adjacent codes (project row) | at least 0.1 LSB | 0.976 LSB | ss_hot |
+| DNL, least over all 1024 codes | at least -0.9 LSB | -0.055 LSB | ss_cold, sample 1 |
+| INL, endpoint fit | at most 6 LSB | 0.93 LSB | ss_cold, sample 3 |
+| Zero-code error | within 8 LSB | 4.18 LSB | ss_cold, sample 5 |
+| Full-scale error | within 8 LSB | -2.58 LSB | ff_hot, sample 1 |
+| INL, stretch | at most 3 LSB | 0.93 LSB | ss_cold, sample 3 |
+| Settling to 0.5 LSB into 5 pF, worst of the full-scale rise and fall and five jumps across the scale | at most 10 us | 4.45 us | ss_cold, full-scale rise |
+| The same under six mismatch samples (project row) | at most 10 us | 3.74 us | ss_hot, sample 4, full-scale rise |
 | VDDA rejection at 10 kHz, code 512 | at least 50 dB | 66.4 dB | ss_hot |
-| VDDA rejection at 1 MHz, code 512, stretch | at least 25 dB | 24.9 dB, missed | ff_hot |
+| VDDA rejection at 1 MHz, code 512, stretch | at least 25 dB | 23.9 dB, missed at every corner | ff_hot |
 | Phase margin, buffer A, least of codes 0, 512 and 1023 | at least 55 deg | 64.0 deg | sf_hot_low, code 512 |
 | Phase margin, buffer B, least of codes 32, 544 and 992 | at least 55 deg | 64.2 deg | sf_hot_high, code 544 |
-| Phase margin, output buffer into 5 pF, least of codes 0, 512 and 1023 | at least 55 deg | 67.0 deg | sf_hot_low, code 1023 |
+| Phase margin, output buffer into 5 pF, least of codes 0, 512 and 1023 | at least 55 deg | 67.2 deg | sf_hot_low, code 1023 |
 | The three phase margins again, 5 degrees of room (project rows) | at least 60 deg | 64.0 deg | sf_hot_low, buffer A |
-| Bias start-up after a 10 us rail ramp | at most 20 us | 8.92 us | ss_cold |
-| VDDA current, reference excluded, largest of codes 0, 512 and 1023 | at most 300 uA | 248 uA | tt, its only corner, code 0 |
-| VDDA current in power-down, typical (project row) | at most 100 nA | 63.4 nA | tt |
+| Bias start-up after a 10 us rail ramp | at most 20 us | 9.44 us | ss_cold |
+| VDDA current, reference excluded, largest of codes 0, 512 and 1023 | at most 300 uA | 247 uA | tt, its only corner, code 0 |
+| VDDA current in power-down, typical (project row) | at most 100 nA | 63.5 nA | tt |
 | VDDA current in power-down (project row) | at most 1 uA | 94.2 nA | ss_cold |
 | VREF current in power-down (project row) | at most 100 nA | 9.15 nA | sf_hot_low |
 | OUT's resistance to VSSA in power-down (project row) | at most 2 kohm | 4.70 ohm | ss_hot |
-| Wake, EN rising to OUT within 0.5 LSB of its level at code 1023 before EN fell (project row) | at most 20 us | 16.4 us | ss_cold |
-| OUT's overshoot on that wake (project row) | at most 10 mV | 2.50 mV | sf_hot_low |
+| Wake, EN rising to OUT within 0.5 LSB of its level at code 1023 before EN fell (project row) | at most 20 us | 16.3 us | ss_cold |
+| OUT's overshoot on that wake (project row) | at most 10 mV | 2.28 mV | sf_hot_low |
 | OUT's peak during the wake from reset at code 0 (project row) | at most 10 mV | 4.44 mV | sf_hot_low |
-| Sink currents 20 us after EN rises, largest change (project row) | at most 10 % | 6e-9 % | ss_cold |
-| OUT's peak during a 10 us VDDA ramp with EN low (project row) | at most 10 mV | 5.91 mV | ss_cold |
-| OUT's peak with VDDL at 0 and VREF present (project row) | at most 10 mV | 0.0097 mV | sf_hot_high |
-| VREF current with VDDL at 0 (project row) | at most 100 nA | 9.32 nA | sf_hot_high |
+| Sink currents 20 us after EN rises, largest change (project row) | at most 10 % | 4e-9 % | ss_hot |
+| FA and FB's peak during a 10 us VDDA ramp with EN and RST_N high, code 512 (project row) | at most 1.98 V | 0.986 V | tt |
+| OUT's peak above its settled level during that ramp (project row) | at most 10 mV | 6.08 mV | sf_hot_low |
+| FA and FB's peak during a 1 us VDDA ramp with EN and RST_N high, code 512 (project row) | at most 1.98 V | 0.986 V | tt |
+| OUT's peak above its settled level during that ramp (project row) | at most 10 mV | 6.07 mV | sf_hot_high |
+| OUT's peak during a 10 us VDDA ramp with EN low (project row) | at most 10 mV | 6.02 mV | ss_cold |
+| OUT's peak with VDDL at 0 and VREF present (project row) | at most 10 mV | 0.0103 mV | ff_hot |
+| VREF current with VDDL at 0 (project row) | at most 100 nA | 9.31 nA | sf_hot_high |
 | OUT's peak while VDDL returns with EN high and RST_N low for 10 us (project row) | at most 10 mV | 0.0003 mV | ss_cold |
-| VDDA current at the end of that reset (project row) | at most 1 uA | 1.51 nA | sf_hot_high |
-| OUT's peak during a 1 ms VDDA ramp with EN low (project row) | at most 10 mV | 0.20 mV | ss_cold, its only corner |
+| VDDA current at the end of that reset (project row) | at most 1 uA | 2.12 nA | sf_hot_high |
+| OUT's peak during a 1 ms VDDA ramp with EN low (project row) | at most 10 mV | 0.24 mV | ss_cold, its only corner |
 | Model INL against transistors, block-run parameters, no mismatch | at most 0.5 LSB | 0.0051 LSB | tt |
-| The same on parameters probed in the linearity sweep (project row) | at most 0.5 LSB | 0.064 LSB | tt, sample 2 |
-| Model DNL on block-run parameters (project rows) | at least -0.9 LSB | -0.051 LSB | ss_cold, sample 2 |
-| Model INL on block-run parameters (project row) | at most 6 LSB | 0.64 LSB | ss_cold, sample 2 |
+| The same on parameters probed in the linearity sweep (project row) | at most 0.5 LSB | 0.068 LSB | tt, sample 3 |
+| Model DNL on block-run parameters (project rows) | at least -0.9 LSB | -0.056 LSB | ss_cold, sample 2 |
+| Model INL on block-run parameters (project row) | at most 6 LSB | 0.80 LSB | ss_cold, sample 2 |
 | Buffer offset, sigma over 64 copies (project row) | at most 0.5 mV | 0.438 mV | ss_cold, sample 1 |
 | Decoder bench mismatches | 0 | 0 | Icarus, RTL |
 | Decoder outputs unknown after reset | 0 | 0 | Icarus, RTL |
@@ -98,28 +102,31 @@ Magic's full rules, and matched its schematic in LVS.
 | Second string across one first-string unit, largest tap error against its endpoint fit | at most 0.45 LSB | 0.119 LSB | ss_cold, sample 6 |
 | Buffer alone, phase margin in unity gain at 0.6 V into 5 pF | at least 55 deg | 81.4 deg | sf_hot_high |
 | Buffer alone, unity-gain offset, sigma over 20 samples | at most 0.5 mV | 0.376 mV | tt |
-| Bias alone, each sink current | 3.5 to 8.5 uA | 8.43 uA | sf_hot_high, sample 1 |
+| Bias alone, each sink current | 3.5 to 8.5 uA | 3.81 uA | ss_cold, sample 3 |
 | Enable alone, VDDA less PD with RUN low and with VDDL missing | at most 15 mV | 0.001 mV | ff_hot |
 | Enable alone, PD above VSSA while running | at most 15 mV | 0.00001 mV | ff_hot |
 | Trees alone, worst path resistance over inputs from 0 to 1.2 V | at most 28.6 kohm | 16.5 kohm | ss_cold, tree F |
 
 Every linearity row holds over six fixed-seed mismatch samples at each of the four specification
-corners, and the model rows over two at each of them. Sample 5 at ss_cold puts buffer A 0.89 mV above
-B (probed in the sweep), the largest difference of the six there, and its INL is 1.06 LSB. The extracted leaves
-hold other devices than their schematics, so every sample draws differently from the run of commit
-56fd7cf, whose worst INL was 0.90 LSB on the schematic leaves. The model on that sample's probed parameters
-lies within 0.039 LSB of it. The linearity bench's largest end-of-window drift was 0.047 LSB (ss_cold,
-sample 2), and the function bench's largest drift in the windows that its step row reads was 0.21 LSB
-(ss_cold, code 800). The function bench's first window, code 0 while the channel wakes from the reset
-at the start of the run, was still rising by 3.7 LSB at its end at ss_cold, below the code's level
-(see the datasheet's power-down section). The supply-rejection stretch row at 1 MHz, 30.4 dB at worst
-with the schematic leaves, reads 24.9 to 26.5 dB with the drawn leaves and misses its 25 dB at
-ff_hot. A stretch row gates nothing, and the cause was not looked into. All six planted faults fail
+corners, and the model rows over two at each of them. The worst INL, 0.93 LSB, is at ss_cold, sample
+3, where the sweep probed buffer B 0.59 mV above A. Sample 1 there, with B 0.90 mV above A, the
+largest difference of the six, gives 0.92 LSB. The model on sample 3's probed parameters lies within
+0.046 LSB of it. The bias now holds other devices than in the run of commit 21eab64, so every sample
+draws differently from that run, whose worst INL was 1.06 LSB. The linearity bench's
+largest end-of-window drift was 0.045 LSB (ss_cold, sample 2), and the function bench's largest drift
+in the windows that its step row reads was 0.21 LSB (ss_cold, code 800). The function bench's first
+window, code 0 while the channel wakes from the reset at the start of the run, was still rising by
+3.7 LSB at its end at ss_cold, below the code's level (see the datasheet's power-down section). The
+supply-rejection stretch row at 1 MHz reads 23.9 to 24.6 dB and misses its 25 dB at every corner. It
+read 24.9 to 26.5 dB in the run of commit 21eab64, and 30.4 dB at worst with the schematic leaves.
+The larger bias mirror costs about 1.5 dB of it and the buffers' release gate 0.4 dB (psrr bench at
+ff_hot on the schematics, with and without each change). A stretch row gates nothing. All seven planted faults fail
 their checks: a tap swap on the `xtree_b` instance line of `ladder_core` (`function_typical`), swapped
 SF3 and SF4 select buffers (`function_step_typical`), unit 6 of the drawn second string hung from tap
-F5 (`model_dnl_typical`), a decoder without the fine reversal (`decoder_failures`), a metal short
-across one unit of the drawn first string (its LVS) and one input-pair finger of the drawn buffer on
-the wrong input (its LVS). Over 1,000,000 model seeds at tt and at ss_cold no seed lost monotonicity or
+F5 (`model_dnl_typical`), the three buffers on the enable's power-down instead of the bias's
+(`ramp_fast_output_peak`, 491 mV at ss_hot in the same run), a decoder without the fine
+reversal (`decoder_failures`), a metal short across one unit of the drawn first string (its LVS) and
+one input-pair finger of the drawn buffer on the wrong input (its LVS). Over 1,000,000 model seeds at tt and at ss_cold no seed lost monotonicity or
 came within 1.6 LSB of the zero-code or full-scale limit, and the worst DNL was -0.122 LSB (`make
 yield` on commit 9fbb3c0, with the schematic buffer before the power-down work, see the datasheet).
 The datasheet, `doc/datasheet.md`, has the ranges over corners, the power-down figures, the model and
@@ -130,7 +137,7 @@ yield figures, the block figures, the layouts, the crossing corners and skews, a
 | Cell | File | Contents |
 |---|---|---|
 | `ladder_enable` | `spice/ladder_enable.spice`, `layout/enable.tcl` | fail-safe level shifter from RUN to PD and PDB, the reference switch from VREF to the first string's top, and OUT's clamp on the logic rail |
-| `ladder_bias` | `spice/ladder_bias.spice`, `layout/bias.tcl` | beta multiplier on res_high_po, start-up, three cascoded NMOS sinks, power-down switches |
+| `ladder_bias` | `spice/ladder_bias.spice`, `layout/bias.tcl` | beta multiplier on res_high_po, start-up, three cascoded NMOS sinks, power-down switches, and the buffers' power-down, held until the sinks run |
 | `ladder_string1` | `spice/ladder_string1.spice`, `layout/string1.tcl` | 32 res_high_po_2p85 units and a foot of eight parallel units, drawn as a diagonal-shuffle array with dummies |
 | `ladder_tree_a`, `ladder_tree_b`, `ladder_tree_f` | `spice/ladder_tree_*.spice`, `layout/trees.tcl` | binary trees of low-threshold 1.8 V transmission gates, drawn by one script from their number of inputs |
 | `ladder_buffer` | `spice/ladder_buffer.spice`, `layout/buffer.tcl` | folded-cascode PMOS input, common-source NMOS output, MIM Miller capacitor to the cascode source, power-down switches |
@@ -221,8 +228,8 @@ signed off. SIGNOFF OPEN means that everything that failed is on the pending lis
 CI has two hours, and a later host may have only 2 cores, so the measure is a wall time under a
 fixed share of this machine: the CI run in a clean clone, pinned to four cores (`taskset -c 0-3 bash
 .ci/run`, empty HOME, `CI=true`, nothing else running), must end within 50 minutes, which leaves a
-2-core host about 100 of its 120. The CI run of commit 21eab64 on 2026-12-22 ended in 40 minutes 53
-seconds. All its processes together used 153.0 minutes of CPU time (user and system), which includes
+2-core host about 100 of its 120. The CI run of commit 7843454 on 2026-12-22 ended in 30 minutes 13
+seconds. All its processes together used 113.8 minutes of CPU time (user and system), which includes
 the package installs, pytest, Magic, the decoder's flow and the sign-off command's own work besides
 the simulations. Earlier issues set a budget of 100 CPU minutes for the simulations. It no longer
 holds with every leaf extracted, and the 50-minute wall time above is the measure now.
@@ -231,38 +238,39 @@ The table gives each bench's runs of the channel configuration from the first to
 written in each run folder (`python3 doc/run_time.py build/signoff/ladder` on that run), with four
 runs side by side. A run is one ngspice process at a time, so its span is close to its CPU time, and
 the share is of the sum of all spans. The leaves' own configurations added 122 runs and 1.9 minutes in
-all, 0.6 of them in the trees' bench.
+all, 0.5 of them in the trees' bench and 0.5 in the bias's.
 
 | Bench | Runs | Seconds a run | Minutes in all | Share |
 |---|---|---|---|---|
-| `linearity` | 24 | 97 to 242, 157 on average | 62.7 | 42.2 % |
-| `function` | 6 | 172 to 211, 190 on average | 19.0 | 12.8 % |
-| `settling` | 12 | 61 to 92, 80 on average | 15.9 | 10.7 % |
-| `stability` | 6 | 83 to 100, 89 on average | 8.9 | 6.0 % |
-| `psrr` | 6 | 71 to 90, 81 on average | 8.1 | 5.5 % |
-| `model_short` | 8 | 52 to 61, 56 on average | 7.5 | 5.1 % |
-| `powerdown` | 6 | 54 to 73, 62 on average | 6.2 | 4.2 % |
-| `model` | 1 | 229 to 229, 229 on average | 3.8 | 2.6 % |
-| `startup` | 6 | 26 to 40, 35 on average | 3.5 | 2.3 % |
-| `function`, fault `select_sf_swap` | 1 | 180 to 180, 180 on average | 3.0 | 2.0 % |
-| `function`, fault `tree_b_tap_swap` | 1 | 176 to 176, 176 on average | 2.9 | 2.0 % |
-| `model_short`, fault `string2_repeat` | 2 | 50 to 98, 74 on average | 2.5 | 1.7 % |
-| `poweron` | 6 | 18 to 29, 21 on average | 2.1 | 1.4 % |
-| `flow` | 1 | 108 to 108, 108 on average | 1.8 | 1.2 % |
-| `supply` | 1 | 24 to 24, 24 on average | 0.4 | 0.3 % |
-| `poweron_slow` | 1 | 18 to 18, 18 on average | 0.3 | 0.2 % |
+| `linearity` | 24 | 69 to 170, 110 on average | 44.1 | 39.8 % |
+| `function` | 6 | 119 to 135, 130 on average | 13.0 | 11.7 % |
+| `settling` | 12 | 47 to 56, 51 on average | 10.1 | 9.1 % |
+| `stability` | 6 | 64 to 73, 68 on average | 6.8 | 6.2 % |
+| `model_short` | 8 | 43 to 53, 47 on average | 6.3 | 5.7 % |
+| `psrr` | 6 | 42 to 66, 59 on average | 5.9 | 5.3 % |
+| `powerdown` | 6 | 41 to 54, 46 on average | 4.6 | 4.1 % |
+| `startup_fast`, fault `buffers_on_pd` | 6 | 31 to 43, 36 on average | 3.6 | 3.3 % |
+| `startup` | 6 | 24 to 31, 27 on average | 2.7 | 2.4 % |
+| `model` | 1 | 160 to 160, 160 on average | 2.7 | 2.4 % |
+| `model_short`, fault `string2_repeat` | 2 | 43 to 84, 64 on average | 2.1 | 1.9 % |
+| `function`, fault `select_sf_swap` | 1 | 115 to 115, 115 on average | 1.9 | 1.7 % |
+| `startup_fast` | 6 | 16 to 24, 19 on average | 1.9 | 1.7 % |
+| `function`, fault `tree_b_tap_swap` | 1 | 114 to 114, 114 on average | 1.9 | 1.7 % |
+| `flow` | 1 | 79 to 79, 79 on average | 1.3 | 1.2 % |
+| `poweron` | 6 | 11 to 16, 13 on average | 1.3 | 1.2 % |
+| `supply` | 1 | 21 to 21, 21 on average | 0.4 | 0.3 % |
+| `poweron_slow` | 1 | 11 to 11, 11 on average | 0.2 | 0.2 % |
 | `decoder` | 1 | 0 to 0, 0 on average | 0.0 | 0.0 % |
 | `decoder`, fault `decoder_no_reversal` | 1 | 0 to 0, 0 on average | 0.0 | 0.0 % |
-| all | 90 | | 148.6 | 100 % |
+| all | 102 | | 110.7 | 100 % |
 
-The channel benches cost about twice what they did with the schematic leaves (79.4 minutes in the run
-of commit f2a4ddf), even with the extracted fingers joined. Before they were joined, the run of commit
-ac7ac83 had spent 47 minutes on three benches when it was stopped (`doc/notes/extraction-cost.md`).
-Timed alone on one pinned core, with only the buffer newly extracted, a settling run took 1.30 times
-and a linearity run 1.36 times as long as with the schematic buffer (medians of three and two pairs).
-This host's speed varies by about two times between days, and the figures above hold for this host
-on this day only. Every command bench's time-out is at least three times its slowest run here:
-`linearity` 30 minutes, `model` 40, `stability` 20, `model_short` 15 and `flow` 30.
+The run of commit 21eab64 on the same day, without the `startup_fast` bench and its fault, took 40
+minutes 53 seconds and 153.0 CPU minutes. A linearity run took 97 to 242 s there against 69 to 170 s
+here, so most of the difference is the host's speed, which varies by about two times between days. The
+`startup_fast` fault's runs last longer than the clean ones because OUT and the coarse buffers swing
+far in them. The figures above hold for this host on this day only. Every command bench's time-out is
+at least three times its slowest run in the earlier run: `linearity` 30 minutes, `model` 40,
+`stability` 20, `model_short` 15 and `flow` 30.
 
 `make linearity-transient` ran on 2026-12-21 on commit c22d26e, with the bench's new select drive and
 the schematic leaves, and was not rerun with the drawn ones.

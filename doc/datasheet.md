@@ -49,7 +49,7 @@ without a corner list of its own runs at all six.
 
 ## Characteristics
 
-The figures come from the CI run of commit 21eab64 on 2026-12-22, pinned to four cores, which ended
+The figures come from the CI run of commit 7843454 on 2026-12-22, pinned to four cores, which ended
 SIGNOFF PASS on every configuration. Every analog leaf is drawn, and every channel bench simulates each
 leaf as Magic extracted it (capacitance only), the leaves with MOS with their parallel fingers joined
 into one device each. Linearity rows hold over six fixed-seed mismatch samples at each of the four
@@ -57,21 +57,21 @@ specification corners, the VDDA current runs at tt alone, and the other rows run
 
 | Parameter | Limit | Worst | Where | Range over corners and samples |
 |---|---|---|---|---|
-| DNL, least over 1024 codes | at least -0.9 LSB | -0.065 LSB | ss_cold, sample 5 | -0.065 to -0.028 LSB |
-| INL, endpoint fit | within 6 LSB | 1.06 LSB | ss_cold, sample 5 | 0.17 to 1.06 LSB |
-| Zero-code error | within 8 LSB | 4.45 LSB | ss_cold, sample 5 | 2.90 to 4.45 LSB |
-| Full-scale error | within 8 LSB | -2.57 LSB | ff_hot, sample 1 | -2.57 to -0.33 LSB |
-| Settling into 5 pF to 0.5 LSB, worst of seven steps | at most 10 us | 4.42 us | ss_cold, full-scale rise | 2.21 to 4.42 us |
-| The same under six mismatch samples at ss_hot | at most 10 us | 3.79 us | sample 4, full-scale rise | 3.29 to 3.79 us |
+| DNL, least over 1024 codes | at least -0.9 LSB | -0.055 LSB | ss_cold, sample 1 | -0.055 to -0.033 LSB |
+| INL, endpoint fit | within 6 LSB | 0.93 LSB | ss_cold, sample 3 | 0.30 to 0.93 LSB |
+| Zero-code error | within 8 LSB | 4.18 LSB | ss_cold, sample 5 | 2.88 to 4.18 LSB |
+| Full-scale error | within 8 LSB | -2.58 LSB | ff_hot, sample 1 | -2.58 to -0.61 LSB |
+| Settling into 5 pF to 0.5 LSB, worst of seven steps | at most 10 us | 4.45 us | ss_cold, full-scale rise | 2.22 to 4.45 us |
+| The same under six mismatch samples at ss_hot | at most 10 us | 3.74 us | sample 4, full-scale rise | 3.49 to 3.74 us |
 | Rejection of VDDA at 10 kHz, code 512 | at least 50 dB | 66.4 dB | ss_hot | 66.4 to 73.5 dB |
-| Rejection of VDDA at 1 MHz, code 512 (stretch) | at least 25 dB | 24.9 dB, missed | ff_hot | 24.9 to 26.5 dB |
-| Phase margin of buffer A, codes 0, 512 and 1023 | at least 55 deg (60 by the project) | 64.0 deg | sf_hot_low, code 512 | 64.0 to 73.0 deg |
+| Rejection of VDDA at 1 MHz, code 512 (stretch) | at least 25 dB | 23.9 dB, missed | ff_hot | 23.9 to 24.6 dB, missed at every corner |
+| Phase margin of buffer A, codes 0, 512 and 1023 | at least 55 deg (60 by the project) | 64.0 deg | sf_hot_low, code 512 | 64.0 to 73.1 deg |
 | Phase margin of buffer B, codes 32, 544 and 992 | at least 55 deg (60 by the project) | 64.2 deg | sf_hot_high, code 544 | 64.2 to 73.2 deg |
-| Phase margin of the output buffer, 5 pF, codes 0, 512 and 1023 | at least 55 deg (60 by the project) | 67.0 deg | sf_hot_low, code 1023 | 67.0 to 79.1 deg |
-| Bias start-up after a 10 us rail ramp | at most 20 us | 8.92 us | ss_cold | 6.44 to 8.92 us |
-| VDDA current, reference excluded, codes 0, 512 and 1023 | at most 300 uA | 248 uA | tt, code 0 | 245 to 248 uA, tt alone, over the three codes |
+| Phase margin of the output buffer, 5 pF, codes 0, 512 and 1023 | at least 55 deg (60 by the project) | 67.2 deg | sf_hot_low, code 1023 | 67.2 to 79.1 deg |
+| Bias start-up after a 10 us rail ramp | at most 20 us | 9.44 us | ss_cold | 6.86 to 9.44 us |
+| VDDA current, reference excluded, codes 0, 512 and 1023 | at most 300 uA | 247 uA | tt, code 0 | 244 to 247 uA, tt alone, over the three codes |
 | Worst settled error over the function sequence | at most 14 LSB | 3.85 LSB | ss_cold | 3.64 to 3.85 LSB |
-| Smallest step between adjacent codes of the function sequence | at least 0.1 LSB | 0.974 LSB | ss_hot | 0.974 to 0.994 LSB |
+| Smallest step between adjacent codes of the function sequence | at least 0.1 LSB | 0.976 LSB | ss_hot | 0.976 to 0.994 LSB |
 | First string alone, largest tap error against its endpoint fit | at most 6 LSB | 0.276 LSB | ss_hot, sample 5 | 0.142 to 0.276 LSB |
 
 The last row is the drawn string on its own, from `signoff/string1.toml`, at every corner under six
@@ -91,22 +91,22 @@ the slowest of seven steps: the full-scale rise, the fall to code 0, and five ju
 both directions and both parities. Each step's final value is the output at the end of its window,
 and every step must have stopped moving by then or the bench gives no figure. The run starts in
 reset, which powers the channel down, so the first window holds code 0 for 20 us while the channel
-wakes. The full-scale rise at ss_cold is the slowest step (4.42 us, against 4.04 us with the schematic
-leaves), ahead of the fall (3.84 us) and the slowest jump (3.36 us).
+wakes. The full-scale rise at ss_cold is the slowest step (4.45 us, against 4.04 us with the schematic
+leaves), ahead of the fall (3.87 us) and the slowest jump (3.37 us).
 
 The linearity figures are read at the settled end of each code's window in a transient of the analog
 core, with the select levels that a co-simulation of the decoder's logic gave at that code. The first
 point of that transient is an operating point at code 0, and it agreed with the code-0 sample within
-0.000004 LSB in every run. The largest end-of-window drift over the 24 runs was 0.047 LSB (ss_cold,
+0.000005 LSB in every run. The largest end-of-window drift over the 24 runs was 0.045 LSB (ss_cold,
 sample 2), against 0.013 LSB with the schematic leaves. The select levels come from the decoder co-simulated alone, and the core's select pins are
 driven from sources at those levels, because the kit buffers between them settle at a rail.
 
 ![INL and DNL at the worst of 24 runs, with the model on that run's probed parameters](img/linearity.png)
 
-The worst INL of the 24 linearity runs is at ss_cold, sample 5 (1.06 LSB), where the sweep probed
-buffer A 0.89 mV above B. The segments tilt in alternate directions, as the leapfrog intends, and the
-DNL stays above -0.07 LSB. The model, run on the taps and buffer levels probed in the same sweep, lies
-on the transistors' curve to within 0.039 LSB there. The extracted leaves hold other devices than
+The worst INL of the 24 linearity runs is at ss_cold, sample 3 (0.93 LSB), where the sweep probed
+buffer B 0.59 mV above A. The segments tilt in alternate directions, as the leapfrog intends, and the
+DNL stays above -0.05 LSB. The model, run on the taps and buffer levels probed in the same sweep, lies
+on the transistors' curve to within 0.046 LSB there. The extracted leaves hold other devices than
 their schematics, so each sample draws its mismatch differently from the runs on the schematics.
 
 ![Full-scale rise and fall at the four corners](img/settling.png)
@@ -114,13 +114,15 @@ their schematics, so each sample draws its mismatch differently from the runs on
 ![Supply rejection at code 512](img/psrr.png)
 
 The rejection curves are small-signal runs of the core alone at code 512 with the drawn leaves, its
-selects held by kit buffers (`make psrr-curve` on commit 21eab64, 2026-12-22), and the dots are the
+selects held by kit buffers (`make psrr-curve` on commit 7843454, 2026-12-22), and the dots are the
 channel's transient bench with a 50 mV tone on VDDA. They agree within 0.01 dB at ss_hot and ff_hot,
-where the curves give 66.40 and 73.53 dB at 10 kHz and 25.51 and 24.89 dB at 1 MHz. With the
-schematic leaves the curve gave 30.4 dB at 1 MHz at ss_hot.
+where the curves give 66.37 and 73.51 dB at 10 kHz and 24.33 and 23.94 dB at 1 MHz. With the
+schematic leaves and the bias's earlier sizes the curve gave 30.4 dB at 1 MHz at ss_hot. On the
+schematics at ff_hot the psrr bench gives 32.2 dB at 1 MHz with the bias's earlier sizes, 31.8 dB
+with the buffers' release added and 30.3 dB with the larger mirror and core pair as well.
 
 The linearity, settling and wake plots are drawn by `doc/plots.py` from the run folders of the CI run
-of commit 21eab64, as are the dots of the rejection plot. The settling plot shows the full-scale rise
+of commit 7843454, as are the dots of the rejection plot. The settling plot shows the full-scale rise
 and fall at the four specification corners. The five jumps and the process skews are in the settling
 bench's figures only.
 
@@ -133,6 +135,13 @@ and no tree junction is forward-biased whatever VDDL does. The bias core, its st
 three sinks and the buffers stop, and OUT is held at VSSA by the output buffer's own output device and
 by a clamp on the logic rail. The decoder keeps its code through an `EN`-low power-down, and the
 output returns to it on wake.
+
+The buffers have a power-down of their own, which the bias holds asserted until its sinks carry
+current. A wake from `EN` therefore releases the buffers about 0.2 to 0.4 us after PD falls, once the
+bias has restarted. When VDDA ramps up with `EN` and `RST_N` high, PD is released near 1.2 V of VDDA,
+but the buffers stay down until the bias starts at 2.4 to 2.6 V, so the ramp ends in the same wake
+(the bias's block figures below). Without that hold, each buffer's output load would drive its
+output towards VDDA while the buffer's own bias was still starting (`doc/notes/bias-buffer-release.md`).
 
 | State | `EN` | `RST_N` | VDDL | Channel | OUT |
 |---|---|---|---|---|---|
@@ -150,25 +159,29 @@ slow brown-out the tree junctions can therefore conduct between about 0.5 and 1 
 
 | Parameter | Limit | Worst | Where |
 |---|---|---|---|
-| VDDA current in power-down | at most 100 nA at tt, 1 uA elsewhere | 94.2 nA (63.4 nA at tt) | ss_cold |
+| VDDA current in power-down | at most 100 nA at tt, 1 uA elsewhere | 94.2 nA (63.5 nA at tt) | ss_cold |
 | VREF current in power-down | at most 100 nA | 9.15 nA | sf_hot_low |
 | OUT's resistance to VSSA in power-down | at most 2 kohm | 4.70 ohm | ss_hot |
-| Wake at code 1023, EN rising to OUT within 0.5 LSB of its level before power-down | at most 20 us | 16.4 us | ss_cold |
-| OUT's overshoot on that wake above that level | at most 10 mV | 2.50 mV | sf_hot_low |
+| Wake at code 1023, EN rising to OUT within 0.5 LSB of its level before power-down | at most 20 us | 16.3 us | ss_cold |
+| OUT's overshoot on that wake above that level | at most 10 mV | 2.28 mV | sf_hot_low |
 | OUT's peak during the wake from reset at code 0 | at most 10 mV | 4.44 mV | sf_hot_low |
-| Largest change of the three sink currents 20 us after EN rises | at most 10 % | 6e-9 % | ss_cold |
-| OUT's peak during a 10 us VDDA ramp, `EN` low, code 1023 registered | at most 10 mV | 5.91 mV | ss_cold |
-| OUT's peak with VDDL at 0 and VREF present | at most 10 mV | 0.0097 mV | sf_hot_high |
-| VREF current with VDDL at 0 | at most 100 nA | 9.32 nA | sf_hot_high |
+| Largest change of the three sink currents 20 us after EN rises | at most 10 % | 4e-9 % | ss_hot |
+| FA and FB's peak during a 10 us VDDA ramp, `EN` and `RST_N` high, code 512 registered | at most 1.98 V | 0.986 V | tt |
+| OUT's peak above its settled level during that ramp | at most 10 mV | 6.08 mV | sf_hot_low |
+| FA and FB's peak during a 1 us VDDA ramp, `EN` and `RST_N` high, code 512 registered | at most 1.98 V | 0.986 V | tt |
+| OUT's peak above its settled level during that ramp | at most 10 mV | 6.07 mV | sf_hot_high |
+| OUT's peak during a 10 us VDDA ramp, `EN` low, code 1023 registered | at most 10 mV | 6.02 mV | ss_cold |
+| OUT's peak with VDDL at 0 and VREF present | at most 10 mV | 0.0103 mV | ff_hot |
+| VREF current with VDDL at 0 | at most 100 nA | 9.31 nA | sf_hot_high |
 | OUT's peak while VDDL returns with `EN` high and `RST_N` low for 10 us | at most 10 mV | 0.0003 mV | ss_cold |
-| VDDA current at the end of that reset | at most 1 uA | 1.51 nA | sf_hot_high |
-| OUT's peak during a 1 ms VDDA ramp, `EN` low | at most 10 mV | 0.20 mV | ss_cold, its only corner |
+| VDDA current at the end of that reset | at most 1 uA | 2.12 nA | sf_hot_high |
+| OUT's peak during a 1 ms VDDA ramp, `EN` low | at most 10 mV | 0.24 mV | ss_cold, its only corner |
 
-These rows are the project's own, from the CI run of commit 21eab64, with every leaf drawn and
+These rows are the project's own, from the CI run of commit 7843454, with every leaf drawn and
 extracted like every channel bench. The idle currents are averages over the last 2 us of a 25 us
 window with `EN` low, so the slowest nodes are still relaxing. The wake at ss_cold is made of the sinks
-back within 2 % in 0.51 us, each buffer's bias_n within 1 mV of its level in 16.2 us (the stacked sink
-gates charged from 1.8 mirror units, about 7 uA) and OUT within 0.5 LSB in 16.4 us, against 15.4 us
+back within 2 % in 0.57 us, each buffer's bias_n within 1 mV of its level in 16.2 us (the stacked sink
+gates charged from 1.8 mirror units, about 7 uA) and OUT within 0.5 LSB in 16.3 us, against 15.4 us
 with the schematic leaves. The folding nodes start from VDDA, so that no glitch reaches OUT, and the
 sinks must first discharge the Miller capacitor from there (see `doc/notes/buffer-power-down.md`). At
 typical the wake takes 12.3 us. A wake at code 0 is slower, because the output stage near ground has
@@ -183,19 +196,20 @@ script prints it). The zero code is unchanged.
 ## Block figures
 
 The block benches run outside CI. The figures below are from the `make blocks` run of 2026-12-22 on
-commit 0fc0305, one corner a call, with every leaf drawn and extracted as the channel benches
-simulate it (capacitance only, with the parallel fingers of the leaves with MOS joined). The enable
-rows come from `signoff sim signoff/ladder.toml enable --corner C` on the same commit, each corner in a
-folder of its own. The buffer benches feed the buffer from an ideal 5 uA sink, so their corners differ
-from the channel's only in process, supply and temperature. The enable bench drives RUN from a source
-through 1 kohm and loads PD and PDB with 300 fF each.
+commit 98b2d1f, one corner a call, with every leaf drawn and extracted as the channel benches simulate
+it (capacitance only, with the parallel fingers of the leaves with MOS joined). The buffer benches feed
+the buffer from an ideal 5 uA sink, so their corners differ from the channel's only in process, supply
+and temperature. The enable bench drives RUN from a source through 1 kohm and loads PD and PDB with 300
+fF each.
 
 | Block | Figure | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| `ladder_bias` | sink current (uA) | 5.36 | 3.92 | 5.43 | 7.67 |
-| `ladder_bias` | own supply current (uA) | 21.6 | 15.7 | 21.8 | 30.9 |
-| `ladder_bias` | start-up after a 10 us ramp (us) | 7.57 | 8.78 | 8.19 | 6.51 |
-| `ladder_bias` | sink rejection of VDDA at 10 kHz (dB) | 72.4 | 71.4 | 71.5 | 73.0 |
+| `ladder_bias` | sink current (uA) | 5.32 | 3.89 | 5.35 | 7.58 |
+| `ladder_bias` | own supply current (uA) | 22.3 | 16.3 | 21.7 | 31.6 |
+| `ladder_bias` | start-up after a 10 us ramp (us) | 8.00 | 9.20 | 8.67 | 6.81 |
+| `ladder_bias` | VDDA at which the buffers are released on that ramp (V) | 2.51 | 2.63 | 2.48 | 2.38 |
+| `ladder_bias` | buffers released after PD falls (us) | 0.24 | 0.28 | 0.36 | 0.21 |
+| `ladder_bias` | sink rejection of VDDA at 10 kHz (dB) | 71.5 | 70.4 | 70.6 | 72.4 |
 | `ladder_buffer` | supply current (uA) | 70.1 | 71.2 | 71.9 | 71.1 |
 | `ladder_buffer` | phase margin into 5 pF and 100 kohm (deg) | 86.9 | 91.2 | 90.4 | 82.3 |
 | `ladder_buffer` | unity-gain frequency (MHz) | 1.15 | 1.19 | 0.89 | 1.10 |
@@ -221,10 +235,10 @@ through 1 kohm and loads PD and PDB with 300 fF each.
 | `ladder_enable` | PDB's peak on a 10 us VDDA ramp, RUN low (mV) | 31.7 | 42.4 | 28.1 | 22.4 |
 | `ladder_enable` | PDB's peak on a 10 us VDDA ramp 2 us after VDDL is lost (mV) | 2.7 | 2.5 | 4.2 | 2.4 |
 
-The same benches at tt on the schematics of the same commit (`--schematic`) gave 78.0 dB of sink
-rejection and 6.79 us of start-up for the bias and a rising step of 2.57 us for the buffer, so the
-extraction costs the bias 5.6 dB and 0.8 us and the buffer 0.27 us, the last from the 1.4 pF that its
-tail well adds to the substrate. The enable's
+The same benches at tt on the schematics (`--schematic`) gave 78.7 dB of sink rejection and 7.06 us
+of start-up for the bias (commit 98b2d1f) and a rising step of 2.57 us for the buffer (commit
+0fc0305), so the extraction costs the bias 7.2 dB and 0.9 us and the buffer 0.27 us, the last from
+the 1.4 pF that its tail well adds to the substrate. The enable's
 MIM is 3 x 3 um since drawing (see `doc/notes/enable-layout-vddl-loss.md`), and drawn it is slower to
 assert power-down when RUN falls or VDDL is lost (1.3 and 1.7 us at ss_cold, against 0.9 and 1.3 us
 on the schematic with the 4 x 4 um plate, commit 00481f2).
@@ -244,7 +258,7 @@ degrees of phase margin at every CI corner, the process skews included
 
 Every analog leaf is drawn by a Magic script of its own in `layout/`, with the kit's device generators
 and no router, and `make layout` writes their GDS. Each leaf has a configuration of its own with its DRC,
-its LVS against the schematic and one row on the leaf alone. In the CI run of commit 21eab64 every
+its LVS against the schematic and one row on the leaf alone. In the CI run of commit 7843454 every
 leaf had no DRC error in the kit's KLayout deck or in Magic's full rules and matched its schematic.
 The channel benches simulate the leaves as Magic extracted them with capacitance only. For the leaves
 with MOS, the fingers that Magic writes as separate devices are joined into one device each first,
@@ -256,29 +270,31 @@ joined (`doc/notes/extraction-cost.md`). The leaves' own rows simulate Magic's e
 | `ladder_string1` | 64.1 x 349.4 um | 22,402 um2 | 0 | 719 fF | tap error against the endpoint fit, at most 6 LSB | 0.276 LSB, ss_hot, sample 5 |
 | `ladder_string2` | 50.1 x 16.2 um | 812 um2 | 0 | 46 fF | tap error across one first-string unit, at most 0.45 LSB | 0.119 LSB, ss_cold, sample 6 |
 | `ladder_buffer` | 329.0 x 288.3 um | 94,952 um2 | 74 (33) | 4,720 fF | phase margin alone into 5 pF, at least 55 deg | 81.4 deg, sf_hot_high |
-| `ladder_bias` | 90.5 x 250.3 um | 22,842 um2 | 67 (41) | 1,265 fF | each sink current, 3.5 to 8.5 uA | 3.83 to 8.43 uA over six samples |
+| `ladder_bias` | 114.4 x 287.3 um | 33,084 um2 | 76 (50) | 1,883 fF | each sink current, 3.5 to 8.5 uA | 3.81 to 7.97 uA over six samples |
 | `ladder_enable` | 50.3 x 109.3 um | 5,501 um2 | 54 (15) | 490 fF | PD within 15 mV of its rail | 0.001 mV, ff_hot |
 | `ladder_tree_a` | 33.1 x 53.1 um | 1,762 um2 | 106 (74) | 376 fF | worst path resistance, at most 28.6 kohm | 13.8 kohm, ss_cold |
 | `ladder_tree_b` | 22.1 x 53.1 um | 1,176 um2 | 98 (68) | 310 fF | (the same row) | 11.0 kohm, ss_cold |
 | `ladder_tree_f` | 33.9 x 99.5 um | 3,377 um2 | 204 (140) | 758 fF | (the same row) | 16.5 kohm, ss_cold |
 
-The leaves cover 152,824 um2, or 342,728 um2 with the three buffers, before any routing between them.
+The leaves cover 163,066 um2, or 352,970 um2 with the three buffers, before any routing between them.
 The buffer also holds its offset alone: 0.376 mV of spread over 20 samples at tt, against 0.5 mV.
 
 Against the CI run of commit 56fd7cf, which simulated every leaf but the first string from its
-schematic, the drawn leaves moved the channel's worst figures as follows.
+schematic, the drawn leaves moved the channel's worst figures as follows. The middle column is the
+CI run of commit 21eab64, the first with every leaf drawn, and the last is this datasheet's run, with
+the bias's larger mirror and core pair and the buffers' release.
 
-| Figure | Schematic leaves | Drawn leaves |
-|---|---|---|
-| Phase margin of buffer A, least over corners and codes | 61.2 deg | 64.0 deg |
-| Phase margin of the output buffer | 65.7 deg | 67.0 deg |
-| Settling, ss_cold full-scale rise | 4.04 us | 4.42 us |
-| INL, worst of 24 runs (the samples draw differently) | 0.90 LSB | 1.06 LSB |
-| Zero-code error | 4.91 LSB | 4.45 LSB |
-| Full-scale error | -2.39 LSB | -2.57 LSB |
-| Wake at code 1023, ss_cold | 15.4 us | 16.4 us |
-| VDDA rejection at 1 MHz (stretch) | 30.4 dB | 24.9 dB |
-| VDDA current in power-down, ss_cold | 85.5 nA | 94.2 nA |
+| Figure | Schematic leaves | Drawn leaves | Drawn leaves, bias as now |
+|---|---|---|---|
+| Phase margin of buffer A, least over corners and codes | 61.2 deg | 64.0 deg | 64.0 deg |
+| Phase margin of the output buffer | 65.7 deg | 67.0 deg | 67.2 deg |
+| Settling, ss_cold full-scale rise | 4.04 us | 4.42 us | 4.45 us |
+| INL, worst of 24 runs (the samples draw differently) | 0.90 LSB | 1.06 LSB | 0.93 LSB |
+| Zero-code error | 4.91 LSB | 4.45 LSB | 4.18 LSB |
+| Full-scale error | -2.39 LSB | -2.57 LSB | -2.58 LSB |
+| Wake at code 1023, ss_cold | 15.4 us | 16.4 us | 16.3 us |
+| VDDA rejection at 1 MHz (stretch) | 30.4 dB | 24.9 dB | 23.9 dB |
+| VDDA current in power-down, ss_cold | 85.5 nA | 94.2 nA | 94.2 nA |
 
 The phase margins rose with the extraction. Part of that is Magic counting the metal4 over the MIM's
 top plate as wiring on top of the device, 0.63 pF or 4.5 % of the Miller capacitor, and without it
@@ -342,8 +358,9 @@ layout` (`python3 -m ladder.pair_placement`).
 mirrored about its centre, the core pair puts xmn1 on the centroid of the four xmn2 units, and the sink
 mirror places xmr and the three output sinks on one common centroid, each row with dummies. The three
 core resistor segments stand side by side between two dummies. The three sink lines leave on metal3
-lines of their own. Tap bars between the rows keep every device within the latch-up distance
-(`doc/notes/bias-layout-latchup.md`).
+lines of their own. The half sink unit that tells the buffers' gate that the sinks run, and the gate
+itself, sit in the shorter rows, apart from the matched ones. Tap bars between the rows keep every
+device within the latch-up distance (`doc/notes/bias-layout-latchup.md`).
 
 ![Bias layout](img/bias_layout.png)
 
@@ -375,7 +392,8 @@ Each block's shortest bench was run once at seven of them with `make crossings` 
 commit 612fe3f with the compensation change to `ladder_buffer` in the work tree and the first
 string extracted. These corners are defined in `crossings/ladder.toml` and are never run by CI. They
 were not rerun with the other leaves drawn, so every figure in this section and the next is from the
-schematics of every leaf but the first string.
+schematics of every leaf but the first string. The bias rows are also from its earlier sizes, before
+its mirror and core pair grew and the buffers' release was added.
 
 | Corner | Process | VDDA | VDDL | Temperature | Passives |
 |---|---|---|---|---|---|
@@ -476,13 +494,13 @@ terms that the locked row cannot see.
 | Figure | Limit | Worst | Where | Range |
 |---|---|---|---|---|
 | Model INL against transistors, block-run parameters | at most 0.5 LSB | 0.0051 LSB | tt | |
-| Model INL against transistors, probed parameters, typical (project row) | at most 0.5 LSB | 0.064 LSB | tt, sample 2 | 0.054 to 0.064 LSB |
-| The same at the other corners, printed | | 0.190 LSB | ff_hot, sample 4 | 0.036 to 0.190 LSB |
-| Model DNL, block-run parameters (project rows) | at least -0.9 LSB | -0.051 LSB | ss_cold, sample 2 | -0.051 to -0.045 LSB |
-| Model INL, block-run parameters (project row) | at most 6 LSB | 0.64 LSB | ss_cold, sample 2 | 0.28 to 0.64 LSB |
+| Model INL against transistors, probed parameters, typical (project row) | at most 0.5 LSB | 0.068 LSB | tt, sample 3 | 0.059 to 0.068 LSB |
+| The same at the other corners, printed | | 0.208 LSB | ff_hot, sample 3 | 0.039 to 0.208 LSB |
+| Model DNL, block-run parameters (project rows) | at least -0.9 LSB | -0.056 LSB | ss_cold, sample 2 | -0.056 to -0.048 LSB |
+| Model INL, block-run parameters (project row) | at most 6 LSB | 0.80 LSB | ss_cold, sample 2 | 0.31 to 0.80 LSB |
 | Buffer offset, sigma over 64 copies (project row) | at most 0.5 mV | 0.438 mV | ss_cold, sample 1 | 0.339 to 0.438 mV |
 
-These are from the CI run of commit 21eab64, with the block runs on the drawn and extracted leaves.
+These are from the CI run of commit 7843454, with the block runs on the drawn and extracted leaves.
 The model's floor follows the transistors near ground, which brought the locked agreement from 0.035
 to 0.0036 LSB when it was added (0.0051 LSB now). The probed difference is largest
 in the first segment, where the probed parameters fit each buffer with a straight line alone.
