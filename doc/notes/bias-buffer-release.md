@@ -4,8 +4,8 @@ With EN and RST_N high and VDDL present, a VDDA ramp from 0 drove FA and FB to 2
 1.82 V above its code at ss_cold, for about 3 us after the ramp's end. At tt FA and FB reached
 2.31 V and OUT 1.12 V above its code. FA and FB feed tree F, whose 1.8 V devices sit in VDDL wells, so
 their drain junctions conducted into VDDL. The start-up benches showed it once they read FA, FB and
-OUT (`signoff sim signoff/ladder.toml startup --corner C` and `startup_fast`, drawn leaves, the commit
-that added those rows).
+OUT (`signoff sim signoff/ladder.toml startup --corner C` and `startup_fast`, drawn leaves, commit
+3de5b64, which added those rows).
 
 ## Cause
 
@@ -45,7 +45,8 @@ wake from EN (`make blocks`, bias block bench at the four specification corners,
    32/8) and the core pair (now 32/4 a unit) have four times their area, and 30 samples give 3.1 %.
    With these sizes and the drawn leaves, every start-up row holds at all six corners: FA and FB at
    most 0.99 V, and OUT at most 6.08 mV above its code (sf_hot_low and sf_hot_high, both ramps).
-   The start-up after a 10 us ramp grew from 8.92 to 9.44 us at ss_cold.
+   The start-up after a 10 us ramp grew from 8.92 to 9.44 us at ss_cold. The CI run of commit
+   7843454 gave the same figures.
 
 ## Margin
 
