@@ -46,7 +46,9 @@ wake from EN (`make blocks`, bias block bench at the four specification corners,
    With these sizes and the drawn leaves, every start-up row holds at all six corners: FA and FB at
    most 0.99 V, and OUT at most 6.08 mV above its code (sf_hot_low and sf_hot_high, both ramps).
    The start-up after a 10 us ramp grew from 8.92 to 9.44 us at ss_cold. The CI run of commit
-   7843454 gave the same figures.
+   7843454 gave the same figures. The larger mirror costs about 1.5 dB of rejection at 1 MHz and
+   the gate 0.4 dB (psrr bench on the schematics at ff_hot), so the stretch row at 1 MHz now
+   misses its 25 dB at every corner (23.9 to 24.6 dB in that run).
 
 ## Margin
 
