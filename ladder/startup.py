@@ -4,12 +4,13 @@ import os
 
 import numpy as np
 
+from ladder import stimulus
 from ladder.settling import settle_time
 from ladder.waveform import MeasurementError, main_guard, print_figures, read_columns, read_params, require, run_dir
 
 BAND = 0.02
-CODE = 512
 LSB_COUNT = 1024
+STIMULUS = "benches/stimuli/startup.stim"
 
 # OUT must sit on the code at the end of the run, or a channel that never woke would show no peak.
 # The bound is the function bench's, the zero-code limit plus the INL limit.
@@ -28,7 +29,7 @@ def startup_time(time, currents, ramp_start):
     return worst
 
 
-def out_overshoot(time, out, vref, code=CODE):
+def out_overshoot(time, out, vref, code):
     """OUT's peak above its level at the end of the run, which must be the code's and settled."""
     lsb = vref / LSB_COUNT
     final = float(out[-1])
@@ -45,10 +46,11 @@ def main():
     ramp_start, vref = require(read_params(os.path.join(folder, "startup.params")), "ramp_start", "vref")
     table = read_columns(os.path.join(folder, "startup.data"), 7)
     time = table[:, 0]
+    _, codes = stimulus.read(STIMULUS)
     print_figures({
         "startup_us": startup_time(time, table[:, 1:4].T, ramp_start) * 1e6,
         "coarse_peak_v": float(np.max(table[:, 4:6])),
-        "out_overshoot_mv": out_overshoot(time, table[:, 6], vref) * 1e3,
+        "out_overshoot_mv": out_overshoot(time, table[:, 6], vref, int(codes[-1])) * 1e3,
     })
 
 

@@ -48,31 +48,31 @@ def wake(overshoot=0.0, level=516 * LSB, delay=12e-6, edge=0.5e-6, tau=1e-6, end
 @pytest.mark.parametrize("overshoot", [0.004, 0.02])
 def test_overshoot_above_the_settled_level(overshoot):
     time, out = wake(overshoot)
-    assert out_overshoot(time, out, 1.2) == pytest.approx(overshoot, rel=1e-6)
-    assert out_overshoot(time, out, 1.2) > out_overshoot(*wake(overshoot / 2), 1.2)
+    assert out_overshoot(time, out, 1.2, 512) == pytest.approx(overshoot, rel=1e-6)
+    assert out_overshoot(time, out, 1.2, 512) > out_overshoot(*wake(overshoot / 2), 1.2, 512)
 
 
 def test_overshoot_of_a_plain_rise_is_zero():
     time, out = wake()
-    assert out_overshoot(time, out, 1.2) == pytest.approx(0, abs=1e-9)
+    assert out_overshoot(time, out, 1.2, 512) == pytest.approx(0, abs=1e-9)
 
 
 def test_channel_that_never_woke_fails():
     time, out = wake()
     with pytest.raises(MeasurementError):
-        out_overshoot(time, np.zeros_like(out), 1.2)
+        out_overshoot(time, np.zeros_like(out), 1.2, 512)
 
 
 def test_output_at_another_code_fails():
     time, out = wake()
     with pytest.raises(MeasurementError):
-        out_overshoot(time, 2 * out, 1.2)
+        out_overshoot(time, 2 * out, 1.2, 512)
 
 
 def test_output_still_moving_at_the_end_fails():
     time, out = wake(0.01, delay=25e-6, tau=10e-6)
     with pytest.raises(MeasurementError):
-        out_overshoot(time, out, 1.2)
+        out_overshoot(time, out, 1.2, 512)
 
 
 def write_run(folder, fa_peak, fb_peak, columns=7):
