@@ -1,20 +1,16 @@
-* channel enabled at code 512 while VDDA ramps from 0
+* channel enabled while VDDA ramps from 0
 .include $ROOT/benches/channel_fixture.inc
-vdda vdda 0 pwl(0 0 {ramp} {vdd})
-
-astimulus [rst_n_d clk_d code9_d code8_d code7_d code6_d code5_d code4_d code3_d code2_d code1_d code0_d] stimulus
-.model stimulus d_source input_file="$ROOT/benches/stimuli/startup.stim"
 
 * Trapezoidal integration shows a false bias error while the rail ramps, so gear is used.
 .options reltol=1e-4 vntol=1e-7 abstol=1e-12 klu method=gear
 .control
 save v.xchannel.xcore.vsense_a#branch v.xchannel.xcore.vsense_b#branch v.xchannel.xcore.vsense_o#branch
 + v(xchannel.xcore.fa) v(xchannel.xcore.fb) v(out)
-tran 50n $&stop_time 0 50n
+tran $&max_step $&stop_time 0 $&max_step
 set wr_singlescale
 wrdata startup.data v.xchannel.xcore.vsense_a#branch v.xchannel.xcore.vsense_b#branch v.xchannel.xcore.vsense_o#branch
 + v(xchannel.xcore.fa) v(xchannel.xcore.fb) v(out)
-echo "ramp_start 0" > startup.params
+echo "ramp_start $&ramp_start" > startup.params
 echo "vref $&vref_ideal" >> startup.params
 let last = length(time) - 1
 let iba_ua = 1e6 * v.xchannel.xcore.vsense_a#branch[last]

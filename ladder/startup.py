@@ -1,5 +1,6 @@
 """Bias start-up time and the channel's peaks after a supply ramp."""
 
+import argparse
 import os
 
 import numpy as np
@@ -10,7 +11,6 @@ from ladder.waveform import MeasurementError, main_guard, print_figures, read_co
 
 BAND = 0.02
 LSB_COUNT = 1024
-STIMULUS = "benches/stimuli/startup.stim"
 
 # OUT must sit on the code at the end of the run, or a channel that never woke would show no peak.
 # The bound is the function bench's, the zero-code limit plus the INL limit.
@@ -41,12 +41,15 @@ def out_overshoot(time, out, vref, code):
     return float(np.max(out)) - final
 
 
-def main():
+def main(arguments=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("stimulus", help="the bench's stimulus file, whose last code OUT must settle at")
+    stimulus_path = parser.parse_args(arguments).stimulus
     folder = run_dir()
     ramp_start, vref = require(read_params(os.path.join(folder, "startup.params")), "ramp_start", "vref")
     table = read_columns(os.path.join(folder, "startup.data"), 7)
     time = table[:, 0]
-    _, codes = stimulus.read(STIMULUS)
+    _, codes = stimulus.read(stimulus_path)
     print_figures({
         "startup_us": startup_time(time, table[:, 1:4].T, ramp_start) * 1e6,
         "coarse_peak_v": float(np.max(table[:, 4:6])),

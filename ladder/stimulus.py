@@ -109,6 +109,7 @@ def sequences():
     supply = [(0, 20e-6), (512, 20e-6), (1023, 20e-6)]
     powerdown = [(1023, 79e-6)]
     startup = [(512, 79e-6)]
+    startup_slow = [(1023, 1.299e-3)]
     return [
         ("linearity", ramp, "every code once, upward, 2 us a code, 12 us for a segment's first code and 20 us for codes 0 to 31"),
         ("logic", [(code, 200e-9) for code in range(1024)], "every code once, upward, 200 ns a code"),
@@ -119,6 +120,7 @@ def sequences():
         ("supply", supply, "codes 0, 512 and 1023, 20 us each"),
         ("powerdown", powerdown, "code 1023 registered at 1 us and held"),
         ("startup", startup, "code 512 registered at 1 us and held"),
+        ("startup_slow", startup_slow, "code 1023 registered at 1 us and held"),
     ]
 
 

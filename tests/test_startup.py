@@ -1,10 +1,13 @@
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
 
 from ladder.startup import main, out_overshoot, startup_time
 from ladder.waveform import MeasurementError
+
+STIMULUS = str(Path(__file__).resolve().parents[1] / "benches/stimuli/startup.stim")
 
 
 def currents(delays, tau=2e-6, final=5e-6):
@@ -91,7 +94,7 @@ def write_run(folder, fa_peak, fb_peak, columns=7):
 def test_coarse_peak_is_the_higher_of_both_in_either_order(tmp_path, monkeypatch, capsys, fa_peak, fb_peak):
     write_run(tmp_path, fa_peak, fb_peak)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    main()
+    main([STIMULUS])
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(printed["coarse_peak_v"]) == pytest.approx(2.4)
     assert float(printed["out_overshoot_mv"]) > 0
@@ -101,4 +104,11 @@ def test_missing_column_fails(tmp_path, monkeypatch):
     write_run(tmp_path, 1.0, 1.0, columns=6)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(MeasurementError):
-        main()
+        main([STIMULUS])
+
+
+def test_missing_stimulus_fails(tmp_path, monkeypatch):
+    write_run(tmp_path, 1.0, 1.0)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(MeasurementError):
+        main([str(tmp_path / "absent.stim")])
