@@ -19,7 +19,11 @@ vcell vdda cellsupply 0
 vpd pd 0 pwl(0 0 {tdown} 0 {tdown + edge} {vdd} {tup} {vdd} {tup + edge} 0)
 vpdb pdb 0 pwl(0 0 {ramp} {vdd} {tdown} {vdd} {tdown + edge} 0 {tup} 0 {tup + edge} {vdd})
 
-xdut cellsupply 0 iba ibb ibo pd pdb buffer_pd buffer_pdb ladder_bias
+* reference through its source resistance
+vreference reference 0 {vref}
+rreference reference vref 100
+
+xdut cellsupply 0 vref iba ibb ibo pd pdb buffer_pd buffer_pdb ladder_bias
 
 * the three buffers' power-down switch gates
 xgatep vdda buffer_pdb vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=15 l=0.5 as=7.5 ad=7.5 ps=31 pd=31
@@ -105,7 +109,7 @@ let change_b = abs(ib[last] - ib_run) / ib_run
 let change_o = abs(io[last] - io_run) / io_run
 let sink_change_pct = max(max(change_a, change_b), change_o) * 100
 
-* buffers' power-down: held until the sinks run, on the ramp and after the release
+* buffers' power-down: held until the sinks run and VDDA can hold a full-scale input, on the ramp and after the release
 let half_rail = v(buffer_pd) - 0.5 * v(vdda)
 meas tran release_ramp_s when half_rail=0 fall=1 td=1u
 meas tran release_ramp_vdda find v(vdda) at=release_ramp_s

@@ -1,7 +1,11 @@
 ladder_bias sink currents after a supply ramp
 
 vsupply vdda 0 pwl(0 0 10u {vdd})
-xdut vdda 0 iba ibb ibo pd pdb buffer_pd buffer_pdb ladder_bias
+* reference through its source resistance
+vreference reference 0 {vref}
+rreference reference vref 100
+
+xdut vdda 0 vref iba ibb ibo pd pdb buffer_pd buffer_pdb ladder_bias
 vpd pd 0 0
 vpdb pdb 0 pwl(0 0 10u {vdd})
 

@@ -7,7 +7,11 @@ vsupply supply 0 dc {vdd} ac 1
 rsupply supply vdda 1
 
 * running, PDB at the rail as the level shifter holds it
-xdut vdda 0 iba ibb ibo 0 vdda buffer_pd buffer_pdb ladder_bias
+* reference through its source resistance
+vreference reference 0 {vref}
+rreference reference vref 100
+
+xdut vdda 0 vref iba ibb ibo 0 vdda buffer_pd buffer_pdb ladder_bias
 
 * buffer bias inputs, each pin current read at the pin
 xloada loada loada vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 as=5 ad=5 ps=21 pd=21

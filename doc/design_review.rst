@@ -450,3 +450,9 @@ when the other leaves were drawn, and X1 and X2 were found while they were drawn
      - serious
      - The bias holds the buffers down until its sinks run.
      - ``startup``, ``startup_fast``
+   * - Y2
+     - A 1 ms VDDA ramp with EN high at code 1023 released the buffers too early, and FA and FB
+       reached 2.16 V.
+     - minor
+     - The release also waits until VDDA exceeds VREF by a PMOS Vgs.
+     - ``startup_slow``

@@ -89,7 +89,7 @@ def blocks_circuit(tokens, title, references=("0", "0", "0")):
         f"xstring2 f0 {taps2} f32 0 ladder_string2",
         "",
         "* bias and the three buffers in unity gain, A and B joined by a second string as in the core",
-        "xbias vdda 0 sink_a sink_b sink_o 0 vdda buffer_pd buffer_pdb ladder_bias",
+        "xbias vdda 0 vref sink_a sink_b sink_o 0 vdda buffer_pd buffer_pdb ladder_bias",
         "vsense_a ib_a sink_a dc 0",
         "vsense_b ib_b sink_b dc 0",
         "vsense_o ib_o sink_o dc 0",

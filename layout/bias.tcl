@@ -36,11 +36,14 @@ set pmos_rows {
     }
     {
         {xms1a p 0.5 20 VDDA vcn s1} {xms1b p 0.5 20 s1 vcn s2} {xms1c p 0.5 20 s2 vcn s3}
+        {xmhd p 1.2 6 detector VREF headroom} {xmhy p 0.5 6 VDDA VREF hyst}
     }
     {
         {xmbp p 2 5 VDDA vcp vcp} {xmdbp p 1 1 VDDA PDB vbp} {xmdcp p 1 1 VDDA PDB vcp}
         {xms0 p 1 1 s3 PD s} {xmru1 p 0.5 20 VDDA VSSA ru} {xmru2 p 0.5 20 ru VSSA ready_n}
-        {xmgp1 p 2 0.5 VDDA PD gate_mid} {xmgp2 p 2 0.5 gate_mid ready_n BUFFER_PDB}
+        {xmhe p 1 0.5 VDDA PD detector} {xmhyp p 1 0.5 hyst BUFFER_PD headroom}
+        {xmlp p 2 0.5 VDDA headroom low}
+        {xmgp1 p 2 0.5 VDDA PD gate_mid} {xmgp2 p 2 0.5 gate_mid low BUFFER_PDB}
         {xmip p 2 0.5 VDDA BUFFER_PDB BUFFER_PD}
     }
 }
@@ -58,8 +61,9 @@ set nmos_rows {
     {
         {xmnc1 n 4 2 n1 vcn vbn} {xmnc2 n 4 2 n2 vcn vbp} {xmn4 n 8 2 VSSA vbn n4}
         {xmnc4 n 2 2 n4 vcn vcp} {xmbn n 1 5 VSSA vcn vcn} {xmrs n 12 8 VSSA vbs ready_n}
-        {xmgn1 n 1 0.5 VSSA PD BUFFER_PDB} {xmgn2 n 1 0.5 BUFFER_PDB ready_n VSSA}
-        {xmin n 1 0.5 VSSA BUFFER_PDB BUFFER_PD}
+        {xmgn1 n 1 0.5 VSSA PD BUFFER_PDB} {xmgn2 n 1 0.5 BUFFER_PDB low VSSA}
+        {xmin n 1 0.5 VSSA BUFFER_PDB BUFFER_PD} {xmhr n 1 0.5 VSSA ready_n headroom}
+        {xmhs n 0.5 2 headroom vbs VSSA} {xmhc n 2 2 VSSA headroom VSSA} {xmln n 0.42 1 VSSA headroom low}
     }
     {
         {dummy n 16 4 VSSA VSSA VSSA} {xmn2 n 16 4 rs vbn n2} {xmn2 n 16 4 rs vbn n2}
@@ -89,7 +93,7 @@ set nmos_rows {
     }
 }
 
-set ports {VDDA VSSA IBA IBB IBO PD PDB BUFFER_PD BUFFER_PDB}
+set ports {VDDA VSSA VREF IBA IBB IBO PD PDB BUFFER_PD BUFFER_PDB}
 
 # geometry, um
 set unit_gap 1.0

@@ -1,6 +1,6 @@
 * ladder_bias: constant-gm bias with start-up, cascoded sinks and power-down
 
-.subckt ladder_bias VDDA VSSA IBA IBB IBO PD PDB BUFFER_PD BUFFER_PDB
+.subckt ladder_bias VDDA VSSA VREF IBA IBB IBO PD PDB BUFFER_PD BUFFER_PDB
 
 * PMOS mirror of the core
 xmp1 p1 vbp VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=32 l=8 as=16 ad=16 ps=65 pd=65 $ 1:1 with xmp2, L=8 and 256 um2 for ro and matching
@@ -68,17 +68,33 @@ xmoo oo vbs VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=24 l=8 as=12 ad=12 ps=49 pd
 xmco IBO vcn oo VSSA sky130_fd_pr__nfet_g5v0d10v5 w=16 l=1 as=8 ad=8 ps=33 pd=33
 
 * Buffer power-down
-* The buffers stay powered down until the sinks carry current, as well as while PD is high. Released
-* with PD alone, they woke during a VDDA ramp long before the bias, and each output load then drove
-* its output towards VDDA while the buffer's bias_n was still charging. A half sink unit pulls
-* ready_n down against a weak pull-up once the sinks run.
+* The buffers stay powered down while PD is high, until the sinks carry current, and until VDDA can
+* hold a full-scale input. Woken earlier on a supply ramp, each output load drives its output towards
+* VDDA.
+* A half sink unit pulls ready_n down against a weak pull-up once the sinks run.
 xmrs ready_n vbs VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=12 l=8 as=6 ad=6 ps=25 pd=25 $ half a sink, 2 uA at ss_cold
 xmru1 ru VSSA VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 as=0.25 ad=0.25 ps=2 pd=2 $ two in series, 0.7 uA at 3.0 V and 1.1 uA at 3.6 V
 xmru2 ready_n VSSA ru VDDA sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 as=0.25 ad=0.25 ps=2 pd=2
+
+* VDDA headroom
+* A buffer holds a full-scale input once VDDA passes VREF by its pair's Vgs and its tail's Vdsat.
+* headroom rises once VDDA passes VREF by the Vgs of a starved PMOS, about 0.3 V later. Until the
+* sinks run, ready_n holds headroom low, so the detector never releases the buffers unbiased.
+xmhd headroom VREF detector VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1.2 l=6 as=0.6 ad=0.6 ps=3.2 pd=3.2 $ W/L of 0.2 against the sink sets the trip
+xmhe detector PD VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 as=0.5 ad=0.5 ps=3 pd=3 $ off in power-down, where ready_n holds headroom low against the detector
+xmhs headroom vbs VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=2 as=0.25 ad=0.25 ps=2 pd=2 $ a twelfth of a sink, small so that its channel charge hardly kicks headroom
+xmhr headroom ready_n VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 as=0.5 ad=0.5 ps=3 pd=3
+xmhc VSSA headroom VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 as=1 ad=1 ps=5 pd=5 $ 6 fF
+xmhy hyst VREF VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=6 as=0.25 ad=0.25 ps=2 pd=2 $ joins once released, about 0.1 V of hysteresis
+xmhyp headroom BUFFER_PD hyst VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 as=0.5 ad=0.5 ps=3 pd=3
+xmlp low headroom VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 as=1 ad=1 ps=5 pd=5 $ skewed high against kicks on headroom
+xmln low headroom VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 as=0.21 ad=0.21 ps=1.84 pd=1.84
+
+* NOR of PD and low
 xmgp1 gate_mid PD VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 as=1 ad=1 ps=5 pd=5
-xmgp2 BUFFER_PDB ready_n gate_mid VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 as=1 ad=1 ps=5 pd=5
+xmgp2 BUFFER_PDB low gate_mid VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 as=1 ad=1 ps=5 pd=5
 xmgn1 BUFFER_PDB PD VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 as=0.5 ad=0.5 ps=3 pd=3
-xmgn2 BUFFER_PDB ready_n VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 as=0.5 ad=0.5 ps=3 pd=3
+xmgn2 BUFFER_PDB low VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 as=0.5 ad=0.5 ps=3 pd=3
 xmip BUFFER_PD BUFFER_PDB VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 as=1 ad=1 ps=5 pd=5
 xmin BUFFER_PD BUFFER_PDB VSSA VSSA sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 as=0.5 ad=0.5 ps=3 pd=3
 

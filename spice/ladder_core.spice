@@ -5,8 +5,9 @@
 * power-down and the reference switch
 xenable RUN VDDL VDDA VSSA pd pdb VREF top OUT ladder_enable
 
-* bias, which releases the buffers once its sinks run, with a zero-volt ammeter in each sink line
-xbias VDDA VSSA sink_a sink_b sink_o pd pdb buffer_pd buffer_pdb ladder_bias
+* bias, which releases the buffers once its sinks run and VDDA can hold a full-scale input, with a
+* zero-volt ammeter in each sink line
+xbias VDDA VSSA VREF sink_a sink_b sink_o pd pdb buffer_pd buffer_pdb ladder_bias
 vsense_a ib_a sink_a dc 0
 vsense_b ib_b sink_b dc 0
 vsense_o ib_o sink_o dc 0
