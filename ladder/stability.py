@@ -21,6 +21,9 @@ SELECTS = ["sa4", "sa3", "sa2", "sa1", "sa0", "sb3", "sb2", "sb1", "sb0",
 PROBES = {"a": ("xcore.vprobe_a", "xcore.iprobe_a", "xcore.fa"),
           "b": ("xcore.vprobe_b", "xcore.iprobe_b", "xcore.fb"),
           "out": ("xcore.vprobe_o", "xcore.iprobe_o", "out")}
+# input of each buffer, which its output must follow at the operating point
+INPUTS = {"a": "xcore.in_a", "b": "xcore.in_b", "out": "xcore.in_o"}
+OPERATING_BOUND = 10e-3
 BIAS_CODE = 512
 
 
@@ -76,6 +79,9 @@ def code_deck(tokens, code):
              "",
              ".options reltol=1e-4 vntol=1e-7 abstol=1e-12 klu",
              ".control",
+             "* Every operating point here falls back to a transient one. Its default 10 us ended while",
+             "* the buffers were still waking from the bias's hold, so it runs for 40 us.",
+             "optran 1 1 1 100n 40u 0",
              "op",
              "let iba = v.xcore.vsense_a#branch",
              "let ibb = v.xcore.vsense_b#branch",
@@ -83,6 +89,9 @@ def code_deck(tokens, code):
              "echo \"iba $&iba\" > loops.params",
              "echo \"ibb $&ibb\" >> loops.params",
              "echo \"ibo $&ibo\" >> loops.params"]
+    for name in CODES[code]:
+        lines += [f"let {name}_error = v({PROBES[name][2]}) - v({INPUTS[name]})",
+                  f"echo \"{name}_error $&{name}_error\" >> loops.params"]
     for index, name in enumerate(CODES[code]):
         lines += loop_lines(name, 1 + 2 * index)
     lines += [".endc", ".end"]
@@ -99,6 +108,12 @@ def phase_margin(start, crossing, name, code):
     return 180 + crossing
 
 
+def check_operating_point(error, name, code):
+    """A buffer whose output is not on its input at the operating point has no valid loop there."""
+    if abs(error) > OPERATING_BOUND:
+        raise MeasurementError(f"buffer {name} at code {code} sits {error * 1e3:.1f} mV off its input at the operating point")
+
+
 def main():
     folder = run_dir()
     tokens = bench_tokens(folder, os.getcwd())
@@ -112,6 +127,7 @@ def main():
             currents = require(params, "iba", "ibb", "ibo")
             figures.update(zip(["iba_ua", "ibb_ua", "ibo_ua"], (1e6 * np.array(currents)).tolist()))
         for name in names:
+            check_operating_point(require(params, f"{name}_error")[0], name, code)
             start, crossing, ugf = require(params, f"{name}_start", f"{name}_crossing", f"{name}_ugf")
             margins[name][code] = phase_margin(start, crossing, name, code)
             figures[f"ugf_{name}_{code}_mhz"] = ugf / 1e6

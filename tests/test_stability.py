@@ -1,6 +1,6 @@
 import pytest
 
-from ladder.stability import CODES, code_deck, loop_lines, phase_margin, select_bits
+from ladder.stability import CODES, check_operating_point, code_deck, loop_lines, phase_margin, select_bits
 from ladder.waveform import MeasurementError
 
 TOKENS = {"$SIGNOFF_HEADER": "header.spice", "$SIGNOFF_NETLIST": "cells.spice", "$ROOT": "/root"}
@@ -41,3 +41,17 @@ def test_phase_margin_and_a_probe_the_wrong_way_round():
         phase_margin(179.5, -100.0, "a", 0)
     with pytest.raises(MeasurementError):
         phase_margin(-61.0, -100.0, "out", 0)
+
+
+def test_operating_point_runs_long_enough_and_reports_each_buffer():
+    deck = code_deck(TOKENS, 512)
+    assert deck.index("optran 1 1 1 100n 40u 0") < deck.index("\nop\n")
+    assert "let a_error = v(xcore.fa) - v(xcore.in_a)" in deck
+    assert "let out_error = v(out) - v(xcore.in_o)" in deck and "b_error" not in deck
+
+
+@pytest.mark.parametrize("error", [0.0125, -0.0125])
+def test_output_off_its_input_fails_in_either_direction(error):
+    check_operating_point(error / 2, "a", 0)
+    with pytest.raises(MeasurementError, match="off its input"):
+        check_operating_point(error, "a", 0)
