@@ -20,6 +20,9 @@ cload out 0 5p
 * saves about 6 % of the Newton iterations and moved no code by more than 0.0002 LSB.
 .options reltol=1e-4 vntol=1e-6 abstol=1e-9 chgtol=1e-12 method=gear maxord=1 trtol=30 klu
 .control
+* The operating point falls back to a transient one, whose default 10 us ends while the buffers are
+* still waking from the bias's hold, so it runs for 40 us.
+optran 1 1 1 100n 40u 0
 save v(out) v.xcore.vsense_a#branch v.xcore.vsense_b#branch v.xcore.vsense_o#branch $PROBES
 tran 100n 2937u 0 3u
 set wr_singlescale
