@@ -32,9 +32,9 @@ VSSA.
 
 ## Results
 
-All figures come from the CI run of commit 7843454 on 2026-12-22: `.ci/run` in a clean clone with an
+All figures come from the CI run of commit dcb1d39 on 2026-12-22: `.ci/run` in a clean clone with an
 empty HOME and `CI=true`, pinned to four cores of this 8-core machine (`taskset -c 0-3`), in which
-`signoff run` ended SIGNOFF PASS on all seven configurations and pytest passed 228 tests. Every analog
+`signoff run` ended SIGNOFF PASS on all seven configurations and pytest passed 232 tests. Every analog
 leaf is drawn, and every channel bench simulates each leaf as Magic extracted it with capacitance only.
 The leaves with MOS (buffer, bias, enable and the three trees) are simulated from that extraction
 with their parallel fingers joined into one device each (`doc/notes/extraction-cost.md`). The model
@@ -46,46 +46,48 @@ names its own. `signoff/pending` is empty.
 | Row | Limit | Worst | Where |
 |---|---|---|---|
 | Function, worst settled error over the code sequence, typical | at most 14 LSB | 3.74 LSB | tt |
-| Function, worst settled error over the code sequence | at most 14 LSB | 3.85 LSB | ss_cold |
+| Function, worst settled error over the code sequence | at most 14 LSB | 3.84 LSB | ss_cold |
 | Function, smallest step between adjacent codes (project row) | at least 0.1 LSB | 0.976 LSB | ss_hot |
-| DNL, least over all 1024 codes | at least -0.9 LSB | -0.055 LSB | ss_cold, sample 1 |
-| INL, endpoint fit | at most 6 LSB | 0.93 LSB | ss_cold, sample 3 |
-| Zero-code error | within 8 LSB | 4.18 LSB | ss_cold, sample 5 |
-| Full-scale error | within 8 LSB | -2.58 LSB | ff_hot, sample 1 |
-| INL, stretch | at most 3 LSB | 0.93 LSB | ss_cold, sample 3 |
-| Settling to 0.5 LSB into 5 pF, worst of the full-scale rise and fall and five jumps across the scale | at most 10 us | 4.45 us | ss_cold, full-scale rise |
-| The same under six mismatch samples (project row) | at most 10 us | 3.74 us | ss_hot, sample 4, full-scale rise |
+| DNL, least over all 1024 codes | at least -0.9 LSB | -0.064 LSB | ss_cold, sample 6 |
+| INL, endpoint fit | at most 6 LSB | 0.94 LSB | ss_cold, sample 4 |
+| Zero-code error | within 8 LSB | 4.65 LSB | ss_cold, sample 4 |
+| Full-scale error | within 8 LSB | -2.28 LSB | ff_hot, sample 5 |
+| INL, stretch | at most 3 LSB | 0.94 LSB | ss_cold, sample 4 |
+| Settling to 0.5 LSB into 5 pF, worst of the full-scale rise and fall and five jumps across the scale | at most 10 us | 4.46 us | ss_cold, full-scale rise |
+| The same under six mismatch samples (project row) | at most 10 us | 3.85 us | ss_hot, sample 2, full-scale rise |
 | VDDA rejection at 10 kHz, code 512 | at least 50 dB | 66.4 dB | ss_hot |
-| VDDA rejection at 1 MHz, code 512, stretch | at least 25 dB | 23.9 dB, missed at every corner | ff_hot |
+| VDDA rejection at 1 MHz, code 512, stretch | at least 25 dB | 23.8 dB, missed at every corner | ff_hot |
 | Phase margin, buffer A, least of codes 0, 512 and 1023 | at least 55 deg | 64.0 deg | sf_hot_low, code 512 |
 | Phase margin, buffer B, least of codes 32, 544 and 992 | at least 55 deg | 64.2 deg | sf_hot_high, code 544 |
 | Phase margin, output buffer into 5 pF, least of codes 0, 512 and 1023 | at least 55 deg | 67.2 deg | sf_hot_low, code 1023 |
 | The three phase margins again, 5 degrees of room (project rows) | at least 60 deg | 64.0 deg | sf_hot_low, buffer A |
-| Bias start-up after a 10 us rail ramp | at most 20 us | 9.44 us | ss_cold |
+| Bias start-up after a 10 us rail ramp | at most 20 us | 9.86 us | sf_hot_low |
 | VDDA current, reference excluded, largest of codes 0, 512 and 1023 | at most 300 uA | 247 uA | tt, its only corner, code 0 |
 | VDDA current in power-down, typical (project row) | at most 100 nA | 63.5 nA | tt |
-| VDDA current in power-down (project row) | at most 1 uA | 94.2 nA | ss_cold |
+| VDDA current in power-down (project row) | at most 1 uA | 94.3 nA | ss_cold |
 | VREF current in power-down (project row) | at most 100 nA | 9.15 nA | sf_hot_low |
 | OUT's resistance to VSSA in power-down (project row) | at most 2 kohm | 4.70 ohm | ss_hot |
-| Wake, EN rising to OUT within 0.5 LSB of its level at code 1023 before EN fell (project row) | at most 20 us | 16.3 us | ss_cold |
+| Wake, EN rising to OUT within 0.5 LSB of its level at code 1023 before EN fell (project row) | at most 20 us | 16.6 us | ss_cold |
 | OUT's overshoot on that wake (project row) | at most 10 mV | 2.28 mV | sf_hot_low |
 | OUT's peak during the wake from reset at code 0 (project row) | at most 10 mV | 4.44 mV | sf_hot_low |
-| Sink currents 20 us after EN rises, largest change (project row) | at most 10 % | 4e-9 % | ss_hot |
-| FA and FB's peak during a 10 us VDDA ramp with EN and RST_N high, code 512 (project row) | at most 1.98 V | 0.986 V | tt |
+| Sink currents 20 us after EN rises, largest change (project row) | at most 10 % | 4e-9 % | sf_hot_low |
+| FA and FB's peak during a 10 us VDDA ramp with EN and RST_N high, code 512 (project row) | at most 1.98 V | 0.981 V | tt |
 | OUT's peak above its settled level during that ramp (project row) | at most 10 mV | 6.08 mV | sf_hot_low |
-| FA and FB's peak during a 1 us VDDA ramp with EN and RST_N high, code 512 (project row) | at most 1.98 V | 0.986 V | tt |
-| OUT's peak above its settled level during that ramp (project row) | at most 10 mV | 6.07 mV | sf_hot_high |
-| OUT's peak during a 10 us VDDA ramp with EN low (project row) | at most 10 mV | 6.02 mV | ss_cold |
-| OUT's peak with VDDL at 0 and VREF present (project row) | at most 10 mV | 0.0103 mV | ff_hot |
-| VREF current with VDDL at 0 (project row) | at most 100 nA | 9.31 nA | sf_hot_high |
+| FA and FB's peak during a 1 us VDDA ramp with EN and RST_N high, code 512 (project row) | at most 1.98 V | 0.987 V | tt |
+| OUT's peak above its settled level during that ramp (project row) | at most 10 mV | 6.07 mV | sf_hot_low |
+| FA and FB's peak during a 1 ms VDDA ramp with EN and RST_N high, code 1023 (project row) | at most 1.98 V | 1.59 V | ss_hot |
+| OUT's peak above its settled level during that ramp (project row) | at most 10 mV | 2.05 mV | sf_hot_low |
+| OUT's peak during a 10 us VDDA ramp with EN low (project row) | at most 10 mV | 6.07 mV | ss_cold |
+| OUT's peak with VDDL at 0 and VREF present (project row) | at most 10 mV | 0.0085 mV | ff_hot |
+| VREF current with VDDL at 0 (project row) | at most 100 nA | 9.29 nA | sf_hot_high |
 | OUT's peak while VDDL returns with EN high and RST_N low for 10 us (project row) | at most 10 mV | 0.0003 mV | ss_cold |
-| VDDA current at the end of that reset (project row) | at most 1 uA | 2.12 nA | sf_hot_high |
-| OUT's peak during a 1 ms VDDA ramp with EN low (project row) | at most 10 mV | 0.24 mV | ss_cold, its only corner |
-| Model INL against transistors, block-run parameters, no mismatch | at most 0.5 LSB | 0.0051 LSB | tt |
-| The same on parameters probed in the linearity sweep (project row) | at most 0.5 LSB | 0.068 LSB | tt, sample 3 |
-| Model DNL on block-run parameters (project rows) | at least -0.9 LSB | -0.056 LSB | ss_cold, sample 2 |
-| Model INL on block-run parameters (project row) | at most 6 LSB | 0.80 LSB | ss_cold, sample 2 |
-| Buffer offset, sigma over 64 copies (project row) | at most 0.5 mV | 0.438 mV | ss_cold, sample 1 |
+| VDDA current at the end of that reset (project row) | at most 1 uA | 2.19 nA | sf_hot_high |
+| OUT's peak during a 1 ms VDDA ramp with EN low (project row) | at most 10 mV | 0.25 mV | ss_cold, its only corner |
+| Model INL against transistors, block-run parameters, no mismatch | at most 0.5 LSB | 0.0071 LSB | tt |
+| The same on parameters probed in the linearity sweep (project row) | at most 0.5 LSB | 0.063 LSB | tt, sample 3 |
+| Model DNL on block-run parameters (project rows) | at least -0.9 LSB | -0.066 LSB | ss_cold, sample 2 |
+| Model INL on block-run parameters (project row) | at most 6 LSB | 1.12 LSB | ss_cold, sample 2 |
+| Buffer offset, sigma over 64 copies (project row) | at most 0.5 mV | 0.440 mV | ss_cold, sample 1 |
 | Decoder bench mismatches | 0 | 0 | Icarus, RTL |
 | Decoder outputs unknown after reset | 0 | 0 | Icarus, RTL |
 | Routed decoder, worst setup slack, slow and fast corners, 5 % derate | at least 0 ns | 10.83 ns | slow, the flow's own extraction |
@@ -102,29 +104,31 @@ Magic's full rules, and matched its schematic in LVS.
 | Second string across one first-string unit, largest tap error against its endpoint fit | at most 0.45 LSB | 0.119 LSB | ss_cold, sample 6 |
 | Buffer alone, phase margin in unity gain at 0.6 V into 5 pF | at least 55 deg | 81.4 deg | sf_hot_high |
 | Buffer alone, unity-gain offset, sigma over 20 samples | at most 0.5 mV | 0.376 mV | tt |
-| Bias alone, each sink current | 3.5 to 8.5 uA | 3.81 uA | ss_cold, sample 3 |
+| Bias alone, each sink current | 3.5 to 8.5 uA | 3.79 uA | ss_cold, sample 3 |
 | Enable alone, VDDA less PD with RUN low and with VDDL missing | at most 15 mV | 0.001 mV | ff_hot |
 | Enable alone, PD above VSSA while running | at most 15 mV | 0.00001 mV | ff_hot |
 | Trees alone, worst path resistance over inputs from 0 to 1.2 V | at most 28.6 kohm | 16.5 kohm | ss_cold, tree F |
 
 Every linearity row holds over six fixed-seed mismatch samples at each of the four specification
-corners, and the model rows over two at each of them. The worst INL, 0.93 LSB, is at ss_cold, sample
-3, where the sweep probed buffer B 0.59 mV above A. Sample 1 there, with B 0.90 mV above A, the
-largest difference of the six, gives 0.92 LSB. The model on sample 3's probed parameters lies within
-0.046 LSB of it. The bias now holds other devices than in the run of commit 21eab64, so every sample
-draws differently from that run, whose worst INL was 1.06 LSB. The linearity bench's
-largest end-of-window drift was 0.045 LSB (ss_cold, sample 2), and the function bench's largest drift
+corners, and the model rows over two at each of them. The worst INL, 0.94 LSB, is at ss_cold, sample
+4, and the model on that sample's probed parameters lies within 0.039 LSB of it. The bias now holds
+other devices than in the run of commit 7843454, so every sample draws differently from that run,
+whose worst INL was 0.93 LSB. The linearity bench's
+largest end-of-window drift was 0.047 LSB (ss_cold, sample 5), and the function bench's largest drift
 in the windows that its step row reads was 0.21 LSB (ss_cold, code 800). The function bench's first
 window, code 0 while the channel wakes from the reset at the start of the run, was still rising by
 3.7 LSB at its end at ss_cold, below the code's level (see the datasheet's power-down section). The
-supply-rejection stretch row at 1 MHz reads 23.9 to 24.6 dB and misses its 25 dB at every corner. It
+supply-rejection stretch row at 1 MHz reads 23.8 to 24.4 dB and misses its 25 dB at every corner. It
 read 24.9 to 26.5 dB in the run of commit 21eab64, and 30.4 dB at worst with the schematic leaves.
 The larger bias mirror costs about 1.5 dB of it and the buffers' release gate 0.4 dB (psrr bench at
-ff_hot on the schematics, with and without each change). A stretch row gates nothing. All seven planted faults fail
+ff_hot on the schematics, with and without each change), and the release's VDDA detector 0.15 dB
+at ff_hot on the drawn leaves (23.9 dB in the CI run of commit 7843454). A stretch row gates nothing.
+All eight planted faults fail
 their checks: a tap swap on the `xtree_b` instance line of `ladder_core` (`function_typical`), swapped
 SF3 and SF4 select buffers (`function_step_typical`), unit 6 of the drawn second string hung from tap
 F5 (`model_dnl_typical`), the three buffers on the enable's power-down instead of the bias's
-(`ramp_fast_output_peak`, 491 mV at ss_hot in the same run), a decoder without the fine
+(`ramp_fast_output_peak`, 478 mV at ss_hot in the same run), the bias's reference input on VSSA
+(`ramp_slow_output_peak`, 1040 mV at sf_hot_high), a decoder without the fine
 reversal (`decoder_failures`), a metal short across one unit of the drawn first string (its LVS) and
 one input-pair finger of the drawn buffer on the wrong input (its LVS). Over 1,000,000 model seeds at tt and at ss_cold no seed lost monotonicity or
 came within 1.6 LSB of the zero-code or full-scale limit, and the worst DNL was -0.122 LSB (`make
@@ -137,7 +141,7 @@ yield figures, the block figures, the layouts, the crossing corners and skews, a
 | Cell | File | Contents |
 |---|---|---|
 | `ladder_enable` | `spice/ladder_enable.spice`, `layout/enable.tcl` | fail-safe level shifter from RUN to PD and PDB, the reference switch from VREF to the first string's top, and OUT's clamp on the logic rail |
-| `ladder_bias` | `spice/ladder_bias.spice`, `layout/bias.tcl` | beta multiplier on res_high_po, start-up, three cascoded NMOS sinks, power-down switches, and the buffers' power-down, held until the sinks run |
+| `ladder_bias` | `spice/ladder_bias.spice`, `layout/bias.tcl` | beta multiplier on res_high_po, start-up, three cascoded NMOS sinks, power-down switches, and the buffers' power-down, held until the sinks run and VDDA can hold a full-scale input |
 | `ladder_string1` | `spice/ladder_string1.spice`, `layout/string1.tcl` | 32 res_high_po_2p85 units and a foot of eight parallel units, drawn as a diagonal-shuffle array with dummies |
 | `ladder_tree_a`, `ladder_tree_b`, `ladder_tree_f` | `spice/ladder_tree_*.spice`, `layout/trees.tcl` | binary trees of low-threshold 1.8 V transmission gates, drawn by one script from their number of inputs |
 | `ladder_buffer` | `spice/ladder_buffer.spice`, `layout/buffer.tcl` | folded-cascode PMOS input, common-source NMOS output, MIM Miller capacitor to the cascode source, power-down switches |
@@ -228,8 +232,8 @@ signed off. SIGNOFF OPEN means that everything that failed is on the pending lis
 CI has two hours, and a later host may have only 2 cores, so the measure is a wall time under a
 fixed share of this machine: the CI run in a clean clone, pinned to four cores (`taskset -c 0-3 bash
 .ci/run`, empty HOME, `CI=true`, nothing else running), must end within 50 minutes, which leaves a
-2-core host about 100 of its 120. The CI run of commit 7843454 on 2026-12-22 ended in 30 minutes 13
-seconds. All its processes together used 113.8 minutes of CPU time (user and system), which includes
+2-core host about 100 of its 120. The CI run of commit dcb1d39 on 2026-12-22 ended in 33 minutes 33
+seconds. All its processes together used 122.8 minutes of CPU time (user and system), which includes
 the package installs, pytest, Magic, the decoder's flow and the sign-off command's own work besides
 the simulations. Earlier issues set a budget of 100 CPU minutes for the simulations. It no longer
 holds with every leaf extracted, and the 50-minute wall time above is the measure now.
@@ -237,32 +241,37 @@ holds with every leaf extracted, and the 50-minute wall time above is the measur
 The table gives each bench's runs of the channel configuration from the first to the last file
 written in each run folder (`python3 doc/run_time.py build/signoff/ladder` on that run), with four
 runs side by side. A run is one ngspice process at a time, so its span is close to its CPU time, and
-the share is of the sum of all spans. The leaves' own configurations added 122 runs and 1.9 minutes in
-all, 0.5 of them in the trees' bench and 0.5 in the bias's.
+the share is of the sum of all spans.
 
 | Bench | Runs | Seconds a run | Minutes in all | Share |
 |---|---|---|---|---|
-| `linearity` | 24 | 69 to 170, 110 on average | 44.1 | 39.8 % |
-| `function` | 6 | 119 to 135, 130 on average | 13.0 | 11.7 % |
-| `settling` | 12 | 47 to 56, 51 on average | 10.1 | 9.1 % |
-| `stability` | 6 | 64 to 73, 68 on average | 6.8 | 6.2 % |
-| `model_short` | 8 | 43 to 53, 47 on average | 6.3 | 5.7 % |
-| `psrr` | 6 | 42 to 66, 59 on average | 5.9 | 5.3 % |
-| `powerdown` | 6 | 41 to 54, 46 on average | 4.6 | 4.1 % |
-| `startup_fast`, fault `buffers_on_pd` | 6 | 31 to 43, 36 on average | 3.6 | 3.3 % |
-| `startup` | 6 | 24 to 31, 27 on average | 2.7 | 2.4 % |
-| `model` | 1 | 160 to 160, 160 on average | 2.7 | 2.4 % |
-| `model_short`, fault `string2_repeat` | 2 | 43 to 84, 64 on average | 2.1 | 1.9 % |
-| `function`, fault `select_sf_swap` | 1 | 115 to 115, 115 on average | 1.9 | 1.7 % |
-| `startup_fast` | 6 | 16 to 24, 19 on average | 1.9 | 1.7 % |
-| `function`, fault `tree_b_tap_swap` | 1 | 114 to 114, 114 on average | 1.9 | 1.7 % |
-| `flow` | 1 | 79 to 79, 79 on average | 1.3 | 1.2 % |
-| `poweron` | 6 | 11 to 16, 13 on average | 1.3 | 1.2 % |
-| `supply` | 1 | 21 to 21, 21 on average | 0.4 | 0.3 % |
-| `poweron_slow` | 1 | 11 to 11, 11 on average | 0.2 | 0.2 % |
-| `decoder` | 1 | 0 to 0, 0 on average | 0.0 | 0.0 % |
+| `linearity` | 24 | 73 to 158, 107 on average | 43.0 | 35.3 % |
+| `stability` | 6 | 172 to 214, 191 on average | 19.1 | 15.7 % |
+| `function` | 6 | 91 to 118, 107 on average | 10.7 | 8.8 % |
+| `settling` | 12 | 39 to 50, 43 on average | 8.6 | 7.0 % |
+| `model_short` | 8 | 41 to 49, 43 on average | 5.8 | 4.7 % |
+| `psrr` | 6 | 45 to 56, 50 on average | 5.0 | 4.1 % |
+| `startup_slow`, fault `bias_reference_on_ground` | 6 | 21 to 76, 42 on average | 4.2 | 3.5 % |
+| `startup_fast`, fault `buffers_on_pd` | 6 | 18 to 59, 37 on average | 3.7 | 3.1 % |
+| `powerdown` | 6 | 32 to 37, 35 on average | 3.5 | 2.9 % |
+| `model` | 1 | 165 to 165, 165 on average | 2.7 | 2.3 % |
+| `model_short`, fault `string2_repeat` | 2 | 48 to 92, 70 on average | 2.3 | 1.9 % |
+| `function`, fault `tree_b_tap_swap` | 1 | 135 to 135, 135 on average | 2.2 | 1.8 % |
+| `function`, fault `select_sf_swap` | 1 | 126 to 126, 126 on average | 2.1 | 1.7 % |
+| `startup` | 6 | 19 to 23, 21 on average | 2.1 | 1.7 % |
+| `startup_slow` | 6 | 18 to 22, 19 on average | 1.9 | 1.6 % |
+| `startup_fast` | 6 | 14 to 18, 16 on average | 1.6 | 1.3 % |
+| `flow` | 1 | 93 to 93, 93 on average | 1.5 | 1.3 % |
+| `poweron` | 6 | 10 to 13, 11 on average | 1.1 | 0.9 % |
+| `supply` | 1 | 17 to 17, 17 on average | 0.3 | 0.2 % |
+| `poweron_slow` | 1 | 10 to 10, 10 on average | 0.2 | 0.1 % |
 | `decoder`, fault `decoder_no_reversal` | 1 | 0 to 0, 0 on average | 0.0 | 0.0 % |
-| all | 102 | | 110.7 | 100 % |
+| `decoder` | 1 | 0 to 0, 0 on average | 0.0 | 0.0 % |
+| all | 114 | | 121.7 | 100 % |
+
+The stability bench's operating points now run a 40 us transient each, where ngspice's default of
+10 us ended before the buffers had woken from the bias's hold, so it takes about 18 minutes against
+6.8 in the CI run of commit 7843454, which ended in 30 minutes 13 seconds.
 
 The run of commit 21eab64 on the same day, without the `startup_fast` bench and its fault, took 40
 minutes 53 seconds and 153.0 CPU minutes. A linearity run took 97 to 242 s there against 69 to 170 s

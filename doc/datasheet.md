@@ -49,7 +49,7 @@ without a corner list of its own runs at all six.
 
 ## Characteristics
 
-The figures come from the CI run of commit 7843454 on 2026-12-22, pinned to four cores, which ended
+The figures come from the CI run of commit dcb1d39 on 2026-12-22, pinned to four cores, which ended
 SIGNOFF PASS on every configuration. Every analog leaf is drawn, and every channel bench simulates each
 leaf as Magic extracted it (capacitance only), the leaves with MOS with their parallel fingers joined
 into one device each. Linearity rows hold over six fixed-seed mismatch samples at each of the four
@@ -57,20 +57,20 @@ specification corners, the VDDA current runs at tt alone, and the other rows run
 
 | Parameter | Limit | Worst | Where | Range over corners and samples |
 |---|---|---|---|---|
-| DNL, least over 1024 codes | at least -0.9 LSB | -0.055 LSB | ss_cold, sample 1 | -0.055 to -0.033 LSB |
-| INL, endpoint fit | within 6 LSB | 0.93 LSB | ss_cold, sample 3 | 0.30 to 0.93 LSB |
-| Zero-code error | within 8 LSB | 4.18 LSB | ss_cold, sample 5 | 2.88 to 4.18 LSB |
-| Full-scale error | within 8 LSB | -2.58 LSB | ff_hot, sample 1 | -2.58 to -0.61 LSB |
-| Settling into 5 pF to 0.5 LSB, worst of seven steps | at most 10 us | 4.45 us | ss_cold, full-scale rise | 2.22 to 4.45 us |
-| The same under six mismatch samples at ss_hot | at most 10 us | 3.74 us | sample 4, full-scale rise | 3.49 to 3.74 us |
+| DNL, least over 1024 codes | at least -0.9 LSB | -0.064 LSB | ss_cold, sample 6 | -0.064 to -0.028 LSB |
+| INL, endpoint fit | within 6 LSB | 0.94 LSB | ss_cold, sample 4 | 0.31 to 0.94 LSB |
+| Zero-code error | within 8 LSB | 4.65 LSB | ss_cold, sample 4 | 3.18 to 4.65 LSB |
+| Full-scale error | within 8 LSB | -2.28 LSB | ff_hot, sample 5 | -2.28 to -0.14 LSB |
+| Settling into 5 pF to 0.5 LSB, worst of seven steps | at most 10 us | 4.46 us | ss_cold, full-scale rise | 2.22 to 4.46 us |
+| The same under six mismatch samples at ss_hot | at most 10 us | 3.85 us | sample 2, full-scale rise | 3.47 to 3.85 us |
 | Rejection of VDDA at 10 kHz, code 512 | at least 50 dB | 66.4 dB | ss_hot | 66.4 to 73.5 dB |
-| Rejection of VDDA at 1 MHz, code 512 (stretch) | at least 25 dB | 23.9 dB, missed | ff_hot | 23.9 to 24.6 dB, missed at every corner |
+| Rejection of VDDA at 1 MHz, code 512 (stretch) | at least 25 dB | 23.8 dB, missed | ff_hot | 23.8 to 24.4 dB, missed at every corner |
 | Phase margin of buffer A, codes 0, 512 and 1023 | at least 55 deg (60 by the project) | 64.0 deg | sf_hot_low, code 512 | 64.0 to 73.1 deg |
 | Phase margin of buffer B, codes 32, 544 and 992 | at least 55 deg (60 by the project) | 64.2 deg | sf_hot_high, code 544 | 64.2 to 73.2 deg |
 | Phase margin of the output buffer, 5 pF, codes 0, 512 and 1023 | at least 55 deg (60 by the project) | 67.2 deg | sf_hot_low, code 1023 | 67.2 to 79.1 deg |
-| Bias start-up after a 10 us rail ramp | at most 20 us | 9.44 us | ss_cold | 6.86 to 9.44 us |
+| Bias start-up after a 10 us rail ramp | at most 20 us | 9.86 us | sf_hot_low | 7.81 to 9.86 us |
 | VDDA current, reference excluded, codes 0, 512 and 1023 | at most 300 uA | 247 uA | tt, code 0 | 244 to 247 uA, tt alone, over the three codes |
-| Worst settled error over the function sequence | at most 14 LSB | 3.85 LSB | ss_cold | 3.64 to 3.85 LSB |
+| Worst settled error over the function sequence | at most 14 LSB | 3.84 LSB | ss_cold | 3.64 to 3.84 LSB |
 | Smallest step between adjacent codes of the function sequence | at least 0.1 LSB | 0.976 LSB | ss_hot | 0.976 to 0.994 LSB |
 | First string alone, largest tap error against its endpoint fit | at most 6 LSB | 0.276 LSB | ss_hot, sample 5 | 0.142 to 0.276 LSB |
 
@@ -91,22 +91,21 @@ the slowest of seven steps: the full-scale rise, the fall to code 0, and five ju
 both directions and both parities. Each step's final value is the output at the end of its window,
 and every step must have stopped moving by then or the bench gives no figure. The run starts in
 reset, which powers the channel down, so the first window holds code 0 for 20 us while the channel
-wakes. The full-scale rise at ss_cold is the slowest step (4.45 us, against 4.04 us with the schematic
+wakes. The full-scale rise at ss_cold is the slowest step (4.46 us, against 4.04 us with the schematic
 leaves), ahead of the fall (3.87 us) and the slowest jump (3.37 us).
 
 The linearity figures are read at the settled end of each code's window in a transient of the analog
 core, with the select levels that a co-simulation of the decoder's logic gave at that code. The first
 point of that transient is an operating point at code 0, and it agreed with the code-0 sample within
-0.000005 LSB in every run. The largest end-of-window drift over the 24 runs was 0.045 LSB (ss_cold,
-sample 2), against 0.013 LSB with the schematic leaves. The select levels come from the decoder co-simulated alone, and the core's select pins are
+0.000001 LSB in every run. The largest end-of-window drift over the 24 runs was 0.047 LSB (ss_cold,
+sample 5), against 0.013 LSB with the schematic leaves. The select levels come from the decoder co-simulated alone, and the core's select pins are
 driven from sources at those levels, because the kit buffers between them settle at a rail.
 
 ![INL and DNL at the worst of 24 runs, with the model on that run's probed parameters](img/linearity.png)
 
-The worst INL of the 24 linearity runs is at ss_cold, sample 3 (0.93 LSB), where the sweep probed
-buffer B 0.59 mV above A. The segments tilt in alternate directions, as the leapfrog intends, and the
+The worst INL of the 24 linearity runs is at ss_cold, sample 4 (0.94 LSB). The segments tilt in alternate directions, as the leapfrog intends, and the
 DNL stays above -0.05 LSB. The model, run on the taps and buffer levels probed in the same sweep, lies
-on the transistors' curve to within 0.046 LSB there. The extracted leaves hold other devices than
+on the transistors' curve to within 0.039 LSB there. The extracted leaves hold other devices than
 their schematics, so each sample draws its mismatch differently from the runs on the schematics.
 
 ![Full-scale rise and fall at the four corners](img/settling.png)
@@ -122,7 +121,9 @@ schematics at ff_hot the psrr bench gives 32.2 dB at 1 MHz with the bias's earli
 with the buffers' release added and 30.3 dB with the larger mirror and core pair as well.
 
 The linearity, settling and wake plots are drawn by `doc/plots.py` from the run folders of the CI run
-of commit 7843454, as are the dots of the rejection plot. The settling plot shows the full-scale rise
+of commit dcb1d39. The rejection plot, curves and dots, is from commit 7843454, before the VDDA
+detector, and was not redrawn: the `psrr_ac` bench still takes ngspice's default 10 us transient
+operating point, which now ends before the buffers have woken, and gave 30.4 dB at 10 kHz at ss_hot. The settling plot shows the full-scale rise
 and fall at the four specification corners. The five jumps and the process skews are in the settling
 bench's figures only.
 
@@ -137,11 +138,15 @@ by a clamp on the logic rail. The decoder keeps its code through an `EN`-low pow
 output returns to it on wake.
 
 The buffers have a power-down of their own, which the bias holds asserted until its sinks carry
-current. A wake from `EN` therefore releases the buffers about 0.2 to 0.4 us after PD falls, once the
-bias has restarted. When VDDA ramps up with `EN` and `RST_N` high, PD is released near 1.2 V of VDDA,
-but the buffers stay down until the bias starts at 2.4 to 2.6 V, so the ramp ends in the same wake
-(the bias's block figures below). Without that hold, each buffer's output load would drive its
-output towards VDDA while the buffer's own bias was still starting (`doc/notes/bias-buffer-release.md`).
+current and VDDA exceeds VREF by the Vgs of a starved PMOS. On a 1 ms ramp the buffers are released at
+2.49 to 2.76 V of VDDA (the slow start-up bench in the CI run of commit 0f2a003). That is 0.2 to 0.4 V
+above the level at which a buffer can hold a full-scale input, 2.15 to 2.33 V over the corners, and at
+least 0.24 V below the 3.0 V rail. Once released, the buffers stay up until VDDA falls by about
+0.1 V more (these two figures are from the schematic, in a deck outside the project). A wake from `EN`
+releases the buffers 0.27 to 0.52 us after PD falls, once the bias has restarted. When VDDA ramps up
+with `EN` and `RST_N` high, PD is released near 1.2 V of VDDA, but the buffers stay down until both
+conditions hold. The ramp therefore ends in the same wake as `EN` gives, on a 1 us ramp as on a 1 ms
+ramp, and FA, FB and OUT do not follow VDDA up at any code.
 
 | State | `EN` | `RST_N` | VDDL | Channel | OUT |
 |---|---|---|---|---|---|
@@ -159,32 +164,34 @@ slow brown-out the tree junctions can therefore conduct between about 0.5 and 1 
 
 | Parameter | Limit | Worst | Where |
 |---|---|---|---|
-| VDDA current in power-down | at most 100 nA at tt, 1 uA elsewhere | 94.2 nA (63.5 nA at tt) | ss_cold |
+| VDDA current in power-down | at most 100 nA at tt, 1 uA elsewhere | 94.3 nA (63.5 nA at tt) | ss_cold |
 | VREF current in power-down | at most 100 nA | 9.15 nA | sf_hot_low |
 | OUT's resistance to VSSA in power-down | at most 2 kohm | 4.70 ohm | ss_hot |
-| Wake at code 1023, EN rising to OUT within 0.5 LSB of its level before power-down | at most 20 us | 16.3 us | ss_cold |
+| Wake at code 1023, EN rising to OUT within 0.5 LSB of its level before power-down | at most 20 us | 16.6 us | ss_cold |
 | OUT's overshoot on that wake above that level | at most 10 mV | 2.28 mV | sf_hot_low |
 | OUT's peak during the wake from reset at code 0 | at most 10 mV | 4.44 mV | sf_hot_low |
-| Largest change of the three sink currents 20 us after EN rises | at most 10 % | 4e-9 % | ss_hot |
-| FA and FB's peak during a 10 us VDDA ramp, `EN` and `RST_N` high, code 512 registered | at most 1.98 V | 0.986 V | tt |
+| Largest change of the three sink currents 20 us after EN rises | at most 10 % | 4e-9 % | sf_hot_low |
+| FA and FB's peak during a 10 us VDDA ramp, `EN` and `RST_N` high, code 512 registered | at most 1.98 V | 0.981 V | tt |
 | OUT's peak above its settled level during that ramp | at most 10 mV | 6.08 mV | sf_hot_low |
-| FA and FB's peak during a 1 us VDDA ramp, `EN` and `RST_N` high, code 512 registered | at most 1.98 V | 0.986 V | tt |
-| OUT's peak above its settled level during that ramp | at most 10 mV | 6.07 mV | sf_hot_high |
-| OUT's peak during a 10 us VDDA ramp, `EN` low, code 1023 registered | at most 10 mV | 6.02 mV | ss_cold |
-| OUT's peak with VDDL at 0 and VREF present | at most 10 mV | 0.0103 mV | ff_hot |
-| VREF current with VDDL at 0 | at most 100 nA | 9.31 nA | sf_hot_high |
+| FA and FB's peak during a 1 us VDDA ramp, `EN` and `RST_N` high, code 512 registered | at most 1.98 V | 0.987 V | tt |
+| OUT's peak above its settled level during that ramp | at most 10 mV | 6.07 mV | sf_hot_low |
+| FA and FB's peak during a 1 ms VDDA ramp, `EN` and `RST_N` high, code 1023 registered | at most 1.98 V | 1.59 V | ss_hot |
+| OUT's peak above its settled level during that ramp | at most 10 mV | 2.05 mV | sf_hot_low |
+| OUT's peak during a 10 us VDDA ramp, `EN` low, code 1023 registered | at most 10 mV | 6.07 mV | ss_cold |
+| OUT's peak with VDDL at 0 and VREF present | at most 10 mV | 0.0085 mV | ff_hot |
+| VREF current with VDDL at 0 | at most 100 nA | 9.29 nA | sf_hot_high |
 | OUT's peak while VDDL returns with `EN` high and `RST_N` low for 10 us | at most 10 mV | 0.0003 mV | ss_cold |
-| VDDA current at the end of that reset | at most 1 uA | 2.12 nA | sf_hot_high |
-| OUT's peak during a 1 ms VDDA ramp, `EN` low | at most 10 mV | 0.24 mV | ss_cold, its only corner |
+| VDDA current at the end of that reset | at most 1 uA | 2.19 nA | sf_hot_high |
+| OUT's peak during a 1 ms VDDA ramp, `EN` low | at most 10 mV | 0.25 mV | ss_cold, its only corner |
 
-These rows are the project's own, from the CI run of commit 7843454, with every leaf drawn and
+These rows are the project's own, from the CI run of commit dcb1d39, with every leaf drawn and
 extracted like every channel bench. The idle currents are averages over the last 2 us of a 25 us
 window with `EN` low, so the slowest nodes are still relaxing. The wake at ss_cold is made of the sinks
-back within 2 % in 0.57 us, each buffer's bias_n within 1 mV of its level in 16.2 us (the stacked sink
-gates charged from 1.8 mirror units, about 7 uA) and OUT within 0.5 LSB in 16.3 us, against 15.4 us
+back within 2 % in 0.68 us, each buffer's bias_n within 1 mV of its level in 16.5 us (the stacked sink
+gates charged from 1.8 mirror units, about 7 uA) and OUT within 0.5 LSB in 16.6 us, against 15.4 us
 with the schematic leaves. The folding nodes start from VDDA, so that no glitch reaches OUT, and the
 sinks must first discharge the Miller capacitor from there (see `doc/notes/buffer-power-down.md`). At
-typical the wake takes 12.3 us. A wake at code 0 is slower, because the output stage near ground has
+typical the wake takes 12.5 us. A wake at code 0 is slower, because the output stage near ground has
 the least gain. At ss_cold OUT had not reached the code-0 level 25 us after the reset at the start of
 the function bench, where it stayed 3.7 LSB below it and rising, so a pump woken at code 0 sees its
 drive rise from 0 V over more than 20 us. The reference switch adds 18 to 32 ohm to the top of the
@@ -200,16 +207,17 @@ commit 98b2d1f, one corner a call, with every leaf drawn and extracted as the ch
 it (capacitance only, with the parallel fingers of the leaves with MOS joined). The buffer benches feed
 the buffer from an ideal 5 uA sink, so their corners differ from the channel's only in process, supply
 and temperature. The enable bench drives RUN from a source through 1 kohm and loads PD and PDB with 300
-fF each.
+fF each. The bias's rows are from `signoff sim` of its two benches on commit 0f2a003, after the
+VDDA condition was added to the buffers' release.
 
 | Block | Figure | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
 | `ladder_bias` | sink current (uA) | 5.32 | 3.89 | 5.35 | 7.58 |
-| `ladder_bias` | own supply current (uA) | 22.3 | 16.3 | 21.7 | 31.6 |
-| `ladder_bias` | start-up after a 10 us ramp (us) | 8.00 | 9.20 | 8.67 | 6.81 |
-| `ladder_bias` | VDDA at which the buffers are released on that ramp (V) | 2.51 | 2.63 | 2.48 | 2.38 |
-| `ladder_bias` | buffers released after PD falls (us) | 0.24 | 0.28 | 0.36 | 0.21 |
-| `ladder_bias` | sink rejection of VDDA at 10 kHz (dB) | 71.5 | 70.4 | 70.6 | 72.4 |
+| `ladder_bias` | own supply current (uA) | 22.8 | 16.6 | 22.1 | 32.4 |
+| `ladder_bias` | start-up after a 10 us ramp (us) | 8.33 | 9.22 | 8.46 | 6.75 |
+| `ladder_bias` | VDDA at which the buffers are released on that ramp (V) | 2.74 | 2.75 | 2.69 | 2.78 |
+| `ladder_bias` | buffers released after PD falls (us) | 0.32 | 0.44 | 0.52 | 0.27 |
+| `ladder_bias` | sink rejection of VDDA at 10 kHz (dB) | 71.3 | 70.2 | 70.4 | 72.2 |
 | `ladder_buffer` | supply current (uA) | 70.1 | 71.2 | 71.9 | 71.1 |
 | `ladder_buffer` | phase margin into 5 pF and 100 kohm (deg) | 86.9 | 91.2 | 90.4 | 82.3 |
 | `ladder_buffer` | unity-gain frequency (MHz) | 1.15 | 1.19 | 0.89 | 1.10 |
@@ -236,8 +244,9 @@ fF each.
 | `ladder_enable` | PDB's peak on a 10 us VDDA ramp 2 us after VDDL is lost (mV) | 2.7 | 2.5 | 4.2 | 2.4 |
 
 The same benches at tt on the schematics (`--schematic`) gave 78.7 dB of sink rejection and 7.06 us
-of start-up for the bias (commit 98b2d1f) and a rising step of 2.57 us for the buffer (commit
-0fc0305), so the extraction costs the bias 7.2 dB and 0.9 us and the buffer 0.27 us, the last from
+of start-up for the bias (commit 98b2d1f, against 71.5 dB and 8.00 us drawn at that commit) and a
+rising step of 2.57 us for the buffer (commit 0fc0305), so the extraction cost the bias 7.2 dB and
+0.9 us there and costs the buffer 0.27 us, the last from
 the 1.4 pF that its tail well adds to the substrate. The enable's
 MIM is 3 x 3 um since drawing (see `doc/notes/enable-layout-vddl-loss.md`), and drawn it is slower to
 assert power-down when RUN falls or VDDL is lost (1.3 and 1.7 us at ss_cold, against 0.9 and 1.3 us
@@ -258,7 +267,7 @@ degrees of phase margin at every CI corner, the process skews included
 
 Every analog leaf is drawn by a Magic script of its own in `layout/`, with the kit's device generators
 and no router, and `make layout` writes their GDS. Each leaf has a configuration of its own with its DRC,
-its LVS against the schematic and one row on the leaf alone. In the CI run of commit 7843454 every
+its LVS against the schematic and one row on the leaf alone. In the CI run of commit dcb1d39 every
 leaf had no DRC error in the kit's KLayout deck or in Magic's full rules and matched its schematic.
 The channel benches simulate the leaves as Magic extracted them with capacitance only. For the leaves
 with MOS, the fingers that Magic writes as separate devices are joined into one device each first,
@@ -358,8 +367,9 @@ layout` (`python3 -m ladder.pair_placement`).
 mirrored about its centre, the core pair puts xmn1 on the centroid of the four xmn2 units, and the sink
 mirror places xmr and the three output sinks on one common centroid, each row with dummies. The three
 core resistor segments stand side by side between two dummies. The three sink lines leave on metal3
-lines of their own. The half sink unit that tells the buffers' gate that the sinks run, and the gate
-itself, sit in the shorter rows, apart from the matched ones. Tap bars between the rows keep every
+lines of their own. The buffers' release sits in the shorter rows, apart from the matched ones: the
+half sink unit that tells it that the sinks run, the VDDA detector with its two PMOS on VREF beside
+the start-up trickle, and the gate. Tap bars between the rows keep every
 device within the latch-up distance (`doc/notes/bias-layout-latchup.md`).
 
 ![Bias layout](img/bias_layout.png)
@@ -493,16 +503,16 @@ terms that the locked row cannot see.
 
 | Figure | Limit | Worst | Where | Range |
 |---|---|---|---|---|
-| Model INL against transistors, block-run parameters | at most 0.5 LSB | 0.0051 LSB | tt | |
-| Model INL against transistors, probed parameters, typical (project row) | at most 0.5 LSB | 0.068 LSB | tt, sample 3 | 0.059 to 0.068 LSB |
-| The same at the other corners, printed | | 0.208 LSB | ff_hot, sample 3 | 0.039 to 0.208 LSB |
-| Model DNL, block-run parameters (project rows) | at least -0.9 LSB | -0.056 LSB | ss_cold, sample 2 | -0.056 to -0.048 LSB |
-| Model INL, block-run parameters (project row) | at most 6 LSB | 0.80 LSB | ss_cold, sample 2 | 0.31 to 0.80 LSB |
-| Buffer offset, sigma over 64 copies (project row) | at most 0.5 mV | 0.438 mV | ss_cold, sample 1 | 0.339 to 0.438 mV |
+| Model INL against transistors, block-run parameters | at most 0.5 LSB | 0.0071 LSB | tt | |
+| Model INL against transistors, probed parameters, typical (project row) | at most 0.5 LSB | 0.063 LSB | tt, sample 3 | 0.057 to 0.063 LSB |
+| The same at the other corners, printed | | 0.196 LSB | ff_hot, sample 3 | 0.037 to 0.196 LSB |
+| Model DNL, block-run parameters (project rows) | at least -0.9 LSB | -0.066 LSB | ss_cold, sample 2 | -0.066 to -0.045 LSB |
+| Model INL, block-run parameters (project row) | at most 6 LSB | 1.12 LSB | ss_cold, sample 2 | 0.28 to 1.12 LSB |
+| Buffer offset, sigma over 64 copies (project row) | at most 0.5 mV | 0.440 mV | ss_cold, sample 1 | 0.339 to 0.440 mV |
 
-These are from the CI run of commit 7843454, with the block runs on the drawn and extracted leaves.
+These are from the CI run of commit dcb1d39, with the block runs on the drawn and extracted leaves.
 The model's floor follows the transistors near ground, which brought the locked agreement from 0.035
-to 0.0036 LSB when it was added (0.0051 LSB now). The probed difference is largest
+to 0.0036 LSB when it was added (0.0071 LSB now). The probed difference is largest
 in the first segment, where the probed parameters fit each buffer with a straight line alone.
 The short model bench measured these spreads under two fixed-seed samples at each corner:
 
