@@ -270,7 +270,7 @@ the share is of the sum of all spans.
 | all | 114 | | 121.7 | 100 % |
 
 The stability bench's operating points now run a 40 us transient each, where ngspice's default of
-10 us ended before the buffers had woken from the bias's hold, so it takes about 18 minutes against
+10 us ended before the buffers had woken from the bias's hold, so it takes 19.1 minutes against
 6.8 in the CI run of commit 7843454, which ended in 30 minutes 13 seconds.
 
 The run of commit 21eab64 on the same day, without the `startup_fast` bench and its fault, took 40
