@@ -26,6 +26,9 @@ cload out 0 5p
 
 .options reltol=1e-4 vntol=1e-7 abstol=1e-12 klu
 .control
+* The operating point falls back to a transient one, whose default 10 us ends while the buffers are
+* still waking from the bias's hold, so it runs for 40 us.
+optran 1 1 1 100n 40u 0
 save v(out)
 ac dec 10 10 100meg
 let rejection_db = -db(v(out))
