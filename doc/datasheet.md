@@ -113,17 +113,16 @@ their schematics, so each sample draws its mismatch differently from the runs on
 ![Supply rejection at code 512](img/psrr.png)
 
 The rejection curves are small-signal runs of the core alone at code 512 with the drawn leaves, its
-selects held by kit buffers (`make psrr-curve` on commit 7843454, 2026-12-22), and the dots are the
-channel's transient bench with a 50 mV tone on VDDA. They agree within 0.01 dB at ss_hot and ff_hot,
-where the curves give 66.37 and 73.51 dB at 10 kHz and 24.33 and 23.94 dB at 1 MHz. With the
+selects held by kit buffers (`make psrr-curve` on commit af81d49, with the `psrr_ac`
+deck's operating point run for 40 us, 2026-12-22), and the dots are the channel's transient bench
+with a 50 mV tone on VDDA in the CI run of commit dcb1d39. They agree within 0.01 dB at ss_hot and
+ff_hot, where the curves give 66.36 and 73.51 dB at 10 kHz and 24.17 and 23.76 dB at 1 MHz. With the
 schematic leaves and the bias's earlier sizes the curve gave 30.4 dB at 1 MHz at ss_hot. On the
 schematics at ff_hot the psrr bench gives 32.2 dB at 1 MHz with the bias's earlier sizes, 31.8 dB
 with the buffers' release added and 30.3 dB with the larger mirror and core pair as well.
 
 The linearity, settling and wake plots are drawn by `doc/plots.py` from the run folders of the CI run
-of commit dcb1d39. The rejection plot, curves and dots, is from commit 7843454, before the VDDA
-detector, and was not redrawn: the `psrr_ac` bench still takes ngspice's default 10 us transient
-operating point, which now ends before the buffers have woken, and gave 30.4 dB at 10 kHz at ss_hot. The settling plot shows the full-scale rise
+of commit dcb1d39, as are the dots of the rejection plot. The settling plot shows the full-scale rise
 and fall at the four specification corners. The five jumps and the process skews are in the settling
 bench's figures only.
 
